@@ -1,0 +1,64 @@
+* {{ cell }}: preamp{% if stages == 2 %}, second gain stage{% endif %}, StrongARM latch, NAND set-reset latch
+.subckt {{ cell }} vinp vinn vtop vbot clk vbn q qb avdd avss
+{%- macro fet(name, d, g, s, b) -%}
+{%- set dev = devices[name] -%}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ '%.3f' % dev.w }} l={{ "%.3f" % dev.l }}
+{%- endmacro %}
+{%- macro res(name, a, b) -%}
+{%- set dev = devices[name] -%}
+x{{ name }} {{ a }} {{ b }} avss {{ dev.model }} l={{ '%.3f' % dev.l }}
+{%- endmacro %}
+
+* PREAMP, PAIR P AGAINST THE HIGH TAP
+{{ fet('pin_p', 'o1n', 'vinp', 'tailp', 'avss') }}
+{{ fet('pref_p', 'o1p', 'vtop', 'tailp', 'avss') }}
+{{ fet('ptail_p', 'tailp', 'vbn', 'avss', 'avss') }}
+
+* PREAMP, PAIR N AGAINST THE LOW TAP
+{{ fet('pin_n', 'o1p', 'vinn', 'tailn', 'avss') }}
+{{ fet('pref_n', 'o1n', 'vbot', 'tailn', 'avss') }}
+{{ fet('ptail_n', 'tailn', 'vbn', 'avss', 'avss') }}
+
+* PREAMP LOADS
+{{ res('pload_p', 'avdd', 'o1p') }}
+{{ res('pload_n', 'avdd', 'o1n') }}
+{%- if stages == 2 %}
+
+* SECOND GAIN STAGE
+{{ fet('sin_p', 'o2n', 'o1p', 'tails', 'avss') }}
+{{ fet('sin_n', 'o2p', 'o1n', 'tails', 'avss') }}
+{{ fet('stail', 'tails', 'vbn', 'avss', 'avss') }}
+{{ res('sload_p', 'avdd', 'o2p') }}
+{{ res('sload_n', 'avdd', 'o2n') }}
+{%- set lp, ln = 'o2p', 'o2n' %}
+{%- else %}
+{%- set lp, ln = 'o1p', 'o1n' %}
+{%- endif %}
+
+* CLOCK INVERTER, THE LATCH EVALUATES WHILE CLK IS LOW
+{{ fet('ckinv_n', 'clkb', 'clk', 'avss', 'avss') }}
+{{ fet('ckinv_p', 'clkb', 'clk', 'avdd', 'avdd') }}
+
+* STRONGARM LATCH
+{{ fet('lfoot', 'lf', 'clkb', 'avss', 'avss') }}
+{{ fet('lin_p', 'lx', lp, 'lf', 'avss') }}
+{{ fet('lin_n', 'ly', ln, 'lf', 'avss') }}
+{{ fet('lxn_p', 'lon', 'lop', 'lx', 'avss') }}
+{{ fet('lxn_n', 'lop', 'lon', 'ly', 'avss') }}
+{{ fet('lxp_p', 'lon', 'lop', 'avdd', 'avdd') }}
+{{ fet('lxp_n', 'lop', 'lon', 'avdd', 'avdd') }}
+{{ fet('lpre_op', 'lop', 'clkb', 'avdd', 'avdd') }}
+{{ fet('lpre_on', 'lon', 'clkb', 'avdd', 'avdd') }}
+{{ fet('lpre_x', 'lx', 'clkb', 'avdd', 'avdd') }}
+{{ fet('lpre_y', 'ly', 'clkb', 'avdd', 'avdd') }}
+
+* SET-RESET LATCH, Q HIGH WHEN VINP - VINN IS ABOVE VTOP - VBOT
+{{ fet('srq_pa', 'q', 'lon', 'avdd', 'avdd') }}
+{{ fet('srq_pb', 'q', 'qb', 'avdd', 'avdd') }}
+{{ fet('srq_na', 'q', 'lon', 'sq', 'avss') }}
+{{ fet('srq_nb', 'sq', 'qb', 'avss', 'avss') }}
+{{ fet('srqb_pa', 'qb', 'lop', 'avdd', 'avdd') }}
+{{ fet('srqb_pb', 'qb', 'q', 'avdd', 'avdd') }}
+{{ fet('srqb_na', 'qb', 'lop', 'sqb', 'avss') }}
+{{ fet('srqb_nb', 'sqb', 'q', 'avss', 'avss') }}
+.ends {{ cell }}
