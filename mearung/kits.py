@@ -7,6 +7,7 @@ from mearung import MearungError
 
 KIT_DIR = Path(__file__).resolve().parent / "kits"
 SIGNED_CORNERS = ("tt", "ss_hot", "ff_cold")
+TABLE_CORNERS = SIGNED_CORNERS + ("ss_cold",)    # slow and cold bounds the headroom
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,7 @@ class Kit:
             self.resistor = doc["resistor"]
             self.resistor_width_um = float(doc["resistor_width_um"])
             self.resistor_sheet_ohm = float(doc["resistor_sheet_ohm"])
+            self.resistor_cap_f_per_um = float(doc["resistor_cap_f_per_um"])
             self.lmin_um = float(doc["lmin_um"])
             self.wmin_um = float(doc["wmin_um"])
             models = doc["models"]

@@ -35,3 +35,34 @@ def write_comparator(record, folder):
     path = folder / f"{record['cell']}.spice"
     path.write_text(comparator_netlist(record))
     return path
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+
+    parser = argparse.ArgumentParser(prog="mearung.netlist")
+    parser.add_argument("record", help="sizing record (JSON)")
+    parser.add_argument("--out", help="output folder, netlist/ beside the record by default")
+    arguments = parser.parse_args(argv)
+    path = Path(arguments.record)
+    try:
+        if not path.is_file():
+            raise MearungError(f"{path}: sizing record not found")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise MearungError(f"{path}: not valid JSON ({error})") from None
+        for key in ("cell", "stages", "devices"):
+            if key not in record:
+                raise MearungError(f"{path}: missing key '{key}'")
+        print(write_comparator(record, Path(arguments.out) if arguments.out else path.parent / "netlist"))
+    except MearungError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

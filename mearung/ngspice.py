@@ -66,7 +66,11 @@ def run(job, timeout_s=1800):
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{job.name}.sp"
-    deck.write_text(job.deck)
+
+    # rndseed alone leaves the agauss draws made while the netlist is read unseeded,
+    # so the seed also goes in as an option under the title line.
+    title, _, body = job.deck.partition("\n")
+    deck.write_text(f"{title}\n.option seed={job.seed}\n{body}")
     (folder / ".spiceinit").write_text(
         f"set rndseed={job.seed}\nset num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")

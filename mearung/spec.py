@@ -97,7 +97,7 @@ def load_spec(path=None):
     numbers = {}
     for key in ("power_mw", "offset_sigma_lsb", "kickback_plan_lsb", "kickback_limit_lsb",
                 "kickback_settle_lsb", "regeneration_fraction", "preamp_tau_fraction",
-                "prediction_tolerance", "offset_prediction_tolerance"):
+                "prediction_tolerance", "offset_prediction_tolerance", "bias_spread"):
         numbers[key] = _take(budget, key, float, bwhere)
         if numbers[key] <= 0:
             raise MearungError(f"{bwhere}: key '{key}' must be positive")

@@ -6,7 +6,9 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ '%.3f' % dev.w 
 {%- endmacro %}
 {%- macro res(name, a, b) -%}
 {%- set dev = devices[name] -%}
-x{{ name }} {{ a }} {{ b }} avss {{ dev.model }} l={{ '%.3f' % dev.l }}
+{%- for strip in range(dev.nf) %}
+x{{ name }}{% if dev.nf > 1 %}_{{ strip }}{% endif %} {{ a }} {{ b }} avss {{ dev.model }} l={{ '%.3f' % dev.l }}
+{%- endfor %}
 {%- endmacro %}
 
 * PREAMP, PAIR P AGAINST THE HIGH TAP

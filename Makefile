@@ -1,0 +1,52 @@
+# Mearung: sizing, netlists and layouts of the flash converters
+
+PYTHON3 ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KITS := sky130
+BUILD := build
+
+.PHONY: all venv sky130 check test signoff clean
+
+all: sky130
+
+# ENVIRONMENT
+$(VENV)/ready: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PY) -c "import tomllib; print('\n'.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))" > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+# SKY130
+CHAR_SKY130 := $(BUILD)/char/sky130/pelgrom.json
+SIZING_SKY130 := $(BUILD)/sky130/comparator_sky130.sizing.json
+NETLIST_SKY130 := $(BUILD)/sky130/netlist/comparator_sky130.spice
+GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
+
+$(CHAR_SKY130): $(VENV)/ready mearung/characterise.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
+	$(PY) -m mearung.characterise sky130
+
+$(SIZING_SKY130): $(CHAR_SKY130) specs/flash5.toml $(wildcard mearung/sizing*.py)
+	$(PY) -m mearung.sizing sky130
+
+$(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/netlist.py
+	$(PY) -m mearung.netlist $(SIZING_SKY130)
+
+$(GDS_SKY130): $(SIZING_SKY130) $(wildcard mearung/layout/*.py templates/magic/*)
+	$(PY) -m mearung.layout $(SIZING_SKY130)
+
+sky130: $(NETLIST_SKY130) $(GDS_SKY130)
+
+# CHECKS
+test: all
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/flash5_sky130.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Magic layouts written from sizing records."""

@@ -1,0 +1,655 @@
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mearung import MearungError
+from mearung.kits import load_kit
+from mearung.layout import bins
+from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Resistor,
+                                  run_magic, snap)
+from mearung.netlist import comparator_netlist
+
+PORTS = ["vinp", "vinn", "vtop", "vbot", "clk", "vbn", "q", "qb", "avdd", "avss"]
+INPUTS = ["pin_p", "pref_n", "pin_n", "pref_p"]   # one period of the input row
+SHORT_GATE = 0.26                                  # below this, one finger only
+
+RULES = ("tap_distance", "cell_edge", "device_gap", "well_gap", "well_margin", "rail_height",
+         "track_width", "track_pitch", "track_clearance", "channel_margin", "column_pitch",
+         "resistor_pitch", "resistor_clearance")
+
+
+@dataclass(frozen=True)
+class Rules:
+    tap_distance: float
+    cell_edge: float
+    device_gap: float
+    well_gap: float
+    well_margin: float
+    rail_height: float
+    track_width: float
+    track_pitch: float
+    track_clearance: float
+    channel_margin: float
+    column_pitch: float
+    resistor_pitch: float
+    resistor_clearance: float
+
+
+def layout_rules(kit):
+    values = {}
+    for key in RULES:
+        if key not in kit.rules:
+            raise MearungError(f"{kit.path}: [rules] has no '{key}'")
+        value = kit.rules[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise MearungError(f"{kit.path}: [rules] {key} is not a positive number ({value!r})")
+        values[key] = float(value)
+    return Rules(**values)
+
+
+# SIZING RECORD
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MearungError(f"{where}: not a number ({value!r})")
+    if value <= 0:
+        raise MearungError(f"{where}: must be positive ({value!r})")
+    return float(value)
+
+
+def check_record(record, kit, source="sizing record"):
+    for key in ("cell", "stages", "devices"):
+        if key not in record:
+            raise MearungError(f"{source}: missing key '{key}'")
+    if record.get("kit", kit.name) != kit.name:
+        raise MearungError(f"{source}: kit: '{record['kit']}' given to the {kit.name} layout")
+    if record["stages"] not in (1, 2):
+        raise MearungError(f"{source}: stages: must be 1 or 2 ({record['stages']!r})")
+    if not isinstance(record["devices"], dict):
+        raise MearungError(f"{source}: devices: not a table")
+    sizes = {}
+    for name, device in record["devices"].items():
+        where = f"{source}: devices.{name}"
+        if not isinstance(device, dict):
+            raise MearungError(f"{where}: not a table")
+        for key in ("model", "l") + (() if device.get("model") == kit.resistor else ("w", "nf")):
+            if key not in device:
+                raise MearungError(f"{where}: missing key '{key}'")
+        model = device["model"]
+        if model not in (kit.nmos, kit.pmos, kit.resistor):
+            raise MearungError(f"{where}.model: '{model}' is not a device of kit {kit.name}")
+        length = _number(device["l"], f"{where}.l")
+        if model == kit.resistor:
+            strips = device.get("nf", 1)
+            if isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
+                raise MearungError(f"{where}.nf: not a positive whole number ({strips!r})")
+            sizes[name] = {"model": model, "l": length, "nf": strips}
+            continue
+        width = _number(device["w"], f"{where}.w")
+        fingers = device["nf"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise MearungError(f"{where}.nf: not a positive whole number ({fingers!r})")
+        if length < kit.lmin_um or width < kit.wmin_um:
+            raise MearungError(f"{where}: w {width} l {length} below the kit minimum")
+        sizes[name] = {"model": model, "w": width, "l": length, "nf": fingers}
+    return sizes
+
+
+def parse_netlist(text):
+    """Instances of the comparator subcircuit: name -> (nodes, model, parameters)."""
+    instances = {}
+    for line in text.splitlines():
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        params = [w for w in words if "=" in w]
+        plain = [w for w in words[1:] if "=" not in w]
+        instances[words[0][1:]] = (plain[:-1], plain[-1], params)
+    return instances
+
+
+# DEVICE SHAPES
+
+def finger_plan(kit, name, size):
+    """Finger width and count for one device, avoiding widths outside the model bins."""
+    fingers = 1 if size["l"] < SHORT_GATE else size["nf"]
+    width = size["w"]
+    polarity = "n" if size["model"] == kit.nmos else "p"
+    tried = []
+    for candidate in [fingers] + [f for step in range(1, 5) for f in (fingers + step, fingers - step)]:
+        if candidate < 1:
+            continue
+        finger = snap(width / candidate)
+        tried.append(f"{candidate} x {finger}")
+        if abs(finger * candidate - width) > 0.001 * width:
+            continue
+        if bins.covered(kit, size["model"], finger, size["l"]):
+            return Mos(size["model"], polarity, finger, size["l"], candidate)
+    raise MearungError(f"devices.{name}: no finger split of w {width} l {size['l']} lies in a model bin "
+                       f"(tried {', '.join(tried)})")
+
+
+@dataclass
+class Point:
+    net: str
+    x: float
+
+
+@dataclass
+class Row:
+    name: str
+    items: list = field(default_factory=list)     # (instance, Mos, x, gate net, stripe nets)
+    width: float = 0.0
+    pad_y: float = 0.0                            # set when stacked
+    well_x: float = None                          # left edge of the n-well part
+
+    def add(self, instance, mos, gate, stripes, x):
+        self.items.append((instance, mos, x, gate, stripes))
+
+    def gate_points(self):
+        return [Point(gate, x) for _, _, x, gate, _ in self.items]
+
+    def stripe_points(self):
+        points = []
+        for _, mos, x, _, stripes in self.items:
+            for cx, net in zip(mos.contact_x(), stripes):
+                points.append(Point(net, x + cx))
+        return points
+
+    @property
+    def rise(self):
+        """diffusion top above the gate pad line, over the whole row"""
+        return max(mos.diff_top - mos.pad_y for _, mos, _, _, _ in self.items)
+
+    @property
+    def drop(self):
+        return max(mos.pad_y - mos.bottom for _, mos, _, _, _ in self.items)
+
+
+def stripe_nets(fingers, source, drain):
+    return [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+
+
+def fill_row(row, entries, rules):
+    x = rules.cell_edge
+    for instance, mos, gate, stripes in entries:
+        if mos.polarity == "p" and row.well_x is None:
+            if row.items:
+                x += rules.well_gap - rules.device_gap
+            row.well_x = x - rules.well_margin
+        x += mos.half_width
+        row.add(instance, mos, gate, stripes, x)
+        x += mos.half_width + rules.device_gap
+    row.width = x - rules.device_gap + rules.cell_edge
+
+
+# CHANNELS
+
+@dataclass
+class Channel:
+    name: str
+    rules: Rules
+    points: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)   # net -> track index
+    spans: dict = field(default_factory=dict)    # net -> (x1, x2)
+    count: int = 0
+    y0: float = 0.0
+
+    @property
+    def height(self):
+        return 2 * self.rules.channel_margin + max(self.count, 1) * self.rules.track_pitch
+
+    @property
+    def top(self):
+        return self.y0 + self.height
+
+    def track_y(self, net):
+        return self.y0 + self.rules.channel_margin + (self.tracks[net] + 0.5) * self.rules.track_pitch
+
+    def nets(self):
+        return sorted({p.net for p in self.points})
+
+    def pack(self, columns):
+        spans = {}
+        for point in self.points:
+            spans.setdefault(point.net, []).append(point.x)
+        for net, xs in spans.items():
+            if net in columns:
+                xs.append(columns[net])
+            half = VIA2_PAD / 2
+            self.spans[net] = (min(xs) - half, max(xs) + half)
+        ends = []
+        for net in sorted(self.spans, key=lambda n: (self.spans[n][0], n)):
+            left, right = self.spans[net]
+            for index, end in enumerate(ends):
+                if end + self.rules.track_clearance <= left:
+                    ends[index] = right
+                    self.tracks[net] = index
+                    break
+            else:
+                self.tracks[net] = len(ends)
+                ends.append(right)
+        self.count = len(ends)
+
+
+def place_columns(wanted, low, high, pitch):
+    """Spread m3 columns so that neighbours keep their pitch, near the x each net wants."""
+    order = sorted(wanted, key=lambda net: (wanted[net], net))
+    xs = []
+    for net in order:
+        x = max(wanted[net], low)
+        if xs and x < xs[-1] + pitch:
+            x = xs[-1] + pitch
+        xs.append(x)
+    overflow = xs[-1] - high if xs else 0
+    if overflow > 0:
+        for index in range(len(xs) - 1, -1, -1):
+            limit = high if index == len(xs) - 1 else xs[index + 1] - pitch
+            xs[index] = min(xs[index], limit)
+    if xs and xs[0] < low - 1e-9:
+        raise MearungError(f"{len(xs)} m3 columns do not fit between x {low:.2f} and {high:.2f} um")
+    return {net: snap(x) for net, x in zip(order, xs)}
+
+
+# FLOORPLAN
+
+class Floorplan:
+    def __init__(self, record, kit, loads="columns"):
+        self.loads = loads       # "columns": upright beside the rows, "lanes": lying under them
+        self.kit = kit
+        self.rules = layout_rules(kit)
+        self.record = record
+        self.cell = record["cell"]
+        self.sizes = check_record(record, kit)
+        self.netlist = parse_netlist(comparator_netlist(record))
+        self.layout = Layout(self.cell)
+        self.rows = {}
+        self.resistors = []
+
+    # DEVICE ROWS
+    def _size(self, instance):
+        """Sizing entry of a netlist instance; parallel strips are named DEVICE_N."""
+        if instance in self.sizes:
+            return self.sizes[instance]
+        base = instance.rsplit("_", 1)[0]
+        if base in self.sizes:
+            return self.sizes[base]
+        raise MearungError(f"{self.cell}: netlist instance {instance} has no entry in devices")
+
+    def _mos(self, name):
+        nodes, model, _ = self.netlist[name]
+        drain, gate, source, body = nodes
+        size = self._size(name)
+        expected = "avss" if model == self.kit.nmos else "avdd"
+        if body != expected:
+            raise MearungError(f"devices.{name}: body on {body}, the layout ties it to {expected}")
+        return size, drain, gate, source
+
+    def build_rows(self):
+        for name in INPUTS:
+            if name not in self.netlist:
+                raise MearungError(f"{self.cell}: no input device {name} in the netlist")
+        plans = {}
+        for name in INPUTS:
+            size, _, _, _ = self._mos(name)
+            plans[name] = (size, finger_plan(self.kit, name, size))
+        shapes = {(m.finger_width, m.length, m.fingers) for _, m in plans.values()}
+        if len(shapes) != 1:
+            raise MearungError(f"{self.cell}: input devices {', '.join(INPUTS)} differ in size, so they "
+                               "cannot share one interdigitated row")
+        mos = plans[INPUTS[0]][1]
+        per_unit = 2 if mos.fingers % 2 == 0 and mos.length >= SHORT_GATE else 1
+        unit = Mos(mos.model, "n", mos.finger_width, mos.length, per_unit)
+        units = mos.fingers // per_unit
+        entries = [("dummy_l", unit, "avss", ["avss"] * (per_unit + 1))]
+        for index in range(units):
+            order = INPUTS if index % 2 == 0 else INPUTS[::-1]
+            for name in order:
+                _, drain, gate, source = self._mos(name)
+                stripes = [source, drain, source][:per_unit + 1]
+                entries.append((f"{name}_u{index}", unit, gate, stripes))
+        entries.append(("dummy_r", unit, "avss", ["avss"] * (per_unit + 1)))
+        row = Row("input")
+        fill_row(row, entries, self.rules)
+        self.rows["input"] = row
+
+        rest = [name for name in self.netlist if name not in INPUTS]
+        entries = []
+        for model in (self.kit.nmos, self.kit.pmos):
+            for name in rest:
+                if self.netlist[name][1] != model:
+                    continue
+                size, drain, gate, source = self._mos(name)
+                device = finger_plan(self.kit, name, size)
+                entries.append((name, device, gate, stripe_nets(device.fingers, source, drain)))
+        row = Row("core")
+        fill_row(row, entries, self.rules)
+        if row.well_x is None:
+            raise MearungError(f"{self.cell}: no PMOS device in the netlist")
+        self.rows["core"] = row
+
+        for name in rest:
+            nodes, model, _ = self.netlist[name]
+            if model == self.kit.resistor:
+                top, bottom = nodes[0], nodes[1]
+                if bottom == "avdd":
+                    top, bottom = bottom, top
+                if top != "avdd":
+                    raise MearungError(f"devices.{name}: a load resistor needs one end on avdd")
+                self.resistors.append((name, Resistor(model, self._size(name)["l"]), bottom))
+            elif model not in (self.kit.nmos, self.kit.pmos):
+                raise MearungError(f"devices.{name}: model {model} has no layout")
+
+    # ROUTING AND STACKING
+    def route(self):
+        rows = self.rows
+        mos_right = max(row.width for row in rows.values())
+        self.mos_right = mos_right
+        rules = self.rules
+        if self.loads == "lanes":
+            load_points = self._lanes()
+        else:
+            res_x0 = mos_right + rules.resistor_clearance
+            self.res_x = [res_x0 + index * rules.resistor_pitch for index in range(len(self.resistors))]
+            self.width = snap((self.res_x[-1] + rules.cell_edge + 0.2) if self.resistors else mos_right)
+            load_points = [Point(net, x) for (_, _, net), x in zip(self.resistors, self.res_x)]
+
+        channels = {}
+        for name, row in rows.items():
+            gates = Channel(f"{name}_gates", rules, row.gate_points())
+            stripes = Channel(f"{name}_stripes", rules, row.stripe_points())
+            channels[gates.name], channels[stripes.name] = gates, stripes
+        loads = Channel("loads", rules, load_points)
+        channels["loads"] = loads
+        self.channels = channels
+
+        # nets on more than one channel, or on a rail, get an m3 column
+        where = {}
+        for channel in channels.values():
+            for net in channel.nets():
+                where.setdefault(net, set()).add(channel.name)
+        wanted = {}
+        for net, names in where.items():
+            if len(names) > 1 or net in ("avss", "avdd"):
+                xs = [p.x for c in channels.values() for p in c.points if p.net == net]
+                xs.sort()
+                wanted[net] = xs[len(xs) // 2]
+        self.columns = place_columns(wanted, rules.cell_edge, mos_right - rules.cell_edge, rules.column_pitch)
+        for channel in channels.values():
+            channel.pack(self.columns)
+
+        # bottom to top: avss rail, load channel, input row, tap rail, core row, avdd rail
+        self._stack(0.0)
+        if self.resistors and self.loads == "columns":
+            tallest = max(r.half_height for _, r, _ in self.resistors)
+            self.res_y = self.channels["loads"].top + 0.5 + tallest
+            slack = self.res_y + tallest + 0.5 - self.rail_top.y1
+            if slack > 0:
+                # long loads: the spare height goes under the input row, so that
+                # the PMOS devices stay next to their n-well taps
+                self._stack(slack)
+
+    def _stack(self, slack):
+        rows, channels = self.rows, self.channels
+        rail = self.rules.rail_height
+        y = rail + self.rules.channel_margin
+        self.rail_bottom = Box(0, 0, self.width, rail)
+        if self.resistors:
+            channels["loads"].y0 = y
+            y += channels["loads"].height
+        if self.loads == "lanes":
+            y += 0.5
+            self.lane_y = [y + (index + 0.5) * self.rules.resistor_pitch for index in range(len(self.resistors))]
+            y += len(self.resistors) * self.rules.resistor_pitch + 0.5
+        y += slack
+        for name in ("input", "core"):
+            row = rows[name]
+            gates, stripes = channels[f"{name}_gates"], channels[f"{name}_stripes"]
+            gates.y0 = y
+            y += gates.height
+            row.pad_y = y + row.drop + 0.1
+            y = row.pad_y + row.rise + 0.13
+            stripes.y0 = y
+            y += stripes.height
+            if name == "input":
+                self.rail_middle = Box(0, y + 0.2, self.mos_right, y + 0.2 + rail)
+                y += rail + 0.4
+        self.nwell_bottom = rows["core"].pad_y - rows["core"].drop - self.rules.well_margin
+        self.rail_top = Box(0, y, self.width, y + rail)
+        self.height = snap(y + rail)
+
+    # DRAWING
+    def draw(self):
+        layout = self.layout
+        for name, row in self.rows.items():
+            for instance, mos, x, gate, stripes in row.items:
+                origin_y = row.pad_y - mos.pad_y
+                layout.place(instance, mos, x, origin_y)
+                self._gate(mos, x, origin_y, gate, self.channels[f"{name}_gates"])
+                for cx, net in zip(mos.contact_x(), stripes):
+                    self._riser_up(x + cx, origin_y + mos.diff_top, net, self.channels[f"{name}_stripes"])
+
+        loads = self.channels["loads"]
+        if self.loads == "lanes":
+            self._draw_lanes(loads)
+        for (instance, resistor, net), x in zip(self.resistors, self.res_x if self.loads == "columns" else []):
+            layout.place(instance, resistor, x, self.res_y)
+            top = resistor.pad(+1).moved(x, self.res_y)
+            bottom = resistor.pad(-1).moved(x, self.res_y)
+            layout.rect("metal1", Box(top.x1, top.y2 - 0.2, top.x2, self.rail_top.y1 + 0.2))
+            ty = loads.track_y(net)
+            layout.rect("metal1", Box(x - RISER / 2, ty - VIA1_PAD / 2, x + RISER / 2, bottom.y1 + 0.2))
+            layout.via1(x, ty)
+
+        self._tracks()
+        self._rails()
+        self._check_taps()
+        self._columns()
+        self._ports()
+
+    def _check_taps(self):
+        limit = self.rules.tap_distance
+        self.tap_reach = 0.0
+        for row in self.rows.values():
+            for instance, mos, x, _, _ in row.items:
+                origin_y = row.pad_y - mos.pad_y
+                y1, y2 = origin_y + mos.diff_bottom, origin_y + mos.diff_top
+                x1, x2 = x - mos.half_width, x + mos.half_width
+                distances = []
+                for polarity, tap in self.taps:
+                    if polarity != mos.polarity:
+                        continue
+                    dx = max(tap.x1 - x2, x1 - tap.x2, 0.0)
+                    dy = max(tap.y1 - y2, y1 - tap.y2, 0.0)
+                    distances.append(math.hypot(dx, dy))
+                if distances:
+                    self.tap_reach = max(self.tap_reach, min(distances))
+                if not distances or min(distances) > limit:
+                    nearest = f"{min(distances):.2f} um" if distances else "no tap"
+                    raise MearungError(f"{self.cell}: {instance} is {nearest} from its tap, "
+                                       f"over the kit's tap_distance of {limit} um")
+
+    def _lanes(self):
+        """Loads lying in lanes under the input row, each lane shifted right of the one below."""
+        rules = self.rules
+        self.resistors.sort(key=lambda item: (item[1].length, item[0]))
+        stagger = 2 * Resistor.end_length + 0.6
+        self.lane_x = []
+        points = []
+        reach = []
+        for index, (_, resistor, net) in enumerate(self.resistors):
+            left = rules.cell_edge + index * stagger
+            center = left + resistor.half_height
+            self.lane_x.append(center)
+            ends = resistor.end_centers()
+            points += [Point("avdd", center + ends[0]), Point(net, center + ends[1])]
+            reach.append(left + 2 * resistor.half_height)
+        # a riser dropping from a lane must cross the lower lanes on their bodies
+        for upper, x_upper in enumerate(self.lane_x):
+            for lower in range(upper):
+                resistor, x_lower = self.resistors[lower][1], self.lane_x[lower]
+                pads = [(x_lower + c - Resistor.end_length / 2, x_lower + c + Resistor.end_length / 2)
+                        for c in resistor.end_centers()]
+                for end in self.resistors[upper][1].end_centers():
+                    x = x_upper + end
+                    near = RISER / 2 + 0.3
+                    body = x_lower - resistor.half_height + Resistor.end_length
+                    if any(a - near < x < b + near for a, b in pads) or x - near < body:
+                        raise LanesDoNotFit()
+                    if x + near > x_lower + resistor.half_height - Resistor.end_length:
+                        if x - near < x_lower + resistor.half_height:
+                            raise LanesDoNotFit()
+        self.width = snap(max(self.mos_right, max(reach) + rules.cell_edge))
+        return points
+
+    def _draw_lanes(self, loads):
+        layout = self.layout
+        for (instance, resistor, net), x, y in zip(self.resistors, self.lane_x, self.lane_y):
+            layout.place(instance, resistor, x, y, orient=90)
+            for end, end_net in zip(resistor.end_centers(), ("avdd", net)):
+                ty = loads.track_y(end_net)
+                layout.rect("metal1", Box(x + end - RISER / 2, ty - VIA1_PAD / 2, x + end + RISER / 2, y + 0.1))
+                layout.via1(x + end, ty)
+
+    def _gate(self, mos, x, origin_y, net, channel):
+        layout = self.layout
+        pad_y = origin_y + mos.pad_y
+        gates = mos.gate_x()
+        half = mos.pad_half_width
+        layout.rect("metal1", Box(x + gates[0] - half, pad_y - 0.115, x + gates[-1] + half, pad_y + 0.115))
+        ty = channel.track_y(net)
+        layout.rect("metal1", Box(x - RISER / 2, ty - VIA1_PAD / 2, x + RISER / 2, pad_y))
+        layout.via1(x, ty)
+
+    def _riser_up(self, x, start, net, channel):
+        ty = channel.track_y(net)
+        self.layout.rect("metal1", Box(x - RISER / 2, start - 0.1, x + RISER / 2, ty + VIA1_PAD / 2))
+        self.layout.via1(x, ty)
+
+    def _tracks(self):
+        half = self.rules.track_width / 2
+        for channel in self.channels.values():
+            for net, (x1, x2) in channel.spans.items():
+                y = channel.track_y(net)
+                self.layout.rect("metal2", Box(x1, y - half, x2, y + half))
+
+    def _tap_rail(self, box, kind):
+        layout = self.layout
+        diff, contact = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
+        cy = (box.y1 + box.y2) / 2
+        layout.rect("metal1", box)
+        layout.rect("metal2", box)
+        layout.rect(diff, Box(box.x1 + 0.2, cy - 0.2, box.x2 - 0.2, cy + 0.2))
+        layout.rect("locali", Box(box.x1 + 0.25, cy - 0.17, box.x2 - 0.25, cy + 0.17))
+        layout.rect(contact, Box(box.x1 + 0.35, cy - 0.085, box.x2 - 0.35, cy + 0.085))
+        layout.rect("viali", Box(box.x1 + 0.35, cy - 0.085, box.x2 - 0.35, cy + 0.085))
+        layout.rect("via1", Box(box.x1 + 0.35, cy - 0.13, box.x2 - 0.35, cy + 0.13))
+
+    def _rails(self):
+        layout = self.layout
+        self._tap_rail(self.rail_bottom, "p")
+        self._tap_rail(self.rail_middle, "p")
+        core = self.rows["core"]
+        well = Box(core.well_x, self.nwell_bottom,
+                   core.width - self.rules.cell_edge + self.rules.well_margin, self.rail_top.y2)
+        top = self.rail_top
+        layout.rect("metal1", top)
+        layout.rect("metal2", top)
+        layout.rect("nwell", well)
+        self._tap_rail(Box(well.x1, top.y1, well.x2, top.y2), "n")
+        self.taps = [("n", self.rail_bottom), ("n", self.rail_middle), ("p", Box(well.x1, top.y1, well.x2, top.y2))]
+
+    def _columns(self):
+        layout = self.layout
+        rails = {"avss": [self.rail_bottom, self.rail_middle], "avdd": [self.rail_top]}
+        for net, x in self.columns.items():
+            ys = [c.track_y(net) for c in self.channels.values() if net in c.tracks]
+            ys += [(r.y1 + r.y2) / 2 for r in rails.get(net, [])]
+            for y in ys:
+                layout.via2(x, y)
+            half = VIA2_PAD / 2
+            layout.rect("metal3", Box(x - half, min(ys) - half, x + half, max(ys) + half))
+
+    def _ports(self):
+        layout = self.layout
+        for index, net in enumerate(PORTS, start=1):
+            if net == "avss":
+                box, layer = self.rail_bottom, "metal2"
+            elif net == "avdd":
+                box, layer = self.rail_top, "metal2"
+            elif net in self.columns:
+                x = self.columns[net]
+                ys = [c.track_y(net) for c in self.channels.values() if net in c.tracks]
+                box, layer = Box(x - 0.15, ys[0] - 0.15, x + 0.15, ys[0] + 0.15), "metal3"
+            else:
+                channel = next((c for c in self.channels.values() if net in c.tracks), None)
+                if channel is None:
+                    raise MearungError(f"{self.cell}: port {net} has no wire in the layout")
+                x1, _ = channel.spans[net]
+                y = channel.track_y(net)
+                box, layer = Box(x1 + 0.05, y - 0.1, x1 + 0.35, y + 0.1), "metal2"
+            layout.label(net, layer, box, index)
+
+    def plan(self):
+        self.build_rows()
+        self.route()
+        self.draw()
+        return self.layout
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+
+class LanesDoNotFit(Exception):
+    pass
+
+
+def plan(record, kit):
+    """The smaller of the two load arrangements."""
+    best = Floorplan(record, kit, loads="columns")
+    best.plan()
+    lying = Floorplan(record, kit, loads="lanes")
+    try:
+        lying.plan()
+    except LanesDoNotFit:
+        return best
+    return lying if lying.area < best.area else best
+
+
+def write_script(record, kit, root="build/sky130"):
+    root = Path(root)
+    floorplan = plan(record, kit)
+    cell = floorplan.cell
+    mag_dir = (root / "mag").resolve()
+    gds = (root / "gds" / f"{cell}.gds").resolve()
+    script = root / "magic" / f"{cell}.tcl"
+    for folder in (mag_dir, gds.parent, script.parent):
+        folder.mkdir(parents=True, exist_ok=True)
+    script.write_text(floorplan.layout.tcl(kit.name, mag_dir, gds))
+    return floorplan, script, gds
+
+
+def build(record, kit=None, root="build/sky130", timeout=600):
+    kit = kit or load_kit(record.get("kit", "sky130"))
+    kit.check_magic()
+    cell = record.get("cell")
+    if isinstance(cell, str):
+        for stale in (Path(root) / "gds" / f"{cell}.gds", Path(root) / "mag" / f"{cell}.mag"):
+            stale.unlink(missing_ok=True)
+    floorplan, script, gds = write_script(record, kit, root)
+    mag = Path(root).resolve() / "mag" / f"{floorplan.cell}.mag"
+    log = script.with_suffix(".log")
+    run_magic(kit, script.resolve(), log, [gds, mag], timeout=timeout)
+    return floorplan, gds
+
+
+def load_record(path):
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise MearungError(f"{path}: sizing record not found") from None
+    except json.JSONDecodeError as error:
+        raise MearungError(f"{path}: not valid JSON ({error})") from None

@@ -1,0 +1,281 @@
+import json
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from mearung import MearungError
+from mearung.kits import Kit, load_kit
+from mearung.layout import comparator
+from mearung.layout.comparator import place_columns
+from mearung.layout.magic import Mos, run_magic
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def record(name="placeholder"):
+    return json.loads((CASES / f"comparator_{name}.sizing.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return load_kit("sky130")
+
+
+def kit_copy(tmp_path, edit):
+    """A copy of the sky130 kit description with one edit to its text."""
+    source = load_kit("sky130").path
+    text = edit(source.read_text())
+    path = tmp_path / "sky130.toml"
+    path.write_text(text)
+    return Kit(path)
+
+
+def script_text(rec, kit, tmp_path):
+    _, script, _ = comparator.write_script(rec, kit, tmp_path)
+    return script.read_text()
+
+
+# SCRIPT CONTENTS
+
+def test_placeholder_script_places_every_finger_unit(sky130, tmp_path):
+    text = script_text(record(), sky130, tmp_path)
+    placed = re.findall(r"^\s*identify (\S+)$", text, re.MULTILINE)
+    # 4 inputs of 8 fingers in 2-finger units, 2 dummies, 26 other MOS, 4 loads
+    assert len(placed) == 16 + 2 + 26 + 4
+    assert sum(name.startswith("pin_p_u") for name in placed) == 4
+    assert "dummy_l" in placed and "dummy_r" in placed
+    assert all(name in placed for name in ("pload_p", "sload_n", "stail", "srqb_nb"))
+
+
+def test_ports_are_labelled_in_schematic_order(sky130, tmp_path):
+    text = script_text(record(), sky130, tmp_path)
+    ports = re.findall(r"label (\S+) c (metal\d)\n\s*port make (\d+)", text)
+    assert [name for name, _, _ in ports] == comparator.PORTS
+    assert [int(index) for _, _, index in ports] == list(range(1, 11))
+
+
+def test_one_stage_drops_the_second_stage(sky130, tmp_path):
+    text = script_text(record("one_stage"), sky130, tmp_path)
+    placed = re.findall(r"^\s*identify (\S+)$", text, re.MULTILINE)
+    assert len(placed) == 16 + 2 + 23 + 2
+    assert not any(name.startswith(("sin_", "stail", "sload_")) for name in placed)
+
+
+def test_parallel_load_strips_are_each_drawn(sky130, tmp_path):
+    rec = record()
+    rec["devices"]["pload_p"]["nf"] = 2
+    text = script_text(rec, sky130, tmp_path)
+    placed = re.findall(r"^\s*identify (\S+)$", text, re.MULTILINE)
+    assert {"pload_p_0", "pload_p_1", "pload_n"} <= set(placed)
+    assert "pload_p" not in placed
+
+
+def test_garbled_load_strip_count_is_named(sky130, tmp_path):
+    rec = record()
+    rec["devices"]["sload_n"]["nf"] = "two"
+    with pytest.raises(MearungError, match=r"devices\.sload_n\.nf"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_wide_record_is_wider_than_placeholder(sky130):
+    small = comparator.plan(record(), sky130)
+    wide = comparator.plan(record("wide"), sky130)
+    assert wide.width > small.width and wide.height > small.height
+    assert len(wide.rows["input"].items) == 4 * 6 + 2
+
+
+def test_long_loads_lie_under_the_rows_and_short_ones_stand(sky130):
+    assert comparator.plan(record(), sky130).loads == "columns"
+    wide = comparator.plan(record("wide"), sky130)
+    assert wide.loads == "lanes"
+    standing = comparator.Floorplan(record("wide"), sky130, loads="columns")
+    standing.plan()
+    assert wide.area < standing.area
+
+
+def test_input_units_alternate_and_share_orientation(sky130):
+    row = comparator.plan(record(), sky130).rows["input"]
+    names = [item[0].rsplit("_u", 1)[0] for item in row.items[1:-1]]
+    assert names[:8] == ["pin_p", "pref_n", "pin_n", "pref_p", "pref_p", "pin_n", "pref_n", "pin_p"]
+    shapes = {(mos.finger_width, mos.length, mos.fingers) for _, mos, _, _, _ in row.items}
+    assert shapes == {(5.0, 0.5, 2)}
+
+
+def test_dummies_are_tied_to_avss(sky130):
+    row = comparator.plan(record(), sky130).rows["input"]
+    for name, _, _, gate, stripes in (row.items[0], row.items[-1]):
+        assert gate == "avss" and set(stripes) == {"avss"}
+
+
+# RECORD ERRORS
+
+def test_missing_device_is_named(sky130, tmp_path):
+    rec = record()
+    del rec["devices"]["pin_n"]
+    with pytest.raises(MearungError, match="pin_n"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+@pytest.mark.parametrize("key, value", [("w", "forty"), ("w", -40), ("l", 0), ("nf", 0),
+                                        ("nf", 2.5), ("l", float("nan"))])
+def test_garbled_size_is_named(sky130, tmp_path, key, value):
+    rec = record()
+    rec["devices"]["pref_p"][key] = value
+    with pytest.raises(MearungError, match=rf"devices\.pref_p.*{key}"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_missing_size_key_is_named(sky130, tmp_path):
+    rec = record()
+    del rec["devices"]["ptail_n"]["nf"]
+    with pytest.raises(MearungError, match=r"devices\.ptail_n.*'nf'"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_unequal_input_devices_fail(sky130, tmp_path):
+    rec = record()
+    rec["devices"]["pin_n"]["w"] = 48
+    with pytest.raises(MearungError, match="differ in size"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_bad_stage_count_fails(sky130, tmp_path):
+    rec = record()
+    rec["stages"] = 3
+    with pytest.raises(MearungError, match="stages"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_garbled_record_file_fails(tmp_path):
+    path = tmp_path / "broken.sizing.json"
+    path.write_text('{"cell": "comparator_sky130", "devices": {')
+    with pytest.raises(MearungError, match="not valid JSON"):
+        comparator.load_record(path)
+
+
+# FINGERS AND MODEL BINS
+
+def test_finger_width_at_the_bin_edge_keeps_its_fingers(sky130):
+    size = {"model": sky130.nmos, "w": 0.84, "l": 0.5, "nf": 2}
+    mos = comparator.finger_plan(sky130, "edge", size)
+    assert (mos.fingers, mos.finger_width) == (2, 0.42)
+
+
+def test_finger_width_just_under_the_bins_changes_finger_count(sky130):
+    size = {"model": sky130.nmos, "w": 0.83, "l": 0.5, "nf": 2}
+    mos = comparator.finger_plan(sky130, "under", size)
+    assert (mos.fingers, mos.finger_width) == (1, 0.83)
+
+
+def test_short_gates_are_drawn_as_one_finger(sky130):
+    size = {"model": sky130.pmos, "w": 2.0, "l": 0.15, "nf": 2}
+    mos = comparator.finger_plan(sky130, "short", size)
+    assert (mos.fingers, mos.finger_width) == (1, 2.0)
+
+
+# KIT ERRORS
+
+def test_missing_tech_file_is_named(tmp_path):
+    kit = kit_copy(tmp_path, lambda text: text.replace("sky130A.tech", "missing.tech"))
+    with pytest.raises(MearungError, match=r"missing\.tech"):
+        comparator.build(record(), kit, root=tmp_path / "build")
+
+
+def test_missing_layout_rule_is_named(tmp_path):
+    kit = kit_copy(tmp_path, lambda text: re.sub(r"^track_pitch = .*$", "", text, flags=re.MULTILINE))
+    with pytest.raises(MearungError, match="track_pitch"):
+        comparator.write_script(record(), kit, tmp_path)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(MearungError, match="nokit"):
+        load_kit("nokit")
+
+
+def test_tap_distance_just_under_the_layout_fails(sky130, tmp_path):
+    floorplan = comparator.plan(record(), sky130)
+    farthest = floorplan.tap_reach
+    kit = kit_copy(tmp_path, lambda text: re.sub(r"^tap_distance = .*$", f"tap_distance = {farthest - 0.01:.3f}",
+                                                 text, flags=re.MULTILINE))
+    with pytest.raises(MearungError, match="tap_distance"):
+        comparator.plan(record(), kit)
+    kit = kit_copy(tmp_path, lambda text: re.sub(r"^tap_distance = .*$", f"tap_distance = {farthest + 0.01:.3f}",
+                                                 text, flags=re.MULTILINE))
+    comparator.plan(record(), kit)
+
+
+# COLUMNS
+
+@pytest.mark.parametrize("wanted", [{"a": 5.0, "b": 5.2}, {"b": 5.0, "a": 5.2}])
+def test_columns_keep_their_pitch_in_either_order(wanted):
+    columns = place_columns(wanted, 0.6, 20.0, 0.8)
+    low, high = sorted(columns.values())
+    assert high - low >= 0.8 - 1e-9
+    assert min(wanted, key=wanted.get) == min(columns, key=columns.get)
+
+
+def test_columns_that_do_not_fit_fail():
+    with pytest.raises(MearungError, match="columns do not fit"):
+        place_columns({"a": 1.0, "b": 1.0, "c": 1.0}, 0.6, 1.9, 0.8)
+
+
+# MAGIC
+
+def test_magic_builds_the_placeholder_within_a_minute(sky130, tmp_path):
+    start = time.monotonic()
+    floorplan, gds = comparator.build(record(), sky130, root=tmp_path, timeout=60)
+    assert time.monotonic() - start < 60
+    assert gds.stat().st_size > 10000
+    assert (tmp_path / "mag" / "comparator_sky130.mag").is_file()
+    assert floorplan.area < 1500
+
+
+def read_mag(path):
+    """Rectangles by layer in um, and the generator parameters, of one .mag file."""
+    scale, layer, rects, parameters = 0.01, None, {}, {}
+    for line in path.read_text().splitlines():
+        if line.startswith("magscale"):
+            low, high = map(int, line.split()[1:])
+            scale = 0.01 * low / high
+        elif line.startswith("<< "):
+            layer = line.strip("<> ")
+        elif line.startswith("rect"):
+            rects.setdefault(layer, []).append([int(v) * scale for v in line.split()[1:]])
+        elif line.startswith("string parameters"):
+            words = line.split()[2:]
+            parameters = dict(zip(words[0::2], words[1::2]))
+    return rects, parameters
+
+
+def test_generator_geometry_matches_the_device_model(sky130, tmp_path):
+    comparator.build(record("wide"), sky130, root=tmp_path, timeout=60)
+    checked = 0
+    for path in sorted((tmp_path / "mag").glob("sky130_fd_pr__*fet_01v8_*.mag")):
+        rects, parameters = read_mag(path)
+        polarity = "n" if "nfet" in path.name else "p"
+        mos = Mos(path.stem, polarity, float(parameters["w"]), float(parameters["l"]), int(parameters["nf"]))
+        contacts = sorted((r[0] + r[2]) / 2 for r in rects[f"{polarity}diffc"])
+        assert contacts == pytest.approx(mos.contact_x(), abs=0.003), path.name
+        diff = rects[f"{polarity}diffc"][0]
+        assert diff[3] <= mos.diff_top + 1e-6 and diff[1] >= mos.diff_bottom - 1e-6
+        pads = sorted(((r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for r in rects["polycont"])
+        assert [x for x, _ in pads] == pytest.approx(mos.gate_x(), abs=0.003), path.name
+        assert {round(y, 3) for _, y in pads} == {round(mos.pad_y, 3)}, path.name
+        checked += 1
+    assert checked >= 5
+
+
+def test_magic_error_raises_with_its_log(sky130, tmp_path):
+    script = tmp_path / "broken.tcl"
+    script.write_text('if {[catch {no_such_command} error]} {puts "MEARUNG ERROR: $error"}\nquit -noprompt\n')
+    with pytest.raises(MearungError, match="no_such_command"):
+        run_magic(sky130, script, tmp_path / "broken.log", [tmp_path / "never.gds"], timeout=60)
+
+
+def test_magic_without_output_raises(sky130, tmp_path):
+    script = tmp_path / "quiet.tcl"
+    script.write_text("quit -noprompt\n")
+    with pytest.raises(MearungError, match="never.gds"):
+        run_magic(sky130, script, tmp_path / "quiet.log", [tmp_path / "never.gds"], timeout=60)
