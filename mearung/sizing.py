@@ -693,9 +693,13 @@ def size_comparator(kit_name, spec=None, char_folder=None):
     if not closed:
         lines = "\n".join(f"  latch {item['latch']}: {item['reason']}" for item in outcomes)
         raise MearungError(f"{spec.path}: no latch option closes the comparator budgets for {kit_name}:\n{lines}")
-    record = min(closed, key=lambda item: item[0])[1]
+    record = least_power([record for _, record in closed])
     record.alternatives = outcomes
     return record
+
+
+def least_power(records):
+    return min(records, key=lambda record: record.power["ff_cold"]["total_w"])
 
 
 def write_record(record, folder):
