@@ -28,13 +28,13 @@ GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
 $(CHAR_SKY130): $(VENV)/ready mearung/characterise.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
 	$(PY) -m mearung.characterise sky130
 
-$(SIZING_SKY130): $(CHAR_SKY130) specs/flash5.toml $(wildcard mearung/sizing*.py)
+$(SIZING_SKY130): $(CHAR_SKY130) specs/flash5.toml mearung/sizing.py mearung/resistor.py
 	$(PY) -m mearung.sizing sky130
 
 $(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/netlist.py
 	$(PY) -m mearung.netlist $(SIZING_SKY130)
 
-$(GDS_SKY130): $(SIZING_SKY130) $(wildcard mearung/layout/*.py templates/magic/*)
+$(GDS_SKY130): $(NETLIST_SKY130) mearung/kits/sky130.toml $(wildcard mearung/layout/*.py templates/magic/*)
 	$(PY) -m mearung.layout $(SIZING_SKY130)
 
 sky130: $(NETLIST_SKY130) $(GDS_SKY130)
