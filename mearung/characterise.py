@@ -22,7 +22,6 @@ DIFFUSION_UM = 0.29         # source and drain extension beyond the gate, one co
 
 PROBES = ("id", "gm", "gds", "vdsat", "cgg", "cgd", "cdd", "capbd", "cgdo", "cgso")
 QUANTITIES = ("gm_id", "id_w", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "vgs", "vdsat")
-JOBS_AT_ONCE = 3
 
 
 def default_folder(kit_name):
@@ -86,7 +85,7 @@ def reduce_sweep(path, count):
 
 def build_gmid(kit, kind, corner, folder, work):
     jobs = gmid_jobs(kit, kind, corner, work)
-    run_many(jobs, JOBS_AT_ONCE)
+    run_many(jobs)
     devices = _devices()
     widths = np.array([device["w"] for device in devices])
     shape = (len(LENGTHS_UM), len(WIDTHS_UM), len(VDS_V))

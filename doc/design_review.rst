@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any block was built. We keep
+one row here for each finding, with the case that fails, what the design now
+does about it and the test or run that covers it. A row whose block is not
+built yet says so, and its part stays on the pending list of each sign-off
+configuration until it is.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case and fix
+     - Covered by
+     - State
+   * - 1
+     - Statics search window equals the DNL and INL limits
+     - high
+     - A bisection over plus or minus 0.5 LSB cannot report an error above
+       0.484 LSB, so a threshold 0.8 LSB off passes both rows. The search
+       window becomes plus or minus 1 LSB at 1/16 LSB, widens outward in 1 LSB
+       steps up to 4 LSB, and a comparator that never changes voids the run.
+     - DNL and INL analysis tests with a 2 LSB offset and a stuck comparator,
+       and the narrowed_preamp_input fault at every corner.
+     - Not built yet. The statics bench and its analysis are pending.
+   * - 2
+     - CI time budget does not close
+     - high
+     - 33 statics runs of 160 cycles, with the other benches, need about 250
+       CPU-minutes on schematic comparators, and the extracted front end costs
+       more. The first statics issue measures the cost per cycle on the
+       extracted front end and writes a budget for every CI step with 25%
+       margin.
+     - The CI budget table in the README, and the CPU times in each closing
+       note.
+     - Partly built. The README gives the measured time of the steps that
+       exist now (characterisation, sizing, layout, sign-off of the
+       comparator). The statics cost is not measured yet.
+   * - 3
+     - All 31 latches kick the ladder at once
+     - high
+     - The kick at a mid-ladder tap sums over every tap through up to 128
+       segments, so an ideal ladder peaks at about 1 LSB where a single-tap
+       model gives 0.1 LSB. The ladder is sized from Q_kick, then C_tap with
+       decoupling, then the segment resistance, with the kick modelled through
+       the whole ladder.
+     - The kickback bench, and a prediction test of the kickback peak against
+       it.
+     - Not built yet. The comparator keeps a second gain stage between the
+       latch and the input pairs, which keeps the latch swing off the preamp
+       outputs, but Q_kick is not measured yet.
+   * - 4
+     - Thermometer latch closes on the reset edge
+     - high
+     - An equalised latch sits at the D-latch's switching point at the rising
+       edge, so bits are captured at mid-level and a bubble turns code 15 or 16
+       into 31. The latch precharges both outputs to avdd while clk is high, a
+       NAND set-reset latch holds each decision through reset, and the
+       thermometer D-latches close on the falling edge.
+     - The rom bench's bubble cases and the dynamic bench at every corner.
+     - Comparator side built: comparator_sky130 precharges to avdd and holds
+       q and qb in its set-reset latch. The D-latches and the benches are not
+       built yet.
+   * - 5
+     - One preamp stage gives a gain of about 3 at the slow corners
+     - high
+     - Each output node carries two input currents, so the gain is about
+       (gm/ID) dV / 2, and a latch of 1 by 0.15 um then adds 0.16 LSB of
+       offset. The tool adds a second gain stage, gives the latch its own
+       offset and power shares, and checks gain and saturation at ss_cold,
+       ss_hot and minimum supply.
+     - The sizing record's checks at tt, ss_hot, ff_cold, ss_cold and tt_min,
+       and tests/test_sizing.py. The preamp gain and offset sigma prediction
+       tests are not written yet.
+     - Built for SKY130: resistor loads, two stages, about 4.5 and 3 V/V at tt,
+       and the latch share set by the smallest latch that closes.
+   * - 6
+     - Preamp gain, settling and offset need about 4.4 mW on SKY130
+     - medium
+     - At 2.2 mW each input device gets 9.9 uA, and tau of 1 ns caps the gain
+       below what offset needs. The preamp current follows from
+       gm tau >= A C_out with the input drains, loads and next-stage input
+       counted, and the split is shown closed at ss_hot and ff_cold before any
+       layout.
+     - The sizing record's power split at ss_hot and ff_cold, checked against
+       a hand calculation in tests/test_sizing.py. The power row of the
+       dynamic bench is not built yet.
+     - Built for SKY130. The split closes at about 3.6 mW at ss_hot and
+       4.7 mW at ff_cold, from the sizing run of this issue, with ladder,
+       clock and digital at their allocations.
+   * - 7
+     - A slightly negative SNDR loss fails a lone max
+     - medium
+     - Ripple can move a code in the favourable direction, so the loss reads
+       -0.017 dB on a good design. The dynamic bench lists sndr_loss_db in
+       as_printed, and the FFT tests keep a case whose loss must be positive.
+     - The FFT analysis tests.
+     - Not built yet.
+   * - 8
+     - KLayout LVS on SG13G2 was parked in pending for good
+     - medium
+     - signoff runs neither KLayout LVS nor Magic DRC on SG13G2. A make
+       target runs both on every SG13G2 layout in CI and fails on any error,
+       mismatch, missing report or crash.
+     - CI, and a test that a garbled or missing report fails.
+     - Not built yet. Both stay as rows of the pending list.
+   * - 9
+     - The off-design ROM edge ratio is 3, not 2
+     - low
+     - Halving the pull-up leaves the fall driven by 1.5 I_p and the rise by
+       0.5 I_p. The expected ratio comes from the tool's own edge equation.
+     - The ROM edge prediction test at both points.
+     - Not built yet.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan. Case 2 was checked with the
+shortest ngspice run that shows it. Cases 1 and 3 need benches of the whole
+converter, which are not built yet, so they were checked by calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 24 20
+
+   * - #
+     - Case
+     - What we found
+     - Rule now in the design
+     - State
+   * - 1
+     - SNDR is only tested with a 2.3 MHz input
+     - Holds for the plan. With no sample-and-hold, the preamp poles delay the
+       input. The delay only becomes an error where it differs from one
+       comparator to the next, which a slow record never shows. A preamp pole
+       of 1.67 ns at 47.7 MHz also cuts a full-scale sine to about 14.3 LSB.
+     - The dynamic bench adds a full-scale record of 61 cycles in 128 samples
+       at every corner, and sndr_db is the lower of the two records.
+     - Not built yet. Listed in the pending list under the dynamic bench.
+   * - 2
+     - The preamp tail current has no bias source
+     - Holds. A resistor feeding a diode-connected tail reference, sized for
+       18.5 uA at ss_hot, gives 33.4 uA at ff_cold (1.81 times, resistor
+       spread included) in ngspice, which would put the preamps far over the
+       power row.
+     - The comparator has a vbn port. The sizing requires the bias generator
+       to hold the tail current within plus or minus 15% over the corners,
+       uses +15% in the power split at ff_cold and -15% in the gain,
+       saturation and regeneration checks away from tt.
+     - Still open. The bias generator cell is not built, and is listed in the
+       pending list under the top cell.
+   * - 3
+     - The corner crossing run of the whole converter cannot see wrong codes
+     - Holds for the plan. The kickback bench prints only the tap deviation,
+       so a thermometer latch that closes late at fast and hot passes it.
+     - At each corner crossing the whole converter runs the dynamic bench,
+       with SNDR and power held to their rows.
+     - Not built yet. Listed in the pending list under the corner crossing
+       study.
