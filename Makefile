@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 KITS := sky130
 BUILD := build
 
-.PHONY: all venv sky130 check test signoff clean
+.PHONY: all venv sky130 views check test signoff clean
 
 all: sky130
 
@@ -24,6 +24,7 @@ CHAR_SKY130 := $(BUILD)/char/sky130/pelgrom.json
 SIZING_SKY130 := $(BUILD)/sky130/comparator_sky130.sizing.json
 NETLIST_SKY130 := $(BUILD)/sky130/netlist/comparator_sky130.spice
 GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
+REPORT_SKY130 := $(BUILD)/sky130/sizing-sky130.md
 
 $(CHAR_SKY130): $(VENV)/ready mearung/characterise.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
 	$(PY) -m mearung.characterise sky130
@@ -37,7 +38,14 @@ $(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/net
 $(GDS_SKY130): $(NETLIST_SKY130) mearung/kits/sky130.toml $(wildcard mearung/layout/*.py templates/magic/*)
 	$(PY) -m mearung.layout $(SIZING_SKY130)
 
-sky130: $(NETLIST_SKY130) $(GDS_SKY130)
+$(REPORT_SKY130): $(SIZING_SKY130) mearung/report.py
+	$(PY) -m mearung.report $(SIZING_SKY130) $@
+
+sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130)
+
+# Committed views are copied from the build after a change; signoff compares them
+views: sky130
+	cp $(REPORT_SKY130) doc/sizing-sky130.md
 
 # CHECKS
 test: all

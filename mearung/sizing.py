@@ -287,6 +287,14 @@ class ComparatorSizing:
         self.latch()
         self.logic()
         self.record_first_stage(first, drop1, tau)
+        needed = self.required_gain()
+        record.step("stages", "1 if A1 >= A_min else 2", {"A1": self.gain1, "A_min": needed},
+                    1 if self.gain1 >= needed else 2, "",
+                    "a second gain stage is added when the first alone cannot refer the latch offset "
+                    "below its share")
+        if self.gain1 >= needed:
+            raise MearungError(f"{self.spec.path}: the first stage alone gives A1 = {self.gain1:.3g} against "
+                               f"A_min = {needed:.3g}, and the one-stage comparator is not written yet")
         self.record_second_stage(second, drop2, tau)
         self.offset_total()
         self.regeneration()
@@ -305,16 +313,18 @@ class ComparatorSizing:
             "v_cm", "span/2 + VGS_in + VDSsat_tail + 2 * margin",
             {"span/2": self.span / 2, "VGS_in": vgs_in, "VDSsat_tail": vdsat_tail, "margin": SATURATION_MARGIN_V},
             self.span / 2 + vgs_in + vdsat_tail + 2 * SATURATION_MARGIN_V, "V",
-            "the lowest tap keeps its tail saturated at ss_cold and minimum supply")
-        common_mode = round(common_mode, 2)
+            "the lowest tap keeps its tail saturated at ss_cold and minimum supply, rounded up to 10 mV")
+        common_mode = math.ceil(common_mode * 100 - 1e-9) / 100
         vth_low = vgs_in - 0.1
         out_low = common_mode + self.span / 2 - vth_low + SATURATION_MARGIN_V
-        drop1 = record.step("drop1", "vdd_min - (v_cm + span/2 - VTH + margin)",
+        headroom = record.step("drop1_headroom", "vdd_min - (v_cm + span/2 - VTH + margin)",
                             {"vdd_min": vdd_min, "v_cm": common_mode, "span/2": self.span / 2, "VTH": vth_low,
                              "margin": SATURATION_MARGIN_V},
                             vdd_min - out_low, "V",
                             "load drop of the first stage at the highest tap, input devices saturated")
-        drop1 = min(drop1, DROP_MAX_V)
+        drop1 = record.step("drop1", "min(drop1_headroom, drop_max)",
+                            {"drop1_headroom": headroom, "drop_max": DROP_MAX_V}, min(headroom, DROP_MAX_V), "V",
+                            "more drop buys gain at a proportional cost in tail current, so it is capped")
         drop2 = record.step("drop2", "drop1", {"drop1": drop1}, drop1, "V",
                             "the second stage keeps the first stage's output common mode")
         return common_mode, drop1, drop2
@@ -579,7 +589,7 @@ class ComparatorSizing:
         spread = self.spec.budget["bias_spread"]
         first, second = self.first, self.second
         devices = record.devices
-        gain_needed = self.required_gain()
+        gain_needed = next(step.result for step in record.steps if step.quantity == "A_min")
         for corner_name in CHECK_CORNERS:
             corner = kit.corner(corner_name)
             scale = 1.0 if corner_name == "tt" else 1 - spread
@@ -623,7 +633,7 @@ class ComparatorSizing:
             start = gain1 * gain2 * self.lsb / 16
             record.check(corner_name, "regeneration time at 1/16 LSB",
                          node / gm * math.log((corner.vdd / 2) / start), self.regeneration_limit, "max", "s")
-            record.check(corner_name, "first stage tau", r1 * first["c_out"],
+            record.check(corner_name, "first stage tau, tt budget plus 30%", r1 * first["c_out"],
                          self.spec.budget["preamp_tau_fraction"] * self.half_period * 1.3, "max", "s")
         failed = [check for check in record.checks if not check["passed"]]
         if failed:

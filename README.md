@@ -1,0 +1,89 @@
+# Mearung
+
+Mearung sizes and lays out flash converters on the open SKY130 and SG13G2 kits.
+One specification file (specs/flash5.toml) describes a 5-bit fully differential
+flash ADC at 100 MS/s. The tool characterises the kit's own devices in ngspice,
+sizes every device by written equations, records the reason for each size, and
+writes the SPICE netlist from jinja2 templates and the layout from a Magic Tcl
+script of its own.
+
+The comparator of the SKY130 converter is built so far: characterisation,
+sizing, netlist and layout, with DRC, LVS and extraction in sign-off. Every
+part that is not built yet is a row of signoff/pending.
+
+## Setting up
+
+On a fresh machine, two commands do everything:
+
+```
+make          # virtual environment, characterisation, sizing, netlists and layouts
+make check    # pytest, then signoff run on each sign-off configuration
+```
+
+`make` installs the Python packages of pyproject.toml into `.venv` and writes
+everything else under `build/`. `make check` fails when a test fails or when
+`signoff run` ends in SIGNOFF FAIL.
+
+The project needs these tools on PATH, as the `chip` machines have them:
+
+| Tool | Used for |
+|---|---|
+| python3 (3.11 or newer, with venv) | the tool itself and its tests |
+| ngspice | characterisation and benches, in batch, one thread a run |
+| magic | layout from the generated Tcl scripts |
+| netgen, klayout | called by sign-off |
+| signoff | the sign-off command (`signoff help`) |
+
+The kits are read from `$PDK_ROOT` (`/opt/pdk` by default), sky130A for SKY130.
+A missing model file or Magic technology file stops the flow with an error
+that names the file.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured by
+signoff/flash5_sky130.toml, which includes the locked specification
+signoff/flash5_sky130.limits.toml. Only a run whose last line is SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending, which .ci/run prints at its end.
+
+## Flow
+
+| Step | Command | Output |
+|---|---|---|
+| characterisation | `python -m mearung.characterise sky130` | gm/ID tables at tt, ss_hot, ff_cold and ss_cold, Pelgrom fits, in build/char/sky130 |
+| sizing | `python -m mearung.sizing sky130` | build/sky130/comparator_sky130.sizing.json, every size with its equation, inputs and reason |
+| netlist | `python -m mearung.netlist RECORD` | build/sky130/netlist/comparator_sky130.spice |
+| layout | `python -m mearung.layout RECORD` | build/sky130/gds/comparator_sky130.gds, with the Tcl script in build/sky130/magic |
+
+ngspice runs use one thread each and a fixed seed. They run side by side on
+every core, or on as many as `MEARUNG_JOBS` gives.
+
+## CI
+
+CI runs `.ci/run`, which checks the tools, runs `make check` and prints
+signoff/pending. It assumes the 8-core CI machine and must finish within
+60 minutes there.
+
+| Step | Wall time on 8 cores | CPU time |
+|---|---|---|
+| virtual environment | 25 s | |
+| characterisation | 50 s | 2 min 40 s |
+| sizing, netlist, layout | 15 s | 15 s |
+| pytest | 21 s | |
+| signoff run | | |
+
+The figures come from one run of .ci/run on a clean clone on this issue's
+machine. The statics, dynamic, kickback and rom benches are not built yet, so
+the table holds no simulation of the converter.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| specs/ | the specification file |
+| mearung/ | the Python package: kits, characterisation, sizing, netlists, layout |
+| templates/ | jinja2 templates of SPICE cells, characterisation decks and Magic Tcl |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | pytest tests, tests/cases (inputs written here), tests/fixtures (files from elsewhere), tests/faults (patches) |
+| doc/ | design review table, sizing reports |
+| build/ | everything generated, ignored by git |
