@@ -8,8 +8,8 @@ import pytest
 from mearung import MearungError
 from mearung.kits import Kit, load_kit
 from mearung.layout import comparator
-from mearung.layout.comparator import place_columns
-from mearung.layout.magic import Mos, run_magic
+from mearung.layout.comparator import fold, place_columns, strip_order
+from mearung.layout.magic import Mos, Snake, run_magic
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -86,15 +86,6 @@ def test_wide_record_is_wider_than_placeholder(sky130):
     assert len(wide.rows["input"].items) == 4 * 6 + 2
 
 
-def test_long_loads_lie_under_the_rows_and_short_ones_stand(sky130):
-    assert comparator.plan(record(), sky130).loads == "columns"
-    wide = comparator.plan(record("wide"), sky130)
-    assert wide.loads == "lanes"
-    standing = comparator.Floorplan(record("wide"), sky130, loads="columns")
-    standing.plan()
-    assert wide.area < standing.area
-
-
 def test_input_units_alternate_and_share_orientation(sky130):
     row = comparator.plan(record(), sky130).rows["input"]
     names = [item[0].rsplit("_u", 1)[0] for item in row.items[1:-1]]
@@ -107,6 +98,95 @@ def test_dummies_are_tied_to_avss(sky130):
     row = comparator.plan(record(), sky130).rows["input"]
     for name, _, _, gate, stripes in (row.items[0], row.items[-1]):
         assert gate == "avss" and set(stripes) == {"avss"}
+
+
+# FOLDED LOADS
+
+# lengths that Magic extracted from res_high_po_0p35 snakes of (fingers, finger length)
+@pytest.mark.parametrize("fingers, finger, extracted", [(2, 4.5, 4.97), (2, 8.0, 11.97), (4, 12.5, 46.23),
+                                                        (12, 12.5, 147.27), (16, 12.0, 189.79)])
+def test_snake_length_matches_magic_extraction(fingers, finger, extracted):
+    assert Snake("res", fingers, finger).length == pytest.approx(extracted, abs=0.005)
+
+
+@pytest.mark.parametrize("length", [20.0, 59.22, 94.17])
+@pytest.mark.parametrize("fingers", [2, 6, 10])
+def test_folded_snake_keeps_the_sized_length(length, fingers):
+    snake = Snake.folded("res", length, fingers)
+    assert snake.fingers == fingers
+    # each finger is rounded to 0.01 um
+    assert abs(snake.length - length) <= 0.005 * fingers + 1e-9
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 0])
+def test_odd_finger_count_fails(fingers):
+    with pytest.raises(MearungError, match="even number of fingers"):
+        Snake.folded("res", 40.0, fingers)
+
+
+def test_fold_picks_an_even_count_near_the_target():
+    snake = fold("res", 94.17, 10.0, 4.5)
+    assert snake.fingers == 10 and abs(snake.finger_length - 10.0) < 0.5
+    assert fold("res", 94.17, 1000.0, 4.5).fingers == 2
+
+
+def test_load_just_too_short_to_fold_fails():
+    # two fingers of 4.5 um extract at 4.97 um
+    assert fold("res", 4.99, 4.5, 4.5).finger_length >= 4.5
+    with pytest.raises(MearungError, match="too short to fold"):
+        fold("res", 4.95, 4.5, 4.5)
+
+
+def test_strips_sit_abba_with_the_first_stage_in_the_middle():
+    order = ["sload_n", "pload_n_0", "pload_p_0", "pload_p_1", "pload_n_1", "sload_p"]
+    assert strip_order(["pload_p_0", "pload_p_1", "pload_n_0", "pload_n_1", "sload_p", "sload_n"]) == order
+    assert strip_order(["pload_n_1", "pload_n_0", "pload_p_1", "pload_p_0", "sload_n", "sload_p"]) == order
+    assert strip_order(["pload_p", "pload_n", "sload_p", "sload_n"]) == ["sload_n", "pload_n", "pload_p", "sload_p"]
+
+
+def test_long_loads_fold_into_a_compact_cell(sky130):
+    floorplan = comparator.plan(record("long_loads"), sky130)
+    assert floorplan.area < 2000 and floorplan.height < 50
+    sizes = record("long_loads")["devices"]
+    for instance, snake, _ in floorplan.resistors:
+        device = instance if instance in sizes else instance.rsplit("_", 1)[0]
+        assert snake.length == pytest.approx(sizes[device]["l"], rel=0.001)
+    shapes = {name: (snake.fingers, snake.finger_length) for name, snake, _ in floorplan.resistors}
+    assert len({shapes[f"pload_{side}_{index}"] for side in "pn" for index in "01"}) == 1
+    assert shapes["sload_p"] == shapes["sload_n"]
+
+
+@pytest.mark.parametrize("first, second", [(59.22, 94.17), (94.17, 59.22)])
+def test_loads_of_unequal_length_stay_inside_the_block(sky130, first, second):
+    rec = record()
+    for side in "pn":
+        rec["devices"][f"pload_{side}"]["l"] = first
+        rec["devices"][f"sload_{side}"]["l"] = second
+    floorplan = comparator.plan(rec, sky130)
+    longest = max(snake.finger_length for _, snake, _ in floorplan.resistors)
+    assert floorplan.block_height == longest
+    assert floorplan.block_top - longest >= sky130.rules["rail_height"] + sky130.rules["resistor_margin"] - 1e-9
+    assert floorplan.channels["loads"].y0 >= floorplan.block_top
+
+
+def test_loads_are_drawn_as_flattened_snakes(sky130, tmp_path):
+    text = script_text(record("long_loads"), sky130, tmp_path)
+    assert re.search(r"sky130_fd_pr__res_high_po_0p35 sky130 \{l [\d.]+ m 1 nx 10 guard 0 snake 1\}", text)
+    for name in ("pload_p_0", "pload_n_1", "sload_p"):
+        assert re.search(rf"getcell \S+ 180 child .*\n\s*identify {name}\n\s*flatten -doinplace {name}\n", text)
+
+
+def test_garbled_load_length_is_named(sky130, tmp_path):
+    rec = record("long_loads")
+    rec["devices"]["sload_p"]["l"] = "long"
+    with pytest.raises(MearungError, match=r"devices\.sload_p\.l"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_missing_fold_rule_is_named(tmp_path):
+    kit = kit_copy(tmp_path, lambda text: re.sub(r"^load_finger_min = .*$", "", text, flags=re.MULTILINE))
+    with pytest.raises(MearungError, match="load_finger_min"):
+        comparator.write_script(record(), kit, tmp_path)
 
 
 # RECORD ERRORS

@@ -6,7 +6,7 @@ from pathlib import Path
 from mearung import MearungError
 from mearung.kits import load_kit
 from mearung.layout import bins
-from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Resistor,
+from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Snake,
                                   run_magic, snap)
 from mearung.netlist import comparator_netlist
 
@@ -16,7 +16,7 @@ SHORT_GATE = 0.26                                  # below this, one finger only
 
 RULES = ("tap_distance", "cell_edge", "device_gap", "well_gap", "well_margin", "rail_height",
          "track_width", "track_pitch", "track_clearance", "channel_margin", "column_pitch",
-         "resistor_pitch", "resistor_clearance")
+         "resistor_pitch", "resistor_clearance", "resistor_margin", "load_finger_min")
 
 
 @dataclass(frozen=True)
@@ -34,6 +34,8 @@ class Rules:
     column_pitch: float
     resistor_pitch: float
     resistor_clearance: float
+    resistor_margin: float
+    load_finger_min: float
 
 
 def layout_rules(kit):
@@ -252,11 +254,47 @@ def place_columns(wanted, low, high, pitch):
     return {net: snap(x) for net, x in zip(order, xs)}
 
 
+# LOAD FOLDING
+
+def fold(model, length, target, shortest):
+    """The even finger count that brings a load's fingers nearest to the target length."""
+    fingers = max(2, 2 * round((length + Snake.head_loss) / (2 * target)))
+    snake = Snake.folded(model, length, fingers)
+    while snake.finger_length < shortest and fingers > 2:
+        fingers -= 2
+        snake = Snake.folded(model, length, fingers)
+    if snake.finger_length < shortest:
+        raise MearungError(f"a load of {length} um is too short to fold into fingers "
+                           f"of at least {shortest} um")
+    return snake
+
+
+def strip_order(strips):
+    """Load strips left to right: the stage listed first in the middle, the two sides of each as ABBA."""
+    stages = {}
+    for instance in strips:
+        device = instance if instance.count("_") < 2 else instance.rsplit("_", 1)[0]
+        stage, _, side = device.rpartition("_")
+        stages.setdefault(stage, {}).setdefault(side, []).append(instance)
+    order = []
+    for sides in stages.values():
+        groups = [sorted(names) for _, names in sorted(sides.items())]
+        if len(groups) == 2 and len(groups[0]) == len(groups[1]):
+            sequence = []
+            for index, pair in enumerate(zip(*groups)):
+                sequence += pair if index % 2 == 0 else pair[::-1]
+        else:
+            sequence = [name for group in groups for name in group]
+        half = len(sequence) // 2
+        order = sequence[:half] + order + sequence[half:]
+    return order
+
+
 # FLOORPLAN
 
 class Floorplan:
-    def __init__(self, record, kit, loads="columns"):
-        self.loads = loads       # "columns": upright beside the rows, "lanes": lying under them
+    def __init__(self, record, kit, finger_target=12.0):
+        self.finger_target = finger_target     # wanted finger length of the folded loads
         self.kit = kit
         self.rules = layout_rules(kit)
         self.record = record
@@ -337,23 +375,40 @@ class Floorplan:
                     top, bottom = bottom, top
                 if top != "avdd":
                     raise MearungError(f"devices.{name}: a load resistor needs one end on avdd")
-                self.resistors.append((name, Resistor(model, self._size(name)["l"]), bottom))
+                snake = fold(model, self._size(name)["l"], self.finger_target, self.rules.load_finger_min)
+                self.resistors.append((name, snake, bottom))
             elif model not in (self.kit.nmos, self.kit.pmos):
                 raise MearungError(f"devices.{name}: model {model} has no layout")
+        if not self.resistors:
+            raise MearungError(f"{self.cell}: no load resistor in the netlist")
+        place = {name: index for index, name in enumerate(strip_order([item[0] for item in self.resistors]))}
+        self.resistors.sort(key=lambda item: place[item[0]])
 
     # ROUTING AND STACKING
     def route(self):
         rows = self.rows
+        rules = self.rules
         mos_right = max(row.width for row in rows.values())
         self.mos_right = mos_right
-        rules = self.rules
-        if self.loads == "lanes":
-            load_points = self._lanes()
-        else:
-            res_x0 = mos_right + rules.resistor_clearance
-            self.res_x = [res_x0 + index * rules.resistor_pitch for index in range(len(self.resistors))]
-            self.width = snap((self.res_x[-1] + rules.cell_edge + 0.2) if self.resistors else mos_right)
-            load_points = [Point(net, x) for (_, _, net), x in zip(self.resistors, self.res_x)]
+
+        # folded loads side by side under the input row, heads up
+        lefts, x = [], 0.0
+        for index, (_, snake, _) in enumerate(self.resistors):
+            if index:
+                x += rules.resistor_pitch - Snake.finger_width
+            lefts.append(x)
+            x += snake.width
+        span = x
+        self.width = snap(max(mos_right, span + 2 * rules.resistor_margin))
+        offset = (self.width - span) / 2
+        self.res_x = []
+        load_points = []
+        for (_, snake, net), left in zip(self.resistors, lefts):
+            center = snap(offset + left + snake.width / 2)
+            self.res_x.append(center)
+            low, high = snake.head_x()
+            load_points += [Point("avdd", center + low), Point(net, center + high)]
+        self.block_height = max(snake.finger_length for _, snake, _ in self.resistors)
 
         channels = {}
         for name, row in rows.items():
@@ -379,29 +434,22 @@ class Floorplan:
         for channel in channels.values():
             channel.pack(self.columns)
 
-        # bottom to top: avss rail, load channel, input row, tap rail, core row, avdd rail
+        # bottom to top: avss rail, loads, load channel, input row, tap rail, core row, avdd rail
         self._stack(0.0)
-        if self.resistors and self.loads == "columns":
-            tallest = max(r.half_height for _, r, _ in self.resistors)
-            self.res_y = self.channels["loads"].top + 0.5 + tallest
-            slack = self.res_y + tallest + 0.5 - self.rail_top.y1
-            if slack > 0:
-                # long loads: the spare height goes under the input row, so that
-                # the PMOS devices stay next to their n-well taps
-                self._stack(slack)
+        row = rows["input"]
+        short = rules.resistor_clearance - (row.pad_y - row.drop - self.block_top)
+        if short > 0:
+            self._stack(short)
 
     def _stack(self, slack):
         rows, channels = self.rows, self.channels
         rail = self.rules.rail_height
-        y = rail + self.rules.channel_margin
+        y = rail + self.rules.resistor_margin
         self.rail_bottom = Box(0, 0, self.width, rail)
-        if self.resistors:
-            channels["loads"].y0 = y
-            y += channels["loads"].height
-        if self.loads == "lanes":
-            y += 0.5
-            self.lane_y = [y + (index + 0.5) * self.rules.resistor_pitch for index in range(len(self.resistors))]
-            y += len(self.resistors) * self.rules.resistor_pitch + 0.5
+        self.block_top = y + self.block_height
+        y = self.block_top
+        channels["loads"].y0 = y
+        y += channels["loads"].height
         y += slack
         for name in ("input", "core"):
             row = rows[name]
@@ -430,17 +478,7 @@ class Floorplan:
                 for cx, net in zip(mos.contact_x(), stripes):
                     self._riser_up(x + cx, origin_y + mos.diff_top, net, self.channels[f"{name}_stripes"])
 
-        loads = self.channels["loads"]
-        if self.loads == "lanes":
-            self._draw_lanes(loads)
-        for (instance, resistor, net), x in zip(self.resistors, self.res_x if self.loads == "columns" else []):
-            layout.place(instance, resistor, x, self.res_y)
-            top = resistor.pad(+1).moved(x, self.res_y)
-            bottom = resistor.pad(-1).moved(x, self.res_y)
-            layout.rect("metal1", Box(top.x1, top.y2 - 0.2, top.x2, self.rail_top.y1 + 0.2))
-            ty = loads.track_y(net)
-            layout.rect("metal1", Box(x - RISER / 2, ty - VIA1_PAD / 2, x + RISER / 2, bottom.y1 + 0.2))
-            layout.via1(x, ty)
+        self._draw_loads()
 
         self._tracks()
         self._rails()
@@ -470,47 +508,22 @@ class Floorplan:
                     raise MearungError(f"{self.cell}: {instance} is {nearest} from its tap, "
                                        f"over the kit's tap_distance of {limit} um")
 
-    def _lanes(self):
-        """Loads lying in lanes under the input row, each lane shifted right of the one below."""
-        rules = self.rules
-        self.resistors.sort(key=lambda item: (item[1].length, item[0]))
-        stagger = 2 * Resistor.end_length + 0.6
-        self.lane_x = []
-        points = []
-        reach = []
-        for index, (_, resistor, net) in enumerate(self.resistors):
-            left = rules.cell_edge + index * stagger
-            center = left + resistor.half_height
-            self.lane_x.append(center)
-            ends = resistor.end_centers()
-            points += [Point("avdd", center + ends[0]), Point(net, center + ends[1])]
-            reach.append(left + 2 * resistor.half_height)
-        # a riser dropping from a lane must cross the lower lanes on their bodies
-        for upper, x_upper in enumerate(self.lane_x):
-            for lower in range(upper):
-                resistor, x_lower = self.resistors[lower][1], self.lane_x[lower]
-                pads = [(x_lower + c - Resistor.end_length / 2, x_lower + c + Resistor.end_length / 2)
-                        for c in resistor.end_centers()]
-                for end in self.resistors[upper][1].end_centers():
-                    x = x_upper + end
-                    near = RISER / 2 + 0.3
-                    body = x_lower - resistor.half_height + Resistor.end_length
-                    if any(a - near < x < b + near for a, b in pads) or x - near < body:
-                        raise LanesDoNotFit()
-                    if x + near > x_lower + resistor.half_height - Resistor.end_length:
-                        if x - near < x_lower + resistor.half_height:
-                            raise LanesDoNotFit()
-        self.width = snap(max(self.mos_right, max(reach) + rules.cell_edge))
-        return points
-
-    def _draw_lanes(self, loads):
+    def _draw_loads(self):
+        """Snakes turned heads up, each head strapped to its track in the load channel."""
         layout = self.layout
-        for (instance, resistor, net), x, y in zip(self.resistors, self.lane_x, self.lane_y):
-            layout.place(instance, resistor, x, y, orient=90)
-            for end, end_net in zip(resistor.end_centers(), ("avdd", net)):
+        loads = self.channels["loads"]
+        top = self.block_top
+        for (instance, snake, net), x in zip(self.resistors, self.res_x):
+            # Flattened, so that Magic draws one rpm implant over the neighbouring loads
+            # rather than one for each subcell, whose edges would be 0.08 um apart.
+            layout.place(instance, snake, x, top - snake.finger_length / 2, orient=180, flat=True)
+            for offset, end_net in zip(snake.head_x(), ("avdd", net)):
+                head_x = x + offset
                 ty = loads.track_y(end_net)
-                layout.rect("metal1", Box(x + end - RISER / 2, ty - VIA1_PAD / 2, x + end + RISER / 2, y + 0.1))
-                layout.via1(x + end, ty)
+                for layer, box in snake.head_shapes(head_x, top):
+                    layout.rect(layer, box)
+                layout.rect("metal1", Box(head_x - RISER / 2, top - 0.2, head_x + RISER / 2, ty))
+                layout.via1(head_x, ty)
 
     def _gate(self, mos, x, origin_y, net, channel):
         layout = self.layout
@@ -602,20 +615,25 @@ class Floorplan:
         return self.width * self.height
 
 
-class LanesDoNotFit(Exception):
-    pass
-
-
 def plan(record, kit):
-    """The smaller of the two load arrangements."""
-    best = Floorplan(record, kit, loads="columns")
-    best.plan()
-    lying = Floorplan(record, kit, loads="lanes")
-    try:
-        lying.plan()
-    except LanesDoNotFit:
-        return best
-    return lying if lying.area < best.area else best
+    """The smallest floorplan over the finger lengths that fold the loads differently."""
+    rules = layout_rules(kit)
+    lengths = sorted({size["l"] for size in check_record(record, kit).values() if size["model"] == kit.resistor})
+    targets = {}
+    target = rules.load_finger_min
+    while True:
+        folds = tuple(fold(kit.resistor, length, target, rules.load_finger_min).fingers for length in lengths)
+        targets.setdefault(folds, target)
+        if not lengths or target > max(lengths) + Snake.head_loss:
+            break
+        target += 0.25
+    best = None
+    for target in targets.values():
+        floorplan = Floorplan(record, kit, finger_target=target)
+        floorplan.plan()
+        if best is None or (floorplan.area, floorplan.height) < (best.area, best.height):
+            best = floorplan
+    return best
 
 
 def write_script(record, kit, root="build/sky130"):

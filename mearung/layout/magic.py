@@ -113,34 +113,56 @@ class Mos:
 
 
 @dataclass
-class Resistor:
+class Snake:
+    """A load folded by the res_high_po generator into an even number of fingers."""
     model: str
-    length: float
+    fingers: int
+    finger_length: float
+
+    finger_width = 0.35
+    pitch = 0.83           # finger to finger, with the generator's res_spacing of 0.48
+    head = 2.16            # poly contact inside each outer finger
+
+    # Magic extracts a snake of n fingers as one resistor of n * l - 4.16 + 0.13 * (n - 1) um.
+    # These constants were fitted to extractions of 2 to 16 fingers, 4.5 to 30 um long.
+    head_loss = 4.16
+    bend_gain = 0.13
+
+    @classmethod
+    def folded(cls, model, length, fingers):
+        """The snake of this many fingers that extracts at the given length."""
+        if fingers < 2 or fingers % 2:
+            raise MearungError(f"a folded resistor needs an even number of fingers ({fingers})")
+        finger = (length + cls.head_loss - cls.bend_gain * (fingers - 1)) / fingers
+        return cls(model, fingers, round(finger, 2))
 
     @property
     def gencell(self):
         return self.model
 
     @property
-    def half_height(self):
-        return self.length / 2 + 2.08
+    def length(self):
+        return self.fingers * self.finger_length - self.head_loss + self.bend_gain * (self.fingers - 1)
 
-    end_length = 2.1        # m1 over each end contact, along the resistor
+    @property
+    def width(self):
+        return (self.fingers - 1) * self.pitch + self.finger_width
 
-    def end_centers(self):
-        """centres of the two end pads along the resistor, from its middle"""
-        middle = self.length / 2 + 1.0
-        return (-middle, middle)
+    def head_x(self):
+        """centres of the two outer fingers, from the middle"""
+        half = (self.fingers - 1) * self.pitch / 2
+        return (-half, half)
 
-    def pad(self, end):
-        """m1 over the end contact, end +1 at the top, -1 at the bottom"""
-        inner, outer = self.length / 2 - 0.055, self.length / 2 + 2.05
-        if end > 0:
-            return Box(-0.125, inner, 0.125, outer)
-        return Box(-0.125, -outer, 0.125, -inner)
+    def head_shapes(self, x, top):
+        """Local interconnect, mcon and m1 over the head of the finger at x whose top end is at top."""
+        # The generator leaves these out of a snake, so they are drawn as it draws them
+        # on a straight resistor.
+        return [("locali", Box(x - 0.175, top - self.head, x + 0.175, top)),
+                ("viali", Box(x - 0.095, top - self.head + 0.085, x + 0.095, top - 0.09)),
+                ("metal1", Box(x - 0.125, top - self.head + 0.025, x + 0.125, top - 0.03))]
 
     def parameters(self):
-        return {"l": self.length, "m": 1, "nx": 1, "guard": 0}
+        return {"l": self.finger_length, "m": 1, "nx": self.fingers, "guard": 0, "snake": 1}
 
 
 # SCRIPT WRITER
@@ -152,6 +174,7 @@ class Placement:
     x: float
     y: float
     orient: int = 0
+    flat: bool = False
 
 
 @dataclass
@@ -181,8 +204,8 @@ class Layout:
             self.cells[key] = (f"dev{len(self.cells)}", device.gencell, device.parameters())
         return self.cells[key][0]
 
-    def place(self, name, device, x, y, orient=0):
-        self.placements.append(Placement(name, self.device(device), snap(x), snap(y), orient))
+    def place(self, name, device, x, y, orient=0, flat=False):
+        self.placements.append(Placement(name, self.device(device), snap(x), snap(y), orient, flat))
 
     def label(self, name, layer, box, port=None):
         self.labels.append((name, layer, box, port))
@@ -199,7 +222,7 @@ class Layout:
             gds_path=str(gds_path),
             cells=[(var, gencell, " ".join(f"{k} {v}" for k, v in params.items()))
                    for var, gencell, params in self.cells.values()],
-            placements=[(p.name, p.cell, fmt(p.x), fmt(p.y), p.orient) for p in self.placements],
+            placements=[(p.name, p.cell, fmt(p.x), fmt(p.y), p.orient, p.flat) for p in self.placements],
             shapes=[(layer, fmt(b.x1), fmt(b.y1), fmt(b.x2), fmt(b.y2)) for layer, b in shapes],
             labels=[(name, layer, fmt(b.x1), fmt(b.y1), fmt(b.x2), fmt(b.y2), port)
                     for name, layer, b, port in self.labels],

@@ -14,10 +14,13 @@ if {[catch {
     box values 0 0 0 0
 
     # DEVICES
-{%- for name, var, x, y, orient in placements %}
+{%- for name, var, x, y, orient, flat in placements %}
     box values 0 0 0 0
     getcell $cells({{ var }}){% if orient %} {{ orient }}{% endif %} child 0 0 parent {{ x }}um {{ y }}um
     identify {{ name }}
+{%- if flat %}
+    flatten -doinplace {{ name }}
+{%- endif %}
 {%- endfor %}
 
     # WIRING
