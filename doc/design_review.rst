@@ -79,7 +79,7 @@ Findings of the first review
      - The sizing record's checks at tt, ss_hot, ff_cold, ss_cold and tt_min,
        and tests/test_sizing.py. The preamp gain and offset sigma prediction
        tests are not written yet.
-     - Built for SKY130: resistor loads, two stages, about 4.5 and 3 V/V at tt,
+     - Built for SKY130: resistor loads, two stages of 4.9 and 3.0 V/V at tt,
        and the latch share set by the smallest latch that closes.
    * - 6
      - Preamp gain, settling and offset need about 4.4 mW on SKY130
@@ -92,9 +92,9 @@ Findings of the first review
      - The sizing record's power split at ss_hot and ff_cold, checked against
        a hand calculation in tests/test_sizing.py. The power row of the
        dynamic bench is not built yet.
-     - Built for SKY130. The split closes at about 3.6 mW at ss_hot and
-       4.7 mW at ff_cold, from the sizing run of this issue, with ladder,
-       clock and digital at their allocations.
+     - Built for SKY130. The split closes at 3.58 mW at ss_hot and 4.70 mW at
+       ff_cold (``python -m mearung.sizing sky130``, shown in the sizing
+       report), with ladder, clock and digital at their allocations.
    * - 7
      - A slightly negative SNDR loss fails a lone max
      - medium
@@ -122,9 +122,10 @@ Findings of the first review
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan. Case 2 was checked with the
-shortest ngspice run that shows it. Cases 1 and 3 need benches of the whole
-converter, which are not built yet, so they were checked by calculation only.
+These cases were found by reading the plan. Cases 1 and 2 were checked with
+the shortest ngspice run that shows each at block level, named in the table.
+Case 3 needs benches of the whole converter, which are not built yet, so it
+was checked by reading the plan only.
 
 .. list-table::
    :header-rows: 1
@@ -138,18 +139,24 @@ converter, which are not built yet, so they were checked by calculation only.
    * - 1
      - SNDR is only tested with a 2.3 MHz input
      - Holds for the plan. With no sample-and-hold, the preamp poles delay the
-       input. The delay only becomes an error where it differs from one
-       comparator to the next, which a slow record never shows. A preamp pole
-       of 1.67 ns at 47.7 MHz also cuts a full-scale sine to about 14.3 LSB.
+       input, and only the part of the delay that differs from one comparator
+       to the next is an error. ``python studies/comparator_ramp_delay.py``
+       drives comparator_sky130 at tt with differential ramps through its
+       threshold. The decision follows the crossing by 1.40 to 1.44 ns at
+       0.235 LSB/ns (a 2.34 MHz full-scale sine) and by 1.48 to 1.52 ns at
+       4.8 LSB/ns (47.7 MHz) coming out of saturation. The 0.04 to 0.12 ns
+       difference is 0.2 to 0.6 LSB at the fast slope, against about 0.45 LSB
+       rms that the SNDR row allows, and a slow record never shows it.
      - The dynamic bench adds a full-scale record of 61 cycles in 128 samples
        at every corner, and sndr_db is the lower of the two records.
      - Not built yet. Listed in the pending list under the dynamic bench.
    * - 2
      - The preamp tail current has no bias source
-     - Holds. A resistor feeding a diode-connected tail reference, sized for
-       18.5 uA at ss_hot, gives 33.4 uA at ff_cold (1.81 times, resistor
-       spread included) in ngspice, which would put the preamps far over the
-       power row.
+     - Holds. ``python studies/tail_bias_spread.py`` feeds a diode-connected
+       copy of the first stage tail from a res_high_po_0p35 resistor sized
+       for the design current at ss_hot. ngspice gives 1.35 times that
+       current at tt and 1.81 times at ff_cold, resistor spread included,
+       which would put the preamps far over the power row.
      - The comparator has a vbn port. The sizing requires the bias generator
        to hold the tail current within plus or minus 15% over the corners,
        uses +15% in the power split at ff_cold and -15% in the gain,

@@ -64,6 +64,7 @@ def render(record, source):
 
     bias = record["bias"]
     lines += ["", "## Bias", "",
+              f"The inputs and taps sit at a common mode of {_scaled(bias['common_mode_v'], 'V')}. "
               f"The tails take vbn, {_scaled(bias['vbn_tt_v'], 'V')} at tt for {_scaled(bias['tail_current_a'], 'A')} "
               f"a first stage tail and {_scaled(bias['second_tail_current_a'], 'A')} in the second stage. "
               f"{bias['note'][0].upper()}{bias['note'][1:]}.",

@@ -575,6 +575,7 @@ class ComparatorSizing:
         vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
         self.record.bias = {
             "vbn_tt_v": _round(vbn),
+            "common_mode_v": self.common_mode,
             "tail_current_a": _round(first["tail"]),
             "second_tail_current_a": _round(second["tail"]),
             "spread": self.spec.budget["bias_spread"],

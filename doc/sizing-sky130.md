@@ -86,7 +86,7 @@ Preamp and latch power are estimated from the sized currents and switched capaci
 
 ## Bias
 
-The tails take vbn, 768.7 mV at tt for 20.04 uA a first stage tail and 6.339 uA in the second stage. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
+The inputs and taps sit at a common mode of 1140 mV. The tails take vbn, 768.7 mV at tt for 20.04 uA a first stage tail and 6.339 uA in the second stage. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
 
 ## Checks
 
