@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the converter was reviewed before any block was built. We keep
-one row here for each finding, with the case that fails, what the design now
-does about it and the test or run that covers it. A row whose block is not
-built yet says so, and its part stays on the pending list of each sign-off
-configuration until it is.
+Three reviewers worked through the plan of the converter before any block
+was built. We keep one row here for each finding, with the case that fails,
+what the design now does about it and the test or run that covers it. A row
+whose block is not built yet says so, and its part stays on the pending list
+of each sign-off configuration until it is.
 
 Findings of the first review
 ----------------------------

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from mearung import ROOT, MearungError
+from mearung import ROOT, MearungError, read_json
 
 TEMPLATES = ROOT / "templates"
 
@@ -39,7 +39,6 @@ def write_comparator(record, folder):
 
 def main(argv=None):
     import argparse
-    import json
     import sys
 
     parser = argparse.ArgumentParser(prog="mearung.netlist")
@@ -48,12 +47,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     path = Path(arguments.record)
     try:
-        if not path.is_file():
-            raise MearungError(f"{path}: sizing record not found")
-        try:
-            record = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise MearungError(f"{path}: not valid JSON ({error})") from None
+        record = read_json(path, "sizing record")
         for key in ("cell", "stages", "devices"):
             if key not in record:
                 raise MearungError(f"{path}: missing key '{key}'")

@@ -1,9 +1,8 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
-from mearung import MearungError
+from mearung import MearungError, read_json
 
 UNIT_SCALE = {"V": (1e3, "mV"), "A": (1e6, "uA"), "s": (1e9, "ns"), "W": (1e3, "mW"), "ohm": (1e-3, "kohm")}
 
@@ -94,13 +93,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     path = Path(arguments.record)
     try:
-        if not path.is_file():
-            raise MearungError(f"{path}: sizing record not found")
+        record = read_json(path, "sizing record")
         try:
-            record = json.loads(path.read_text())
             text = render(record, f"the sizing record of {record['cell']}")
-        except json.JSONDecodeError as error:
-            raise MearungError(f"{path}: not valid JSON ({error})") from None
         except (KeyError, TypeError, IndexError, ValueError) as error:
             raise MearungError(f"{path}: garbled sizing record ({error!r})") from None
     except MearungError as error:

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from mearung import ROOT, MearungError
+from mearung import ROOT, MearungError, read_json
 from mearung.kits import load_kit
 from mearung.netlist import render
 from mearung.ngspice import Run, run_many
@@ -50,11 +50,7 @@ class ResistorTable:
         if not path.is_file():
             folder.mkdir(parents=True, exist_ok=True)
             characterise(load_kit(kit_name), folder)
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise MearungError(f"{path}: not valid JSON ({error})") from None
-        return cls(path, data)
+        return cls(path, read_json(path, "resistor table"))
 
     def resistance(self, length, corner="tt"):
         if corner not in self.corners:

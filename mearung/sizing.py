@@ -5,7 +5,7 @@ import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from mearung import ROOT, MearungError
+from mearung import ROOT, MearungError, read_json
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
 from mearung.resistor import ResistorTable
@@ -101,36 +101,28 @@ class Tables:
             self._cache[key] = GmidTable.load(self.kit_name, kind, key[1], self.folder)
         return self._cache[key]
 
-    def gmid_for_density(self, kind, corner, current, w_finger, l, vds):
-        """gm/ID at which a finger of width w_finger carries current; ID/W falls as gm/ID rises."""
+    def gmid_where(self, quantity, target, kind, corner, w_finger, l, vds, unit, scale=1.0):
+        """gm/ID at which a quantity that falls as gm/ID rises (ID/W, VGS) reaches target."""
         table = self.table(kind, corner)
         low, high = table.gmid_range(l, vds, w_finger)
-        density = current / w_finger
-        dense = table.lookup("id_w", low, l, vds, w_finger)
-        sparse = table.lookup("id_w", high, l, vds, w_finger)
-        if not sparse <= density <= dense:
-            raise MearungError(f"{table.path.name}: {density * 1e6:.3g} uA/um at L = {l:g} um is outside "
-                               f"the table ({sparse * 1e6:.3g} to {dense * 1e6:.3g} uA/um)")
+        largest = table.lookup(quantity, low, l, vds, w_finger)
+        smallest = table.lookup(quantity, high, l, vds, w_finger)
+        if not smallest <= target <= largest:
+            raise MearungError(f"{table.path.name}: {quantity} = {target * scale:.4g} {unit} at L = {l:g} um is "
+                               f"outside the table ({smallest * scale:.4g} to {largest * scale:.4g} {unit})")
         for _ in range(40):
             middle = 0.5 * (low + high)
-            if table.lookup("id_w", middle, l, vds, w_finger) > density:
+            if table.lookup(quantity, middle, l, vds, w_finger) > target:
                 low = middle
             else:
                 high = middle
         return 0.5 * (low + high)
 
+    def gmid_for_density(self, kind, corner, current, w_finger, l, vds):
+        return self.gmid_where("id_w", current / w_finger, kind, corner, w_finger, l, vds, "uA/um", 1e6)
+
     def gmid_for_vgs(self, kind, corner, vgs, w_finger, l, vds):
-        table = self.table(kind, corner)
-        low, high = table.gmid_range(l, vds, w_finger)
-        if not table.lookup("vgs", high, l, vds, w_finger) <= vgs <= table.lookup("vgs", low, l, vds, w_finger):
-            raise MearungError(f"{table.path.name}: VGS = {vgs:g} V at L = {l:g} um is outside the table")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if table.lookup("vgs", middle, l, vds, w_finger) > vgs:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        return self.gmid_where("vgs", vgs, kind, corner, w_finger, l, vds, "V")
 
     def operating_point(self, kind, corner, current, w, nf, l, vds):
         """Quantities of a drawn device of nf fingers carrying current at one corner."""
@@ -159,12 +151,7 @@ def _sigma_pair(mismatch, kind, gmid, area):
 
 def load_mismatch(kit_name, folder=None):
     path = Path(folder or ROOT / "build" / "char" / kit_name) / "pelgrom.json"
-    if not path.is_file():
-        raise MearungError(f"{path}: Pelgrom fits not found (run python3 -m mearung.characterise {kit_name})")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MearungError(f"{path}: not valid JSON ({error})") from None
+    data = read_json(path, "Pelgrom fits")
     fits = {}
     for kind in ("nmos", "pmos"):
         try:
