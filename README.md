@@ -64,17 +64,20 @@ CI runs `.ci/run`, which checks the tools, runs `make check` and prints
 signoff/pending. It assumes the 8-core CI machine and must finish within
 60 minutes there.
 
-| Step | Wall time on 8 cores | CPU time |
+| Step | Wall time | CPU time |
 |---|---|---|
-| virtual environment | 25 s | |
-| characterisation | 50 s | 2 min 40 s |
-| sizing, netlist, layout | 15 s | 15 s |
-| pytest | 21 s | |
-| signoff run | | |
+| virtual environment (pip, empty cache) | 32 s | 31 s |
+| characterisation (tables at four corners, mismatch run of 200 instances a size) | 87 s | 173 s |
+| sizing | 13 s | 14 s |
+| netlist, layout and sizing report | 2 s | 2 s |
+| pytest (133 tests) | 36 s | 37 s |
+| signoff run, with both faults | 20 s | 34 s |
+| whole .ci/run on a clean clone | 3 min 21 s | 5 min 6 s |
 
-The figures come from one run of .ci/run on a clean clone on this issue's
-machine. The statics, dynamic, kickback and rom benches are not built yet, so
-the table holds no simulation of the converter.
+The figures come from runs on a clean clone on the 8-core machine of this
+issue (each step timed by `make` of its own target, and one whole `.ci/run`).
+The statics, dynamic, kickback and rom benches are not built yet, so no
+simulation of the converter is in CI so far.
 
 ## Repository
 
