@@ -28,6 +28,8 @@ TAIL_LENGTH_UM = 1.0
 LATCH_LENGTH_UM = 0.15
 GMID_INPUT_MAX = 24.0          # above this the input pair is in weak inversion and slow
 GMID_INPUT_MIN = 14.0          # below this the first stage gives too little gain per current
+GMID_SECOND_MAX = 26.0
+SETTLE_ITERATIONS = 12
 DROP_MAX_V = 0.6
 # Latch input pair and cross-coupled NMOS pair (W, L), smallest first
 LATCH_OPTIONS = (
@@ -196,15 +198,31 @@ class ComparatorSizing:
         self.sigma_os = sigma
 
     # INPUT DEVICES AND FIRST STAGE
+    def _pair_area(self, sigma_pair, gmid):
+        """Gate area of one matched pair whose input-referred sigma is sigma_pair."""
+        fit = self.mismatch["nmos"]
+        return (math.hypot(fit["a_vt_mv_um"] * 1e-3, fit["a_beta_pct_um"] * 1e-2 / gmid) / sigma_pair) ** 2
+
+    def _settle(self, stage, tau, drop, c_out):
+        """Iterate a stage's output capacitance and tail current until they agree."""
+        for _ in range(SETTLE_ITERATIONS):
+            tail = drop * c_out / tau
+            state, new_c_out = stage(tail)
+            converged = abs(new_c_out - c_out) < 0.005 * c_out
+            c_out = new_c_out
+            if converged:
+                break
+        else:
+            raise MearungError(f"{self.spec.path}: the {stage.__name__.replace('_', ' ')} load capacitance did "
+                               f"not settle in {SETTLE_ITERATIONS} steps")
+        state.update(c_out=c_out, resistance=tau / c_out, tail=drop * c_out / tau)
+        return state
+
     def first_stage(self, tau, drop):
         """Size the first stage for settling time tau with a load drop of drop volts."""
-        kit, record = self.kit, self.record
         corner = "tt"
-        gain_needed = None
-        c_out = 60e-15
-        for _ in range(12):
-            resistance = tau / c_out
-            tail = drop / resistance
+
+        def first_stage_input(tail):
             # The length that needs the least tail current wins: a longer gate narrows the device
             # and so its drain capacitance, until it drops into weak inversion.
             best = None
@@ -217,33 +235,22 @@ class ComparatorSizing:
                 if not GMID_INPUT_MIN <= gmid <= GMID_INPUT_MAX:
                     continue
                 load = 2 * (point["cdd"] + point["cgd"])
-                if best is None or load < best[-1]:
-                    best = (l, gmid, w, nf, load)
+                if best is None or load < best[1]:
+                    best = ({"l": l, "w": w, "nf": nf, "gmid": point["gm_id"], "point": point}, load)
             if best is None:
                 raise MearungError(f"{self.spec.path}: no input length in {INPUT_LENGTHS_UM} um meets the "
                                    f"input offset share of {self.share['input'] * 1e3:.3g} mV at "
                                    f"{tail * 1e6:.3g} uA a tail")
-            l, gmid, w, nf, _ = best
-            point = self.tables.operating_point("nmos", corner, tail / 2, w, nf, l, self.vds_input)
-            c_next = self.c_next
-            new_c_out = 2 * (point["cdd"] + point["cgd"]) + c_next + self.resistor.cap(drop / tail) + WIRE_CAP_F
-            if abs(new_c_out - c_out) < 0.005 * c_out:
-                c_out = new_c_out
-                break
-            c_out = new_c_out
-        resistance = tau / c_out
-        tail = drop / resistance
-        return {"l": l, "w": w, "nf": nf, "gmid": point["gm_id"], "tail": tail, "resistance": resistance,
-                "c_out": c_out, "point": point}
+            state, load = best
+            return state, load + self.c_next + self.resistor.cap(drop / tail) + WIRE_CAP_F
+
+        return self._settle(first_stage_input, tau, drop, 60e-15)
 
     def _input_at_length(self, l, current, corner):
         """gm/ID, width and fingers of an input device at length l holding the input offset share."""
-        sigma_pair = self.share["input"] / math.sqrt(2)
         gmid = 20.0
         for _ in range(8):
-            area = (math.sqrt(self.mismatch["nmos"]["a_vt_mv_um"] ** 2 * 1e-6
-                              + (self.mismatch["nmos"]["a_beta_pct_um"] * 1e-2 / gmid) ** 2) / sigma_pair) ** 2
-            nf, w = _fingers(area / l)
+            nf, w = _fingers(self._pair_area(self.share["input"] / math.sqrt(2), gmid) / l)
             gmid = self.tables.gmid_for_density("nmos", corner, current / nf, w / nf, l, self.vds_input)
         return gmid, w, nf
 
@@ -264,12 +271,17 @@ class ComparatorSizing:
         self.common_mode = common_mode
 
         # FIRST STAGE
-        for _ in range(4):
+        # The second stage's input loads the first, so both are sized until that load agrees
+        for _ in range(SETTLE_ITERATIONS):
             first = self.first_stage(tau, drop1)
             second = self.second_stage(tau, drop2, first)
-            if abs(second["c_in"] - self.c_next) < 0.02 * self.c_next:
-                break
+            converged = abs(second["c_in"] - self.c_next) < 0.02 * self.c_next
             self.c_next = second["c_in"]
+            if converged:
+                break
+        else:
+            raise MearungError(f"{self.spec.path}: the second stage input capacitance did not settle in "
+                               f"{SETTLE_ITERATIONS} steps")
         self.first, self.second = first, second
         self.latch()
         self.logic()
@@ -321,44 +333,33 @@ class ComparatorSizing:
         corner = "tt"
         gain1 = first["gmid"] * drop / 2
         sigma_allowed = self.share["latch"] / math.sqrt(2) * gain1
-        latch_point = self.latch_input_estimate()
-        c_out = latch_point + self.resistor.cap(1e5) + WIRE_CAP_F
-        for _ in range(12):
-            resistance = tau / c_out
-            tail = drop / resistance
+        latch_input = self.latch_input_estimate()
+
+        def second_stage_input(tail):
             # One pair here, so it takes the whole allowance; the length with the least input
             # capacitance, Miller part included, wins.
-            chosen = None
+            best = None
             for l in SECOND_LENGTHS_UM:
                 gmid = 20.0
                 try:
                     for _ in range(6):
-                        area = (math.sqrt(self.mismatch["nmos"]["a_vt_mv_um"] ** 2 * 1e-6
-                                          + (self.mismatch["nmos"]["a_beta_pct_um"] * 1e-2 / gmid) ** 2)
-                                / sigma_allowed) ** 2
-                        nf, w = _fingers(max(area / l, self.kit.wmin_um))
+                        nf, w = _fingers(max(self._pair_area(sigma_allowed, gmid) / l, self.kit.wmin_um))
                         gmid = self.tables.gmid_for_density("nmos", corner, tail / 2 / nf, w / nf, l, 0.45)
-                    trial = self.tables.operating_point("nmos", corner, tail / 2, w, nf, l, 0.45)
+                    point = self.tables.operating_point("nmos", corner, tail / 2, w, nf, l, 0.45)
                 except MearungError:
                     continue
-                if gmid > 26:
+                if gmid > GMID_SECOND_MAX:
                     continue
-                c_in = trial["cgg"] + trial["cgd"] * gmid * drop / 2
-                if chosen is None or c_in < chosen[-1]:
-                    chosen = (l, w, nf, gmid, c_in)
-            l, w, nf, gmid, _ = chosen
-            point = self.tables.operating_point("nmos", corner, tail / 2, w, nf, l, 0.45)
-            new_c_out = point["cdd"] + point["cgd"] + latch_point + self.resistor.cap(drop / tail) + WIRE_CAP_F
-            if abs(new_c_out - c_out) < 0.005 * c_out:
-                c_out = new_c_out
-                break
-            c_out = new_c_out
-        resistance = tau / c_out
-        tail = drop / resistance
-        gain2 = gmid * drop / 2
-        c_in = point["cgg"] + point["cgd"] * gain2
-        return {"l": l, "w": w, "nf": nf, "gmid": gmid, "tail": tail, "resistance": resistance,
-                "c_out": c_out, "c_in": c_in, "point": point}
+                c_in = point["cgg"] + point["cgd"] * gmid * drop / 2
+                if best is None or c_in < best["c_in"]:
+                    best = {"l": l, "w": w, "nf": nf, "gmid": gmid, "point": point, "c_in": c_in}
+            if best is None:
+                raise MearungError(f"{self.spec.path}: the second stage cannot meet its offset share of "
+                                   f"{sigma_allowed * 1e3:.3g} mV at {tail * 1e6:.3g} uA")
+            point = best["point"]
+            return best, point["cdd"] + point["cgd"] + latch_input + self.resistor.cap(drop / tail) + WIRE_CAP_F
+
+        return self._settle(second_stage_input, tau, drop, latch_input + self.resistor.cap(1e5) + WIRE_CAP_F)
 
     def latch_input_estimate(self):
         w, l = self._latch_input_size()

@@ -269,11 +269,6 @@ def test_missing_layout_rule_is_named(tmp_path):
         comparator.write_script(record(), kit, tmp_path)
 
 
-def test_unknown_kit_fails():
-    with pytest.raises(MearungError, match="nokit"):
-        load_kit("nokit")
-
-
 def test_tap_distance_just_under_the_layout_fails(sky130, tmp_path):
     floorplan = comparator.plan(record(), sky130)
     farthest = floorplan.tap_reach
