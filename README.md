@@ -70,9 +70,9 @@ signoff/pending. It assumes the 8-core CI machine and must finish within
 | characterisation (tables at four corners, mismatch run of 200 instances a size) | 87 s | 173 s |
 | sizing | 13 s | 14 s |
 | netlist, layout and sizing report | 2 s | 2 s |
-| pytest (133 tests) | 36 s | 37 s |
+| pytest (132 tests) | 36 s | 37 s |
 | signoff run, with both faults | 20 s | 34 s |
-| whole .ci/run on a clean clone | 3 min 21 s | 5 min 6 s |
+| whole .ci/run on a clean clone | 3 min 49 s | 5 min 49 s |
 
 The figures come from runs on a clean clone on the 8-core machine of this
 issue (each step timed by `make` of its own target, and one whole `.ci/run`).
