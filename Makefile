@@ -3,7 +3,6 @@
 PYTHON3 ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-KITS := sky130
 BUILD := build
 
 .PHONY: all venv sky130 views check test signoff clean
@@ -21,6 +20,7 @@ venv: $(VENV)/ready
 
 # SKY130
 CHAR_SKY130 := $(BUILD)/char/sky130/pelgrom.json
+RESISTOR_SKY130 := $(BUILD)/char/sky130/resistor.json
 SIZING_SKY130 := $(BUILD)/sky130/comparator_sky130.sizing.json
 NETLIST_SKY130 := $(BUILD)/sky130/netlist/comparator_sky130.spice
 GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
@@ -29,7 +29,10 @@ REPORT_SKY130 := $(BUILD)/sky130/sizing-sky130.md
 $(CHAR_SKY130): $(VENV)/ready mearung/characterise.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
 	$(PY) -m mearung.characterise sky130
 
-$(SIZING_SKY130): $(CHAR_SKY130) specs/flash5.toml mearung/sizing.py mearung/resistor.py
+$(RESISTOR_SKY130): $(VENV)/ready mearung/resistor.py mearung/kits/sky130.toml templates/spice/char_resistor.sp.j2
+	$(PY) -m mearung.resistor sky130
+
+$(SIZING_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) specs/flash5.toml mearung/sizing.py
 	$(PY) -m mearung.sizing sky130
 
 $(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/netlist.py

@@ -1,4 +1,5 @@
 import json
+import sys
 from pathlib import Path
 
 from mearung import ROOT, MearungError, read_json
@@ -67,3 +68,22 @@ class ResistorTable:
 
     def cap(self, resistance):
         return self.cap_per_um * self.length(resistance)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m mearung.resistor KIT", file=sys.stderr)
+        return 2
+    try:
+        folder = ROOT / "build" / "char" / argv[0]
+        folder.mkdir(parents=True, exist_ok=True)
+        print(characterise(load_kit(argv[0]), folder))
+    except MearungError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

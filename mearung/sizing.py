@@ -21,11 +21,10 @@ DEVICE_GRID_UM = 0.01
 CHECK_CORNERS = {"tt": "tt", "ss_hot": "ss_hot", "ff_cold": "ff_cold", "ss_cold": "ss_cold", "tt_min": "tt"}
 POWER_CORNERS = ("ss_hot", "ff_cold")
 
-# Candidate lengths, searched shortest first
+# Candidate lengths
 INPUT_LENGTHS_UM = (0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0)
 SECOND_LENGTHS_UM = (0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0)
 TAIL_LENGTH_UM = 1.0
-LATCH_LENGTH_UM = 0.15
 GMID_INPUT_MAX = 24.0          # above this the input pair is in weak inversion and slow
 GMID_INPUT_MIN = 14.0          # below this the first stage gives too little gain per current
 GMID_SECOND_MAX = 26.0
@@ -362,12 +361,9 @@ class ComparatorSizing:
         return self._settle(second_stage_input, tau, drop, latch_input + self.resistor.cap(1e5) + WIRE_CAP_F)
 
     def latch_input_estimate(self):
-        w, l = self._latch_input_size()
+        w, l = self.latch_input
         point = self.tables.table("nmos", "tt")
         return point.lookup("cgg_w", 10.0, l, 0.45, w) * w
-
-    def _latch_input_size(self):
-        return self.latch_input
 
     def sigma_latch(self):
         """Latch offset, input pair and cross-coupled NMOS pair added as if both were at the input."""
@@ -379,10 +375,9 @@ class ComparatorSizing:
     # LATCH
     def latch(self):
         kit, record = self.kit, self.record
-        w_in, l_in = self._latch_input_size()
+        w_in, l_in = self.latch_input
         nmos, pmos = kit.nmos, kit.pmos
         devices = record.devices
-        devices["lin_p"] = devices["lin_n"] = None
         self._device("lin_p", nmos, w_in, l_in, "latch input pair, offset referred through both stages")
         self._device("lin_n", nmos, w_in, l_in, "latch input pair, offset referred through both stages")
         self._device("lfoot", nmos, 2 * w_in, kit.lmin_um, "clocked foot carries both input devices")
@@ -624,11 +619,7 @@ class ComparatorSizing:
                          node / gm * math.log((corner.vdd / 2) / start), self.regeneration_limit, "max", "s")
             record.check(corner_name, "first stage tau, tt budget plus 30%", r1 * first["c_out"],
                          self.spec.budget["preamp_tau_fraction"] * self.half_period * 1.3, "max", "s")
-        failed = [check for check in record.checks if not check["passed"]]
-        if failed:
-            lines = "\n".join(f"  {c['corner']}: {c['item']} = {c['value']:.4g} {c['unit']}, "
-                              f"{'at least' if c['sense'] == 'min' else 'at most'} {c['limit']:.4g}" for c in failed)
-            raise MearungError(f"{self.spec.path}: comparator sizing does not close for {self.kit.name}:\n{lines}")
+        self.stop_on_failed("comparator sizing does not close")
 
     def required_gain(self):
         """Total preamp gain that keeps the latch's share of offset within its budget."""
@@ -666,11 +657,14 @@ class ComparatorSizing:
             record.check(corner_name, "preamp power", preamp, spec.power_share["preamp"] * limit, "max", "W")
             record.check(corner_name, "latch power", latch, spec.power_share["latch"] * limit, "max", "W")
             record.check(corner_name, "total power", total, limit, "max", "W")
-        failed = [check for check in record.checks if not check["passed"]]
+        self.stop_on_failed("the power budget does not close")
+
+    def stop_on_failed(self, what):
+        failed = [check for check in self.record.checks if not check["passed"]]
         if failed:
-            lines = "\n".join(f"  {c['corner']}: {c['item']} = {c['value']:.4g} {c['unit']}, limit {c['limit']:.4g}"
-                              for c in failed)
-            raise MearungError(f"{self.spec.path}: the power budget does not close for {kit.name}:\n{lines}")
+            lines = "\n".join(f"  {c['corner']}: {c['item']} = {c['value']:.4g} {c['unit']}, "
+                              f"{'at least' if c['sense'] == 'min' else 'at most'} {c['limit']:.4g}" for c in failed)
+            raise MearungError(f"{self.spec.path}: {what} for {self.kit.name}:\n{lines}")
 
 
 def size_comparator(kit_name, spec=None, char_folder=None):

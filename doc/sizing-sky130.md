@@ -141,4 +141,4 @@ The tool sizes the comparator with each latch option and keeps the one that clos
 | 2, 0.15 | 1, 0.15 | does not close: tt: preamp gain A1 * A2 = 14.49 V/V, at least 19.12 |
 | 3, 0.15 | 1.5, 0.2 | does not close: tt: preamp gain A1 * A2 = 14.14 V/V, at least 14.25 |
 | 4, 0.2 | 2, 0.3 | closes, 4.695 mW at ff_cold |
-| 6, 0.2 | 3, 0.3 | does not close: ff_cold: latch power = 0.0006646 W, limit 0.0006 |
+| 6, 0.2 | 3, 0.3 | does not close: ff_cold: latch power = 0.0006646 W, at most 0.0006 |
