@@ -10,8 +10,8 @@ THRESHOLD_CURRENT_A = 100e-9    # per square, the constant-current threshold
 SWITCHED_GMID = 10.0            # switched devices' capacitances, read as the sizing reads them
 BISECTIONS = 24
 
-WIRING_NODES = ("clkb", "lf", "o2p", "o2p_o2n", "lx", "lx_ly", "lop", "lop_lon")
-PAIRS = {"o2p": ("o2p", "o2n"), "lx": ("lx", "ly"), "lop": ("lop", "lon")}
+WIRING_NODES = ("clkb", "lf", "o1p", "o1p_o1n", "o2p", "o2p_o2n", "lx", "lx_ly", "lop", "lop_lon", "q", "q_qb")
+PAIRS = {"o1p": ("o1p", "o1n"), "o2p": ("o2p", "o2n"), "lx": ("lx", "ly"), "lop": ("lop", "lon"), "q": ("q", "qb")}
 CAPACITOR = re.compile(r"^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -273,9 +273,12 @@ def clock_to_split(devices, tables, corner_name, vdd, latch_common_mode, latch_d
     # The outputs leave avdd together and fall one PMOS threshold, each on its own side's
     # current, so they part by that threshold times the relative current difference.
     built = vth_p * (high - low) / ((high + low) / 2)
-    if not 0 < built < half:
+    if not built > 0:
         raise MearungError(f"the latch input of {latch_difference:.3g} V parts the outputs by {built:.3g} V "
-                           f"as the PMOS pair turns on, outside the regeneration this model ends with")
+                           f"as the PMOS pair turns on, so the latch does not decide")
+    if built >= half:
+        # A large input parts the outputs by half the supply before the PMOS pair turns on
+        terms["t_discharge_out"] = t_out * half / built
     terms["v_start"] = built
 
     # REGENERATION
@@ -288,7 +291,7 @@ def clock_to_split(devices, tables, corner_name, vdd, latch_common_mode, latch_d
     c_node = (cross_n["cdd"] + cross_n["cgg"] + cross_p["cdd"] + cross_p["cgg"] + loads
               + wiring["lop"] + wiring["lop_lon"])
     terms.update(r_on=on_resistance, gm_latch=gm, c_node=c_node, tau=c_node / gm)
-    terms["t_regeneration"] = c_node / gm * math.log(half / built)
+    terms["t_regeneration"] = c_node / gm * max(math.log(half / built), 0.0)
 
     terms["total"] = terms["t_clock"] + terms["t_discharge_x"] + terms["t_discharge_out"] + terms["t_regeneration"]
     return {name: float(value) for name, value in terms.items()}

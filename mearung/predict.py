@@ -26,37 +26,54 @@ def load_resistance(record, resistor, name, corner):
     return resistor.resistance(device["l"], corner) / device["nf"]
 
 
+VDS_RANGE_V = (0.1, 1.5)         # the tables' VDS sweep; a device outside it is read at its end
+
+
+def _inside(vds):
+    return min(max(vds, VDS_RANGE_V[0]), VDS_RANGE_V[1])
+
+
 def _point(tables, device, current, vds_of, corner):
-    """Operating point of a drawn device whose VDS follows from its own VGS."""
+    """Operating point of a drawn device whose VDS follows from its own VGS, and that VDS."""
     vds = 0.45
     for _ in range(OPERATING_ITERATIONS):
-        point = tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], vds)
+        point = tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds))
         vds = vds_of(point["vgs"])
-    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], vds), vds
+    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds)), vds
 
 
-def stage_gains(record, tables, resistor, corner, vdd, tail_scale=1.0, common_mode=None):
-    """Gain and bias of both preamp stages of a sized comparator at one corner.
+def stage_gains(record, tables, resistor, corner, vdd, tail_scale=1.0, common_mode=None, gate=None):
+    """Gain, bias and saturation margins of both preamp stages of a sized comparator at one corner.
 
     Each first-stage output node carries one input device of each pair, so its load carries
     the whole tail current and sees two drains. Each second-stage load carries half its tail.
+    gate is the level of both gates of a balanced first-stage pair, the common mode by default.
     """
     tail1 = _bias(record, "tail_current_a") * tail_scale
     tail2 = _bias(record, "second_tail_current_a") * tail_scale
     common_mode = _bias(record, "common_mode_v") if common_mode is None else common_mode
+    gate = common_mode if gate is None else gate
     r1 = load_resistance(record, resistor, "pload_p", corner)
     r2 = load_resistance(record, resistor, "sload_p", corner)
     out1 = vdd - tail1 * r1
     out2 = vdd - tail2 / 2 * r2
 
-    first, vds1 = _point(tables, _device(record, "pin_p"), tail1 / 2,
-                         lambda vgs: out1 - (common_mode - vgs), corner)
-    second, vds2 = _point(tables, _device(record, "sin_p"), tail2 / 2,
-                          lambda vgs: out2 - (out1 - vgs), corner)
+    first, vds1 = _point(tables, _device(record, "pin_p"), tail1 / 2, lambda vgs: out1 - (gate - vgs), corner)
+    second, vds2 = _point(tables, _device(record, "sin_p"), tail2 / 2, lambda vgs: out2 - (out1 - vgs), corner)
+    source1, source2 = gate - first["vgs"], out1 - second["vgs"]
+    tail_point = _tail(tables, _device(record, "ptail_p"), tail1, source1, corner)
+    stail_point = _tail(tables, _device(record, "stail"), tail2, source2, corner)
     gain1 = first["gm"] / (1 / r1 + 2 * first["gds"])
     gain2 = second["gm"] / (1 / r2 + second["gds"])
     return {"A1": gain1, "A2": gain2, "A": gain1 * gain2, "R1": r1, "R2": r2, "out1": out1, "out2": out2,
-            "vds1": vds1, "vds2": vds2, "first": first, "second": second, "tail1": tail1, "tail2": tail2}
+            "vds1": vds1, "vds2": vds2, "first": first, "second": second, "tail1": tail1, "tail2": tail2,
+            "source1": source1, "source2": source2,
+            "margins": {"tail": source1 - tail_point["vdsat"], "input": vds1 - first["vdsat"],
+                        "second tail": source2 - stail_point["vdsat"], "second input": vds2 - second["vdsat"]}}
+
+
+def _tail(tables, device, current, vds, corner):
+    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds))
 
 
 def pair_sigma(mismatch, kind, gmid, area):
@@ -74,18 +91,31 @@ def resistor_sigma(mismatch, device):
 LATCH_GMID = 10.0        # latch pairs near the split, where their offset counts
 
 
-def latch_sigma(record, mismatch):
-    """Latch offset at its own input: the input pair and the cross-coupled NMOS pair."""
+def latch_sigma(record, mismatch, integration_gain):
+    """Latch offset at its own input.
+
+    The input pair counts whole. The cross-coupled pairs act only once the input pair has
+    parted the outputs, by its integration gain times the input, so their offsets count
+    divided by that gain.
+    """
+    if not integration_gain > 0:
+        raise MearungError(f"latch integration gain must be above zero, not {integration_gain!r}")
     parts = []
-    for name in ("lin_p", "lxn_p"):
+    for name, kind, weight in (("lin_p", "nmos", 1.0), ("lxn_p", "nmos", 1 / integration_gain),
+                               ("lxp_p", "pmos", 1 / integration_gain)):
         device = _device(record, name)
-        parts.append(pair_sigma(mismatch, "nmos", LATCH_GMID, device["w"] * device["l"]))
-    return math.hypot(*parts)
+        parts.append(weight * pair_sigma(mismatch, kind, LATCH_GMID, device["w"] * device["l"]))
+    return math.sqrt(sum(part ** 2 for part in parts))
 
 
-def offset_sigma(record, tables, resistor, mismatch, corner, vdd):
-    """Input-referred offset sigma of the comparator alone, without the ladder's share."""
-    gains = stage_gains(record, tables, resistor, corner, vdd)
+def offset_sigma(record, tables, resistor, mismatch, corner, vdd, tail_scale, input_v):
+    """Input-referred offset sigma of the comparator alone, without the ladder's share.
+
+    The latch's integration gain is read from the timing model at an input of input_v.
+    """
+    gains = stage_gains(record, tables, resistor, corner, vdd, tail_scale)
+    split = latch_timing.clock_to_split(record["devices"], tables, corner, vdd, gains["out2"], gains["A"] * input_v)
+    integration_gain = split["v_start"] / split["latch_difference"]
     pin, sin = _device(record, "pin_p"), _device(record, "sin_p")
     terms = {
         "input": math.sqrt(2) * pair_sigma(mismatch, "nmos", gains["first"]["gm_id"], pin["w"] * pin["l"]),
@@ -95,9 +125,40 @@ def offset_sigma(record, tables, resistor, mismatch, corner, vdd):
                         gains["tail2"] / 2 * gains["R2"] * resistor_sigma(mismatch, _device(record, "sload_p"))
                         / gains["A2"])
     terms["second"] = second / gains["A1"]
-    terms["latch"] = latch_sigma(record, mismatch) / gains["A"]
+    terms["latch"] = latch_sigma(record, mismatch, integration_gain) / gains["A"]
     terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    terms["integration_gain"] = integration_gain
     return terms
+
+
+def _switched(tables, device, kind, corner, vdd, quantity):
+    table = tables.table(kind, corner)
+    return table.lookup(quantity, LATCH_GMID, device["l"], vdd / 2, device["w"] / device["nf"]) * device["w"]
+
+
+def latch_charge(record, tables, resistor, kit, corner, vdd, input_v):
+    """Charge the latch, its clock inverter and its set-reset latch draw from avdd in one cycle.
+
+    The decision is taken to change every cycle. lx and ly fall to avss and are precharged
+    again, one output falls to avss and the other one PMOS threshold, lf is charged back to
+    one threshold below the latch input, clkb rises once, and one set-reset output rises.
+    """
+    gains = stage_gains(record, tables, resistor, corner, vdd)
+    split = latch_timing.clock_to_split(record["devices"], tables, corner, vdd, gains["out2"], gains["A"] * input_v)
+    devices = record["devices"]
+    c_q = kit.wiring["q"] + kit.wiring["q_qb"]
+    for name, kind, quantity in (("srq_pa", "pmos", "cdd_w"), ("srq_pb", "pmos", "cdd_w"), ("srq_na", "nmos", "cdd_w"),
+                                 ("srqb_pb", "pmos", "cgg_w"), ("srqb_nb", "nmos", "cgg_w")):
+        c_q += _switched(tables, _device(record, name), kind, corner, vdd, quantity)
+    charge = {
+        "lx_ly": 2 * split["c_x"] * vdd,
+        "outputs": split["c_out"] * (vdd + split["vth_p"]),
+        "lf": split["c_lf"] * max(gains["out2"] - split["vth_in"], 0.0),
+        "clkb": split["c_clkb"] * vdd,
+        "set_reset": c_q * vdd,
+    }
+    charge["total"] = sum(charge.values())
+    return charge
 
 
 def clock_to_split(record, tables, resistor, corner, vdd, input_v, tail_scale=1.0, wiring=None):

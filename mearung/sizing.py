@@ -8,14 +8,15 @@ from pathlib import Path
 from mearung import ROOT, MearungError, read_json
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
-from mearung import predict
+from mearung import latch_timing, predict
 from mearung.resistor import ResistorTable
 from mearung.spec import load_spec
 
 COMPARATORS = 31
+CHECKED_COMPARATORS = (1, 16, 31)      # both ends of the bank and its middle
 SATURATION_MARGIN_V = 0.05
+LATCH_OVERDRIVE_V = 0.2
 FINGER_MAX_UM = 8.0
-WIRE_CAP_F = 2e-15              # per internal node, before extraction
 DEVICE_GRID_UM = 0.01
 
 # Corners the sizing is checked at, and the table each one reads
@@ -30,6 +31,8 @@ GMID_INPUT_MAX = 24.0          # above this the input pair is in weak inversion 
 GMID_INPUT_MIN = 14.0          # below this the first stage gives too little gain per current
 GMID_SECOND_MAX = 26.0
 SETTLE_ITERATIONS = 12
+HEADROOM_ITERATIONS = 10
+OFFSET_ITERATIONS = 10
 DROP_MAX_V = 0.6
 # Latch input pair and cross-coupled NMOS pair (W, L), smallest first
 LATCH_OPTIONS = (
@@ -145,13 +148,6 @@ def _fingers(w):
     return nf, _snap(w / nf) * nf
 
 
-def _sigma_pair(mismatch, kind, gmid, area):
-    """Input-referred sigma of one matched pair, from threshold and current-factor mismatch."""
-    a_vt = mismatch[kind]["a_vt_mv_um"] * 1e-3
-    a_beta = mismatch[kind]["a_beta_pct_um"] * 1e-2
-    return math.sqrt(a_vt ** 2 + (a_beta / gmid) ** 2) / math.sqrt(area)
-
-
 def load_mismatch(kit_name, folder=None):
     path = Path(folder or ROOT / "build" / "char" / kit_name) / "pelgrom.json"
     data = read_json(path, "Pelgrom fits")
@@ -180,8 +176,9 @@ class ComparatorSizing:
         self.latch_input, self.latch_cross = latch
         self.record = Record(kit=kit_name, cell=f"comparator_{kit_name}")
         self.lsb = spec.lsb_v(kit_name)
+        self.levels = spec.levels
         self.half_period = spec.half_period_s
-        self.span = self.kit_spec.full_scale_vpp / 4       # ladder span, and single-ended input swing
+        self.spread = spec.budget["bias_spread"]
 
     # OFFSET BUDGET
     def offset_budget(self):
@@ -197,6 +194,35 @@ class ComparatorSizing:
                                            sigma * math.sqrt(fraction), "V",
                                            f"offset allowed to the {part}, its share of the variance")
         self.sigma_os = sigma
+        self.allowance = dict(self.share)
+
+    # SWING
+    def swing(self):
+        record, levels = self.record, self.levels
+        full_scale = self.kit_spec.full_scale_vpp
+        self.ladder_span = record.step("ladder_span", "full_scale_vpp / 2", {"full_scale_vpp": full_scale},
+                                       full_scale / 2, "V", "vrefp - vrefn, in 32 equal segments")
+        self.tap_excursion = record.step(
+            "tap_excursion", "(levels / 2 - 1) / levels * ladder_span",
+            {"levels": levels, "ladder_span": self.ladder_span}, (levels / 2 - 1) / levels * self.ladder_span, "V",
+            "taps 1 and 31, which comparators 1 and 31 see, lie this far either side of the common mode")
+        self.input_excursion = record.step(
+            "input_excursion", "full_scale_vpp / 4", {"full_scale_vpp": full_scale}, full_scale / 4, "V",
+            "each input at full scale, a quarter of the differential peak to peak about the common mode")
+
+    def tap(self, index):
+        """Ladder tap voltage, index 0 at vrefn and levels at vrefp."""
+        return self.common_mode - self.ladder_span / 2 + index * self.ladder_span / self.levels
+
+    def gate_levels(self):
+        """Gate level of a balanced input pair at the thresholds of the checked comparators and at full scale."""
+        levels = {}
+        for k in CHECKED_COMPARATORS:
+            levels[f"comparator {k}, pair P at threshold"] = self.tap(self.levels - k)
+            levels[f"comparator {k}, pair N at threshold"] = self.tap(k)
+        levels["full scale, highest input"] = self.common_mode + self.input_excursion
+        levels["full scale, lowest input"] = self.common_mode - self.input_excursion
+        return levels
 
     # INPUT DEVICES AND FIRST STAGE
     def _pair_area(self, sigma_pair, gmid):
@@ -204,10 +230,14 @@ class ComparatorSizing:
         fit = self.mismatch["nmos"]
         return (math.hypot(fit["a_vt_mv_um"] * 1e-3, fit["a_beta_pct_um"] * 1e-2 / gmid) / sigma_pair) ** 2
 
-    def _settle(self, stage, tau, drop, c_out):
-        """Iterate a stage's output capacitance and tail current until they agree."""
+    def _settle(self, stage, tau, drop, c_out, loads_per_tail):
+        """Iterate a stage's output capacitance and tail current until they agree.
+
+        A load that carries one tail drops drop at tail = drop / R; one that carries half a tail
+        needs twice that current for the same drop.
+        """
         for _ in range(SETTLE_ITERATIONS):
-            tail = drop * c_out / tau
+            tail = loads_per_tail * drop * c_out / tau
             state, new_c_out = stage(tail)
             converged = abs(new_c_out - c_out) < 0.005 * c_out
             c_out = new_c_out
@@ -216,8 +246,28 @@ class ComparatorSizing:
         else:
             raise MearungError(f"{self.spec.path}: the {stage.__name__.replace('_', ' ')} load capacitance did "
                                f"not settle in {SETTLE_ITERATIONS} steps")
-        state.update(c_out=c_out, resistance=tau / c_out, tail=drop * c_out / tau)
+        state.update(c_out=c_out, resistance=tau / c_out, tail=loads_per_tail * drop * c_out / tau)
         return state
+
+    def _wiring(self, node):
+        """Wiring of a differential node, the coupling to its twin counted twice."""
+        wiring = self.kit.wiring
+        return wiring[node] + wiring[f"{node}_{node[:-1]}n"]
+
+    def load_plan(self, resistance, area):
+        """Strips of the kit's resistor for one load, as few as give the area, and the capacitance at its
+        output: the kit's model puts half of each strip's body capacitance at each end."""
+        width = self.kit.resistor_width_um
+        strips = 1
+        while strips * width * self.resistor.length(strips * resistance) < area:
+            strips += 1
+        length = self.resistor.length(strips * resistance)
+        return strips, length, strips * self.kit.resistor_cap_f_per_um * length / 2
+
+    def load_area(self, allowance, gain, drop):
+        """Resistor area that keeps the load mismatch, referred to the stage input, within allowance."""
+        sigma_r = allowance * gain / drop
+        return (self.mismatch["resistor"]["a_r_pct_um"] * 1e-2 / sigma_r) ** 2
 
     def first_stage(self, tau, drop):
         """Size the first stage for settling time tau with a load drop of drop volts."""
@@ -240,101 +290,28 @@ class ComparatorSizing:
                     best = ({"l": l, "w": w, "nf": nf, "gmid": point["gm_id"], "point": point}, load)
             if best is None:
                 raise MearungError(f"{self.spec.path}: no input length in {INPUT_LENGTHS_UM} um meets the "
-                                   f"input offset share of {self.share['input'] * 1e3:.3g} mV at "
+                                   f"input offset share of {self.allowance['input'] * 1e3:.3g} mV at "
                                    f"{tail * 1e6:.3g} uA a tail")
             state, load = best
-            return state, load + self.c_next + self.resistor.cap(drop / tail) + WIRE_CAP_F
+            area = self.load_area(self.allowance["load"], state["gmid"] * drop / 2, drop)
+            state["strips"], state["strip_length"], c_load = self.load_plan(drop / tail, area)
+            return state, load + self.c_next + c_load + self._wiring("o1p")
 
-        return self._settle(first_stage_input, tau, drop, 60e-15)
+        return self._settle(first_stage_input, tau, drop, 60e-15, 1)
 
     def _input_at_length(self, l, current, corner):
         """gm/ID, width and fingers of an input device at length l holding the input offset share."""
         gmid = 20.0
         for _ in range(8):
-            nf, w = _fingers(self._pair_area(self.share["input"] / math.sqrt(2), gmid) / l)
+            nf, w = _fingers(self._pair_area(self.allowance["input"] / math.sqrt(2), gmid) / l)
             gmid = self.tables.gmid_for_density("nmos", corner, current / nf, w / nf, l, self.vds_input)
         return gmid, w, nf
-
-    def size(self):
-        spec, kit, record = self.spec, self.kit, self.record
-        self.offset_budget()
-        vdd_min = self.kit_spec.supply_min_v
-
-        tau = record.step("tau", "preamp_tau_fraction * T/2",
-                          {"preamp_tau_fraction": spec.budget["preamp_tau_fraction"], "T/2": self.half_period},
-                          spec.budget["preamp_tau_fraction"] * self.half_period, "s",
-                          "the preamp output settles within a third of the half period")
-
-        # Common mode and load drops come from headroom at the slow corners and minimum supply
-        self.vds_input = 0.45
-        self.c_next = 20e-15
-        common_mode, drop1, drop2 = self.headroom(vdd_min)
-        self.common_mode = common_mode
-
-        # FIRST STAGE
-        # The second stage's input loads the first, so both are sized until that load agrees
-        for _ in range(SETTLE_ITERATIONS):
-            first = self.first_stage(tau, drop1)
-            second = self.second_stage(tau, drop2, first)
-            converged = abs(second["c_in"] - self.c_next) < 0.02 * self.c_next
-            self.c_next = second["c_in"]
-            if converged:
-                break
-        else:
-            raise MearungError(f"{self.spec.path}: the second stage input capacitance did not settle in "
-                               f"{SETTLE_ITERATIONS} steps")
-        self.first, self.second = first, second
-        self.latch()
-        self.logic()
-        self.record_first_stage(first, drop1, tau)
-        needed = self.required_gain()
-        record.step("stages", "1 if A1 >= A_min else 2", {"A1": self.gain1, "A_min": needed},
-                    1 if self.gain1 >= needed else 2, "",
-                    "a second gain stage is added when the first alone cannot refer the latch offset "
-                    "below its share")
-        if self.gain1 >= needed:
-            raise MearungError(f"{self.spec.path}: the first stage alone gives A1 = {self.gain1:.3g} against "
-                               f"A_min = {needed:.3g}, and the one-stage comparator is not written yet")
-        self.record_second_stage(second, drop2, tau)
-        self.offset_total()
-        self.tails()
-        self.regeneration()
-        self.check_corners()
-        self.power()
-        self.predict()
-        return self.record
-
-    def headroom(self, vdd_min):
-        """Input common mode and load drops that keep every input and tail device saturated."""
-        record = self.record
-        corner = "ss_cold"
-        vgs_in = self.tables.table("nmos", corner).lookup("vgs", 18.0, 0.5, 0.45, 4.0)
-        vdsat_tail = self.tables.table("nmos", corner).lookup("vdsat", 10.0, TAIL_LENGTH_UM, 0.2, 4.0)
-        common_mode = record.step(
-            "v_cm", "span/2 + VGS_in + VDSsat_tail + 2 * margin",
-            {"span/2": self.span / 2, "VGS_in": vgs_in, "VDSsat_tail": vdsat_tail, "margin": SATURATION_MARGIN_V},
-            self.span / 2 + vgs_in + vdsat_tail + 2 * SATURATION_MARGIN_V, "V",
-            "the lowest tap keeps its tail saturated at ss_cold and minimum supply, rounded up to 10 mV")
-        common_mode = math.ceil(common_mode * 100 - 1e-9) / 100
-        vth_low = vgs_in - 0.1
-        out_low = common_mode + self.span / 2 - vth_low + SATURATION_MARGIN_V
-        headroom = record.step("drop1_headroom", "vdd_min - (v_cm + span/2 - VTH + margin)",
-                            {"vdd_min": vdd_min, "v_cm": common_mode, "span/2": self.span / 2, "VTH": vth_low,
-                             "margin": SATURATION_MARGIN_V},
-                            vdd_min - out_low, "V",
-                            "load drop of the first stage at the highest tap, input devices saturated")
-        drop1 = record.step("drop1", "min(drop1_headroom, drop_max)",
-                            {"drop1_headroom": headroom, "drop_max": DROP_MAX_V}, min(headroom, DROP_MAX_V), "V",
-                            "more drop buys gain at a proportional cost in tail current, so it is capped")
-        drop2 = record.step("drop2", "drop1", {"drop1": drop1}, drop1, "V",
-                            "the second stage keeps the first stage's output common mode")
-        return common_mode, drop1, drop2
 
     # SECOND STAGE
     def second_stage(self, tau, drop, first):
         corner = "tt"
         gain1 = first["gmid"] * drop / 2
-        sigma_allowed = self.share["latch"] / math.sqrt(2) * gain1
+        sigma_allowed = self.allowance["latch"] / math.sqrt(2) * gain1
         latch_input = self.latch_input_estimate()
 
         def second_stage_input(tail):
@@ -352,42 +329,38 @@ class ComparatorSizing:
                     continue
                 if gmid > GMID_SECOND_MAX:
                     continue
-                c_in = point["cgg"] + point["cgd"] * gmid * drop / 2
+                c_in = point["cgg"] + point["cgd"] * gmid * drop
                 if best is None or c_in < best["c_in"]:
                     best = {"l": l, "w": w, "nf": nf, "gmid": gmid, "point": point, "c_in": c_in}
             if best is None:
                 raise MearungError(f"{self.spec.path}: the second stage cannot meet its offset share of "
                                    f"{sigma_allowed * 1e3:.3g} mV at {tail * 1e6:.3g} uA")
             point = best["point"]
-            return best, point["cdd"] + point["cgd"] + latch_input + self.resistor.cap(drop / tail) + WIRE_CAP_F
+            area = self.load_area(self.allowance["latch"] * gain1, best["gmid"] * drop, drop)
+            best["strips"], best["strip_length"], c_load = self.load_plan(2 * drop / tail, area)
+            return best, point["cdd"] + point["cgd"] + latch_input + c_load + self._wiring("o2p")
 
-        return self._settle(second_stage_input, tau, drop, latch_input + self.resistor.cap(1e5) + WIRE_CAP_F)
+        return self._settle(second_stage_input, tau, drop, latch_input + 10e-15, 2)
 
     def latch_input_estimate(self):
         w, l = self.latch_input
         point = self.tables.table("nmos", "tt")
         return point.lookup("cgg_w", 10.0, l, 0.45, w) * w
 
-    def sigma_latch(self):
-        """Latch offset, input pair and cross-coupled NMOS pair added as if both were at the input."""
-        w_in, l_in = self.latch_input
-        w_cross, l_cross = self.latch_cross
-        return math.hypot(_sigma_pair(self.mismatch, "nmos", 10.0, w_in * l_in),
-                          _sigma_pair(self.mismatch, "nmos", 10.0, w_cross * l_cross))
-
     # LATCH
     def latch(self):
-        kit, record = self.kit, self.record
+        kit = self.kit
         w_in, l_in = self.latch_input
         nmos, pmos = kit.nmos, kit.pmos
-        devices = record.devices
         self._device("lin_p", nmos, w_in, l_in, "latch input pair, offset referred through both stages")
         self._device("lin_n", nmos, w_in, l_in, "latch input pair, offset referred through both stages")
         self._device("lfoot", nmos, 2 * w_in, kit.lmin_um, "clocked foot carries both input devices")
         for name in ("lxn_p", "lxn_n"):
             self._device(name, nmos, *self.latch_cross, "cross-coupled NMOS, sized with the input pair for offset")
         for name in ("lxp_p", "lxp_n"):
-            self._device(name, pmos, 1.0, kit.lmin_um, "cross-coupled PMOS, regeneration gm")
+            self._device(name, pmos, *self.latch_cross,
+                         "cross-coupled PMOS, as large as the NMOS pair, whose offset it matches after the "
+                         "latch's own integration gain")
         for name in ("lpre_op", "lpre_on", "lpre_x", "lpre_y"):
             self._device(name, pmos, kit.wmin_um * 2, kit.lmin_um, "precharge to avdd while clk is high")
 
@@ -406,97 +379,211 @@ class ComparatorSizing:
             nf, w = _fingers(w)
         self.record.devices[name] = {"model": model, "w": _snap(w), "l": _snap(l), "nf": nf, "reason": reason}
 
-    def record_first_stage(self, first, drop, tau):
-        record, kit = self.record, self.kit
-        w, l, nf = first["w"], first["l"], first["nf"]
-        area = w * l
-        record.step("WL_in", "2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2",
-                    {"A_VT": self.mismatch["nmos"]["a_vt_mv_um"] * 1e-3,
-                     "A_beta": self.mismatch["nmos"]["a_beta_pct_um"] * 1e-2,
-                     "gm_ID": first["gmid"], "sigma_input": self.share["input"]}, area, "um2",
-                    "four input devices form two pairs, each adding its own variance")
-        record.step("R_load1", "tau / C_out1", {"tau": tau, "C_out1": first["c_out"]}, first["resistance"], "ohm",
-                    "the first stage output settles with tau; C_out1 holds both input drains, "
-                    "the load and the second stage input")
-        record.step("I_tail1", "drop1 / R_load1", {"drop1": drop, "R_load1": first["resistance"]}, first["tail"], "A",
-                    "each output node carries both half-tails, so its drop is one tail current times R")
-        gain = record.step("A1", "gm_in * R_load1", {"gm_in": first["point"]["gm"], "R_load1": first["resistance"]},
-                           first["point"]["gm"] * first["resistance"], "V/V", "first stage gain at tt")
-        self.gain1 = gain
-        for name in ("pin_p", "pref_p", "pin_n", "pref_n"):
-            self._device(name, kit.nmos, w, l, f"input pair, W*L = {area:.3g} um2 for the input offset share, "
-                         f"gm/ID = {first['gmid']:.3g} /V", nf=nf)
-        sigma_r = record.step("sigma_R1", "sigma_load * A1 / drop1",
-                              {"sigma_load": self.share["load"], "A1": gain, "drop1": drop},
-                              self.share["load"] * gain / drop, "",
-                              "relative mismatch the two first stage loads may show")
-        area = record.step("WL_R1", "(A_R / sigma_R1)^2",
-                           {"A_R": self.mismatch["resistor"]["a_r_pct_um"] * 1e-2, "sigma_R1": sigma_r},
-                           (self.mismatch["resistor"]["a_r_pct_um"] * 1e-2 / sigma_r) ** 2, "um2",
-                           "resistor area for the load share, drawn as parallel strips")
-        for name in ("pload_p", "pload_n"):
-            self._resistor(name, first["resistance"], "first stage load, R = tau / C_out1", area)
+    def _resistor(self, name, strips, length, resistance, reason):
+        self.record.devices[name] = {"model": self.kit.resistor, "w": self.kit.resistor_width_um, "l": _snap(length),
+                                     "nf": strips, "reason": f"{reason}, {resistance / 1e3:.3g} kohm in {strips} "
+                                                             f"parallel strip{'s' if strips > 1 else ''}"}
 
-    def record_second_stage(self, second, drop, tau):
-        record, kit = self.record, self.kit
-        record.step("R_load2", "tau / C_out2", {"tau": tau, "C_out2": second["c_out"]}, second["resistance"],
-                    "ohm", "the second stage settles with the same tau into the latch input")
-        record.step("I_tail2", "drop2 / R_load2", {"drop2": drop, "R_load2": second["resistance"]},
-                    second["tail"], "A", "one tail feeds both loads of the second stage")
-        self.gain2 = record.step("A2", "gm_2 * R_load2",
-                                 {"gm_2": second["point"]["gm"], "R_load2": second["resistance"]},
-                                 second["point"]["gm"] * second["resistance"], "V/V", "second stage gain at tt")
-        for name in ("sin_p", "sin_n"):
-            self._device(name, kit.nmos, second["w"], second["l"],
-                         f"second stage pair, sized for the latch offset share referred through A1, "
-                         f"gm/ID = {second['gmid']:.3g} /V", nf=second["nf"])
-        for name in ("sload_p", "sload_n"):
-            self._resistor(name, second["resistance"], "second stage load, R = tau / C_out2")
+    # TAILS
+    def tails(self):
+        kit = self.kit
+        first, second = self.first, self.second
+        table = self.tables.table("nmos", "tt")
+        for name, current in (("ptail_p", first["tail"]), ("ptail_n", first["tail"]), ("stail", second["tail"])):
+            w = current / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
+            self._device(name, kit.nmos, max(w, kit.wmin_um), TAIL_LENGTH_UM,
+                         f"tail at gm/ID = 10 /V for {current * 1e6:.3g} uA, L = 1 um for output resistance")
+        tail_w = self.record.devices["ptail_p"]["w"]
+        vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
+        self.record.bias = {
+            "vbn_tt_v": _round(vbn),
+            "common_mode_v": self.common_mode,
+            "latch_common_mode_v": _round(self.kit.corner("tt").vdd - self.drop),
+            "tail_current_a": _round(first["tail"]),
+            "second_tail_current_a": _round(second["tail"]),
+            "spread": self.spread,
+            "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
+                    f"+-{self.spread * 100:.0f}% of the design value over the corners",
+            "reference_width_um": _round(tail_w),
+        }
 
-    def _resistor(self, name, resistance, reason, area=0.0):
-        """Parallel strips of the kit's resistor, as few as give the area asked for."""
-        width = self.kit.resistor_width_um
-        strips = 1
-        while strips * width * self.resistor.length(strips * resistance) < area:
-            strips += 1
-        length = self.resistor.length(strips * resistance)
-        self.record.devices[name] = {"model": self.kit.resistor, "w": width, "l": _snap(length), "nf": strips,
-                                     "reason": f"{reason}, {resistance / 1e3:.3g} kohm in {strips} "
-                                               f"parallel strip{'s' if strips > 1 else ''}"}
-
-    def _resistor_area(self, name):
-        device = self.record.devices[name]
-        return device["w"] * device["l"] * device["nf"]
-
-    # OFFSET CLOSURE
-    def offset_total(self):
-        record, first, second = self.record, self.first, self.second
-        mismatch = self.mismatch
-        sigma_input = math.sqrt(2) * _sigma_pair(mismatch, "nmos", first["gmid"], first["w"] * first["l"])
-        sigma_r1 = mismatch["resistor"]["a_r_pct_um"] * 1e-2 / math.sqrt(self._resistor_area("pload_p"))
-        drop = first["tail"] * first["resistance"]
-        sigma_load = drop * sigma_r1 / self.gain1
-        sigma_second = _sigma_pair(mismatch, "nmos", second["gmid"], second["w"] * second["l"])
-        sigma_r2 = mismatch["resistor"]["a_r_pct_um"] * 1e-2 / math.sqrt(self._resistor_area("sload_p"))
-        sigma_second = math.hypot(sigma_second, second["tail"] * second["resistance"] * sigma_r2 / self.gain2)
-        sigma_latch = self.sigma_latch()
-        referred = math.hypot(sigma_second / self.gain1, sigma_latch / (self.gain1 * self.gain2))
-        total = record.step(
-            "sigma_os_predicted",
-            "sqrt(sigma_input^2 + sigma_load^2 + (sigma_second / A1)^2 + (sigma_latch / (A1 * A2))^2 "
-            "+ sigma_ladder^2)",
-            {"sigma_input": sigma_input, "sigma_load": sigma_load, "sigma_second": sigma_second,
-             "sigma_latch": sigma_latch, "A1": self.gain1, "A2": self.gain2, "sigma_ladder": self.share["ladder"]},
-            math.sqrt(sigma_input ** 2 + sigma_load ** 2 + referred ** 2 + self.share["ladder"] ** 2), "V",
-            "input-referred offset sigma, ladder share included at its full allowance")
-        self.sigma_predicted = total
-        record.check("tt", "offset sigma", total, self.sigma_os, "max", "V")
-
-    # REGENERATION
     def drawn(self):
         record = self.record
         return {"cell": record.cell, "devices": record.devices, "bias": record.bias}
 
+    # HEADROOM
+    def headroom(self):
+        """Common mode and drop the sized devices need at every check corner, the tails at 1 + spread.
+
+        The lowest input keeps the first-stage tail saturated, which sets the common mode. The
+        highest input keeps the input devices saturated and the lowest first-stage output keeps
+        the second tail saturated, which set the drop. The drop is stated at tt and grows at a
+        corner with the tail current and the load resistance.
+        """
+        drawn, scale = self.drawn(), 1 + self.spread
+        common_mode, drop = self.common_mode, math.inf
+        for corner_name in CHECK_CORNERS:
+            vdd = self.kit.corner(corner_name).vdd
+            low = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, scale,
+                                      gate=self.common_mode - self.input_excursion)
+            high = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, scale,
+                                       gate=self.common_mode + self.input_excursion)
+            common_mode = max(common_mode, self.common_mode + SATURATION_MARGIN_V - low["margins"]["tail"])
+            slack = min(high["margins"]["input"], high["margins"]["second tail"]) - SATURATION_MARGIN_V
+            growth = scale * self.resistor.resistance(100.0, corner_name) / self.resistor.resistance(100.0, "tt")
+            drop = min(drop, self.drop + slack / growth)
+        return math.ceil(common_mode * 100 - 1e-9) / 100, min(drop, DROP_MAX_V)
+
+    def size_for_headroom(self, tau):
+        """Size both stages at a common mode and drop until the headroom they need agrees."""
+        vdd_min = self.kit_spec.supply_min_v
+        table = self.tables.table("nmos", "ss_cold")
+        self.common_mode = math.ceil((self.input_excursion + table.lookup("vgs", 18.0, 0.5, 0.45, 4.0)
+                                      + table.lookup("vdsat", 10.0, TAIL_LENGTH_UM, 0.2, 4.0)
+                                      + 2 * SATURATION_MARGIN_V) * 100) / 100
+        self.drop = min(DROP_MAX_V, vdd_min - (self.common_mode + self.input_excursion
+                                               - table.lookup("vgs", 1.0, 0.5, 0.45, 4.0) + SATURATION_MARGIN_V))
+        for _ in range(HEADROOM_ITERATIONS):
+            self.vds_input = max(0.2, self.kit.corner("tt").vdd - self.drop - self.common_mode + 0.7)
+            self.size_stages(tau)
+            common_mode, drop = self.headroom()
+            if drop <= 0:
+                raise MearungError(f"{self.spec.path}: no load drop keeps the input devices and the second tail "
+                                   f"saturated at a common mode of {common_mode:.3g} V")
+            if common_mode == self.common_mode and abs(drop - self.drop) < 0.002:
+                return
+            self.common_mode, self.drop = common_mode, min(drop, self.drop) if common_mode > self.common_mode else drop
+        raise MearungError(f"{self.spec.path}: the common mode and load drop did not settle in "
+                           f"{HEADROOM_ITERATIONS} steps")
+
+    def size_stages(self, tau):
+        """Both stages, the second stage's input loading the first, then the latch and tails."""
+        self.c_next = 20e-15
+        for _ in range(SETTLE_ITERATIONS):
+            first = self.first_stage(tau, self.drop)
+            second = self.second_stage(tau, self.drop, first)
+            converged = abs(second["c_in"] - self.c_next) < 0.02 * self.c_next
+            if converged:
+                break
+
+            # Half steps, because a change of input length can swing the load back and forth
+            self.c_next = 0.5 * (self.c_next + second["c_in"])
+        else:
+            raise MearungError(f"{self.spec.path}: the second stage input capacitance did not settle in "
+                               f"{SETTLE_ITERATIONS} steps")
+        self.first, self.second = first, second
+        self.place_devices()
+        self.tails()
+
+    def place_devices(self):
+        kit, first, second = self.kit, self.first, self.second
+        self.latch()
+        self.logic()
+        for name in ("pin_p", "pref_p", "pin_n", "pref_n"):
+            self._device(name, kit.nmos, first["w"], first["l"],
+                         f"input pair, W*L = {first['w'] * first['l']:.3g} um2 for the input offset share, "
+                         f"gm/ID = {first['gmid']:.3g} /V", nf=first["nf"])
+        for name in ("sin_p", "sin_n"):
+            self._device(name, kit.nmos, second["w"], second["l"],
+                         f"second stage pair, sized for the latch offset share referred through A1, "
+                         f"gm/ID = {second['gmid']:.3g} /V", nf=second["nf"])
+        for name in ("pload_p", "pload_n"):
+            self._resistor(name, first["strips"], first["strip_length"], first["resistance"],
+                           "first stage load, R = tau / C_out1")
+        for name in ("sload_p", "sload_n"):
+            self._resistor(name, second["strips"], second["strip_length"], second["resistance"],
+                           "second stage load, R = tau / C_out2")
+
+    # OFFSET CLOSURE
+    def offsets(self):
+        """Predicted offset sigma at every check corner, the tails at 1 - spread, ladder share included."""
+        drawn, ladder = self.drawn(), self.share["ladder"]
+        result = {}
+        for corner_name in CHECK_CORNERS:
+            terms = predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, corner_name,
+                                         self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
+            terms["with_ladder"] = math.hypot(terms["total"], ladder)
+            result[corner_name] = terms
+        return result
+
+    def size(self):
+        spec, record = self.spec, self.record
+        self.offset_budget()
+        self.swing()
+        tau = record.step("tau", "preamp_tau_fraction * T/2",
+                          {"preamp_tau_fraction": spec.budget["preamp_tau_fraction"], "T/2": self.half_period},
+                          spec.budget["preamp_tau_fraction"] * self.half_period, "s",
+                          "each preamp stage settles with tau, a third of the half period")
+
+        # Offset closes at the worst corner: the comparator's own allowances shrink together
+        for _ in range(OFFSET_ITERATIONS):
+            self.size_for_headroom(tau)
+            offsets = self.offsets()
+            worst = max(offsets, key=lambda name: offsets[name]["with_ladder"])
+            if offsets[worst]["with_ladder"] <= self.sigma_os:
+                break
+            own = math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)
+            scale = 0.98 * own / offsets[worst]["total"]
+            for part in ("input", "load", "latch"):
+                self.allowance[part] *= scale
+        self.record_sizing(tau, offsets)
+        self.regeneration()
+        self.check_corners(offsets)
+        self.power()
+        self.predict()
+        return self.record
+
+    def record_sizing(self, tau, offsets):
+        record, first, second = self.record, self.first, self.second
+        scale = self.allowance["input"] / self.share["input"]
+        record.step("allowance_scale", "min over corners of sigma_own / sigma_own_predicted",
+                    {"sigma_own": math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)}, scale, "",
+                    "the input, load and latch allowances shrink together until the offset closes at the "
+                    "worst check corner with the tails at 1 - spread")
+        record.step("v_cm", "max over corners of (v_cm - input_excursion) - VGS_in - VDSsat_tail >= margin",
+                    {"input_excursion": self.input_excursion, "margin": SATURATION_MARGIN_V,
+                     "spread": self.spread}, self.common_mode, "V",
+                    "the lowest input keeps the first-stage tail saturated at every check corner with the tail "
+                    "at 1 + spread, rounded up to 10 mV")
+        record.step("drop", "min over corners of drop at which the highest input keeps the input devices, "
+                    "and the lowest first-stage output the second tail, saturated",
+                    {"margin": SATURATION_MARGIN_V, "drop_max": DROP_MAX_V}, self.drop, "V",
+                    "load drop at tt of both stages; it grows at a corner with the tail current and the load "
+                    "resistance, so the latch input sits at avdd - drop")
+        area = first["w"] * first["l"]
+        record.step("WL_in", "2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2",
+                    {"A_VT": self.mismatch["nmos"]["a_vt_mv_um"] * 1e-3,
+                     "A_beta": self.mismatch["nmos"]["a_beta_pct_um"] * 1e-2,
+                     "gm_ID": first["gmid"], "sigma_input": self.allowance["input"]}, area, "um2",
+                    "four input devices form two pairs, each adding its own variance")
+        record.step("R_load1", "tau / C_out1", {"tau": tau, "C_out1": first["c_out"]}, first["resistance"], "ohm",
+                    "C_out1 holds both input drains, the load strips as drawn, the second stage input and the "
+                    "kit's wiring of o1p")
+        record.step("I_tail1", "drop / R_load1", {"drop": self.drop, "R_load1": first["resistance"]},
+                    first["tail"], "A", "each output node carries both half-tails, so its drop is one tail "
+                    "current times R")
+        record.step("R_load2", "tau / C_out2", {"tau": tau, "C_out2": second["c_out"]}, second["resistance"],
+                    "ohm", "C_out2 holds the second stage drain, its load strips, the latch input and the kit's "
+                    "wiring of o2p")
+        record.step("I_tail2", "2 * drop / R_load2", {"drop": self.drop, "R_load2": second["resistance"]},
+                    second["tail"], "A", "each second-stage load carries half the tail")
+        gains = predict.stage_gains(self.drawn(), self.tables, self.resistor, "tt", self.kit.corner("tt").vdd)
+        self.gain1 = record.step("A1", "gm_in / (1 / R_load1 + 2 gds_in)",
+                                 {"gm_in": gains["first"]["gm"], "R_load1": gains["R1"]}, gains["A1"], "V/V",
+                                 "first stage gain at tt")
+        self.gain2 = record.step("A2", "gm_2 / (1 / R_load2 + gds_2)",
+                                 {"gm_2": gains["second"]["gm"], "R_load2": gains["R2"]}, gains["A2"], "V/V",
+                                 "second stage gain at tt")
+        for corner_name, terms in offsets.items():
+            record.step(f"sigma_os_{corner_name}",
+                        "sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)",
+                        {name: terms[name] for name in ("input", "load", "second", "latch", "integration_gain")},
+                        terms["with_ladder"], "V",
+                        f"input-referred offset sigma at {corner_name} with the tails at 1 - spread; the latch "
+                        "pairs are referred through both stages and the cross pairs also through the latch's "
+                        "integration gain")
+
+    # REGENERATION
     def clock_to_split(self, corner_name, input_v, tail_scale=1.0):
         vdd = self.kit.corner(corner_name).vdd
         return predict.clock_to_split(self.drawn(), self.tables, self.resistor, corner_name, vdd, input_v,
@@ -513,145 +600,56 @@ class ComparatorSizing:
             "from the split the input pair built up, with the kit's wiring of the drawn latch")
         self.record.check("tt", "clock to split at 0.5 LSB", t_split, self.regeneration_limit, "max", "s")
 
-    def latch_node(self, corner):
-        """Regeneration gm and node capacitance of the latch at a half-supply split."""
-        kit, devices, tables = self.kit, self.record.devices, self.tables
-        vdd = kit.corner(corner).vdd
-        cross_n, cross_p = devices["lxn_p"], devices["lxp_p"]
-        gmid_n = tables.gmid_for_vgs("nmos", corner, vdd / 2, cross_n["w"], cross_n["l"], vdd / 2)
-        gmid_p = tables.gmid_for_vgs("pmos", corner, vdd / 2, cross_p["w"], cross_p["l"], vdd / 2)
-        table_n, table_p = tables.table("nmos", corner), tables.table("pmos", corner)
-
-        def per_width(table, quantity, gmid, device, vds):
-            return table.lookup(quantity, gmid, device["l"], vds, device["w"]) * device["w"]
-
-        gm = (gmid_n * per_width(table_n, "id_w", gmid_n, cross_n, vdd / 2)
-              + gmid_p * per_width(table_p, "id_w", gmid_p, cross_p, vdd / 2))
-        node = (per_width(table_n, "cdd_w", gmid_n, cross_n, vdd / 2)
-                + per_width(table_p, "cdd_w", gmid_p, cross_p, vdd / 2)
-                + per_width(table_n, "cgg_w", gmid_n, cross_n, vdd / 2)
-                + per_width(table_p, "cgg_w", gmid_p, cross_p, vdd / 2)
-                + per_width(table_p, "cdd_w", 10.0, devices["lpre_op"], 0.9)
-                + per_width(table_n, "cgg_w", 10.0, devices["srq_na"], 0.9)
-                + per_width(table_p, "cgg_w", 10.0, devices["srq_pa"], 0.9)
-                + WIRE_CAP_F)
-        return gm, node
-
-    def latch_switched_cap(self):
-        """Charge drawn from avdd each cycle: lx, ly and one output fall to avss, and the clock nodes toggle."""
-        devices, table_n, table_p = self.record.devices, self.tables.table("nmos", "tt"), self.tables.table("pmos", "tt")
-
-        def cap(table, quantity, name):
-            device = devices[name]
-            return table.lookup(quantity, 10.0, device["l"], 0.9, device["w"]) * device["w"]
-
-        internal = cap(table_n, "cdd_w", "lin_p") + cap(table_n, "cdd_w", "lxn_p") + cap(table_p, "cdd_w", "lpre_x")
-        clock = (cap(table_n, "cgg_w", "lfoot") + 4 * cap(table_p, "cgg_w", "lpre_op")
-                 + cap(table_n, "cgg_w", "ckinv_n") + cap(table_p, "cgg_w", "ckinv_p")
-                 + cap(table_n, "cdd_w", "ckinv_n") + cap(table_p, "cdd_w", "ckinv_p"))
-        _, node = self.latch_node("tt")
-        return node + 2 * (internal + WIRE_CAP_F) + clock
-
     @property
     def regeneration_limit(self):
         return self.spec.budget["regeneration_fraction"] * self.half_period
 
-    # TAILS
-    def tails(self):
-        kit = self.kit
-        first, second = self.first, self.second
-        table = self.tables.table("nmos", "tt")
-        for name, current in (("ptail_p", first["tail"]), ("ptail_n", first["tail"]), ("stail", second["tail"])):
-            w = current / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
-            self._device(name, kit.nmos, max(w, kit.wmin_um), TAIL_LENGTH_UM,
-                         f"tail at gm/ID = 10 /V for {current * 1e6:.3g} uA, L = 1 um for output resistance")
-        tail_w = self.record.devices["ptail_p"]["w"]
-        vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
-        self.record.bias = {
-            "vbn_tt_v": _round(vbn),
-            "common_mode_v": self.common_mode,
-            "tail_current_a": _round(first["tail"]),
-            "second_tail_current_a": _round(second["tail"]),
-            "spread": self.spec.budget["bias_spread"],
-            "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
-                    f"+-{self.spec.budget['bias_spread'] * 100:.0f}% of the design value over the corners",
-            "reference_width_um": _round(tail_w),
-        }
-
     # CORNER CHECKS
-    def check_corners(self):
-        record, kit = self.record, self.kit
-        spread = self.spec.budget["bias_spread"]
-        first, second = self.first, self.second
-        devices = record.devices
-        gain_needed = next(step.result for step in record.steps if step.quantity == "A_min")
+    def check_corners(self, offsets):
+        record, kit, drawn = self.record, self.kit, self.drawn()
         for corner_name in CHECK_CORNERS:
-            corner = kit.corner(corner_name)
-            scale = 1.0 if corner_name == "tt" else 1 - spread
-            tail1, tail2 = first["tail"] * scale, second["tail"] * scale
-            r1 = self.resistor.resistance(devices["pload_p"]["l"], corner_name) / devices["pload_p"]["nf"]
-            r2 = self.resistor.resistance(devices["sload_p"]["l"], corner_name) / devices["sload_p"]["nf"]
-            out1 = corner.vdd - tail1 * r1
-            out2 = corner.vdd - tail2 * r2
-            low_gate = self.common_mode - self.span / 2
-            high_gate = self.common_mode + self.span / 2
-            try:
-                input_point = self.tables.operating_point("nmos", corner_name, tail1 / 2, first["w"], first["nf"],
-                                                          first["l"], self.vds_input)
-                second_point = self.tables.operating_point("nmos", corner_name, tail2 / 2, second["w"],
-                                                           second["nf"], second["l"], 0.45)
-                tail_point = self.tables.operating_point("nmos", corner_name, tail1, devices["ptail_p"]["w"],
-                                                         devices["ptail_p"]["nf"], TAIL_LENGTH_UM, 0.3)
-                stail_point = self.tables.operating_point("nmos", corner_name, tail2, devices["stail"]["w"],
-                                                          devices["stail"]["nf"], TAIL_LENGTH_UM, 0.3)
-            except MearungError as error:
-                raise MearungError(f"{self.spec.path}: at {corner_name} the operating point leaves the tables "
-                                   f"({error})") from None
-            source_low = low_gate - input_point["vgs"]
-            source_high = high_gate - input_point["vgs"]
-            record.check(corner_name, "tail saturation, lowest tap", source_low,
-                         tail_point["vdsat"] + SATURATION_MARGIN_V, "min", "V")
-            record.check(corner_name, "input saturation, highest tap", out1 - source_high,
-                         input_point["vdsat"] + SATURATION_MARGIN_V, "min", "V")
-            source2 = out1 - second_point["vgs"]
-            record.check(corner_name, "second tail saturation", source2,
-                         stail_point["vdsat"] + SATURATION_MARGIN_V, "min", "V")
-            record.check(corner_name, "second input saturation", out2 - source2,
-                         second_point["vdsat"] + SATURATION_MARGIN_V, "min", "V")
-            gain1 = input_point["gm"] / (1 / r1 + 2 * input_point["gds"])
-            gain2 = second_point["gm"] / (1 / r2 + second_point["gds"])
-            # Mismatch is signed off at tt, so away from tt the gain only has to carry the
-            # smallest step the threshold search makes (1/16 LSB) through regeneration in time.
-            if corner_name == "tt":
-                record.check(corner_name, "preamp gain A1 * A2", gain1 * gain2, gain_needed, "min", "V/V")
-            record.check(corner_name, "clock to split at 1/16 LSB",
-                         self.clock_to_split(corner_name, self.lsb / 16, scale)["total"], self.regeneration_limit,
-                         "max", "s")
-            record.check(corner_name, "first stage tau, tt budget plus 30%", r1 * first["c_out"],
+            vdd = kit.corner(corner_name).vdd
+            for where, gate in self.gate_levels().items():
+                point = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread,
+                                            gate=gate)
+                for device, margin in point["margins"].items():
+                    record.check(corner_name, f"{device} saturation margin, {where}, 1 + spread", margin,
+                                 SATURATION_MARGIN_V, "min", "V")
+            high = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread)
+            low = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 - self.spread)
+            record.check(corner_name, "latch input common mode above its pair's threshold plus 0.2 V, 1 + spread",
+                         high["out2"], self.latch_threshold(corner_name) + LATCH_OVERDRIVE_V, "min", "V")
+            record.check(corner_name, "offset sigma, 1 - spread", offsets[corner_name]["with_ladder"], self.sigma_os,
+                         "max", "V")
+            record.check(corner_name, "clock to split at 1/16 LSB, 1 - spread",
+                         self.clock_to_split(corner_name, self.lsb / 16, 1 - self.spread)["total"],
+                         self.regeneration_limit, "max", "s")
+            record.check(corner_name, "first stage tau, budget plus 30%", low["R1"] * self.first["c_out"],
                          self.spec.budget["preamp_tau_fraction"] * self.half_period * 1.3, "max", "s")
         self.stop_on_failed("comparator sizing does not close")
 
-    def required_gain(self):
-        """Total preamp gain that keeps the latch's share of offset within its budget."""
-        sigma_latch = self.sigma_latch()
-        return self.record.step("A_min", "sigma_latch / sigma_latch_share",
-                                {"sigma_latch": sigma_latch, "sigma_latch_share": self.share["latch"]},
-                                sigma_latch / self.share["latch"], "V/V",
-                                "the latch and second stage together keep within the latch share")
+    def latch_threshold(self, corner_name):
+        device = self.record.devices["lin_p"]
+        table = self.tables.table("nmos", CHECK_CORNERS[corner_name])
+        current = latch_timing.THRESHOLD_CURRENT_A * device["w"] / device["l"]
+        gmid = self.tables.gmid_for_density("nmos", corner_name, current, device["w"], device["l"], 0.9)
+        return table.lookup("vgs", gmid, device["l"], 0.9, device["w"])
 
     # POWER
+    def latch_energy(self, corner_name):
+        """Charge the latch, its clock inverter and set-reset latch draw from avdd in one cycle."""
+        return predict.latch_charge(self.drawn(), self.tables, self.resistor, self.kit, corner_name,
+                                    self.kit.corner(corner_name).vdd, self.lsb / 16)
+
     def power(self):
         record, spec, kit = self.record, self.spec, self.kit
-        spread = spec.budget["bias_spread"]
         limit = spec.budget["power_mw"] * 1e-3
         first, second = self.first, self.second
-        per_comparator = 2 * first["tail"] + second["tail"]
-        switched = self.latch_switched_cap()
+        per_comparator = (2 * first["tail"] + second["tail"]) * (1 + self.spread)
         for corner_name in POWER_CORNERS:
             corner = kit.corner(corner_name)
-            scale = 1 + spread if corner_name == "ff_cold" else 1.0
-            preamp = COMPARATORS * per_comparator * scale * corner.vdd
-            latch = COMPARATORS * switched * corner.vdd ** 2 * spec.sample_rate_hz
+            preamp = COMPARATORS * per_comparator * corner.vdd
+            latch = COMPARATORS * self.latch_energy(corner_name)["total"] * corner.vdd * spec.sample_rate_hz
             split = {"preamp": preamp, "latch": latch}
             for part in ("ladder", "clock", "digital"):
                 split[part] = spec.power_share[part] * limit
@@ -664,7 +662,8 @@ class ComparatorSizing:
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
             }
-            record.check(corner_name, "preamp power", preamp, spec.power_share["preamp"] * limit, "max", "W")
+            record.check(corner_name, "preamp power, 1 + spread", preamp, spec.power_share["preamp"] * limit,
+                         "max", "W")
             record.check(corner_name, "latch power", latch, spec.power_share["latch"] * limit, "max", "W")
             record.check(corner_name, "total power", total, limit, "max", "W")
         self.stop_on_failed("the power budget does not close")
@@ -677,14 +676,17 @@ class ComparatorSizing:
         for corner_name in ("tt", "ss_hot"):
             stages = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, kit.corner(corner_name).vdd)
             gains[corner_name] = {name: _round(stages[name]) for name in ("A1", "A2", "A", "out1", "out2")}
-        offset = predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, "tt", kit.corner("tt").vdd)
+        offset = predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, "tt", kit.corner("tt").vdd,
+                                      1.0, self.lsb / 16)
         split = self.clock_to_split("tt", 0.5 * self.lsb)
+        charge = self.latch_energy("tt")
         record.predictions = {
             "gain": gains,
             "offset_sigma_v": {name: _round(value) for name, value in offset.items()},
             "clock_to_split_s": {name: _round(split[name])
                                  for name in ("t_clock", "t_discharge_x", "t_discharge_out", "t_regeneration",
                                               "total")},
+            "latch_charge_c": {name: _round(value) for name, value in charge.items()},
         }
 
     def stop_on_failed(self, what):
