@@ -4,7 +4,8 @@ import pytest
 from conftest import CASES, KIT
 from mearung import MearungError, read_json
 from mearung.benches import built_record, extracted_netlist
-from mearung.benches.offset import offset_job, offset_sigma, read_offsets, read_thresholds
+from mearung.benches.offset import (Offsets, offset_job, offset_sigma, read_offsets, read_thresholds,
+                                    worst_threshold_lsb)
 from mearung.ngspice import NgspiceError, Run, run
 
 WINDOW = 15.625e-3          # half an LSB on SKY130
@@ -44,6 +45,11 @@ def test_deck_has_one_difference_source_per_comparator(tmp_path, kit):
         assert (f"x{index} p{index} n{index} cm cm clk vbn q{index} qb{index} avdd avss {CELL} "
                 f"threshold=0.0 hysteresis=0.0") in lines
     assert job.seed == 12345
+
+
+def test_deck_without_mismatch_switches_it_off(tmp_path, kit):
+    job = stand_in_job(tmp_path, kit, [(0.0, 0.0)], mismatch=False)
+    assert "MC_MM_SWITCH=0" in job.deck and "MC_MM_SWITCH=1" not in job.deck
 
 
 def test_window_defaults_to_half_an_lsb(tmp_path, kit):
@@ -139,6 +145,30 @@ def test_offset_sigma_is_the_sample_deviation():
         offset_sigma([1e-3])
     with pytest.raises(MearungError, match="finite"):
         offset_sigma([1e-3, float("nan")])
+
+
+# CENTRING
+LSB = 2 * WINDOW
+
+
+@pytest.mark.parametrize("hysteresis_lsb, passes", [(0.096, True), (0.104, False)],
+                         ids=["just inside", "just past"])
+def test_centring_just_either_side_of_the_limit(tmp_path, kit, hysteresis_lsb, passes):
+    job = run(stand_in_job(tmp_path, kit, [(0.0, hysteresis_lsb * LSB)], mismatch=False))
+    assert (worst_threshold_lsb(read_offsets(job, 1), LSB) <= 0.05) is passes
+
+
+@pytest.mark.parametrize("rising, falling", [(0.06, -0.01), (0.01, -0.06)], ids=["rising", "falling"])
+def test_centring_takes_the_farther_threshold(rising, falling):
+    offsets = Offsets(rising=np.array([0.0, rising * LSB]), falling=np.array([-0.02 * LSB, falling * LSB]))
+    assert worst_threshold_lsb(offsets, LSB) == pytest.approx(0.06)
+
+
+def test_centring_refuses_missing_thresholds():
+    with pytest.raises(MearungError, match="finite"):
+        worst_threshold_lsb(Offsets(rising=np.array([float("nan")]), falling=np.array([0.0])), LSB)
+    with pytest.raises(MearungError, match="at least one"):
+        worst_threshold_lsb(Offsets(rising=np.array([]), falling=np.array([])), LSB)
 
 
 # EXTRACTED CELL

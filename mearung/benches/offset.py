@@ -40,7 +40,7 @@ class Offsets:
 
 
 def offset_job(record, netlist, kit, corner, folder, count=COUNT, seed=DEFAULT_SEED, window_v=None, steps=STEPS,
-               warm_up=WARM_UP_CYCLES, max_step_s=MAX_STEP_S, spec=None, name=None):
+               warm_up=WARM_UP_CYCLES, max_step_s=MAX_STEP_S, spec=None, name=None, mismatch=True):
     """Deck that bisects the rising and falling thresholds of count comparators with mismatch in one transient.
 
     A comparator whose threshold depends on its previous decision has two thresholds: the rising one
@@ -66,7 +66,7 @@ def offset_job(record, netlist, kit, corner, folder, count=COUNT, seed=DEFAULT_S
 
     # The clock starts high, so the operating point is taken in reset.
     deck = render("spice/bench_offset.sp.j2", cell=cell, corner=corner, count=count,
-                  header=kit.header(corner, mismatch=True), netlist=netlist.rstrip("\n"),
+                  header=kit.header(corner, mismatch=mismatch), netlist=netlist.rstrip("\n"),
                   supplies=supplies(record, kit, corner), vdd=kit.corner(corner).vdd,
                   fall_delay=high, edge=EDGE_S, low_width=period - high - EDGE_S, period=period,
                   window=window_v, steps=steps, events=events, first_read=first_read,
@@ -146,3 +146,13 @@ def offset_sigma(thresholds):
 def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, timeout_s=3600, **options):
     job = run(offset_job(record, netlist, kit, corner, folder, count=count, **options), timeout_s=timeout_s)
     return read_offsets(job, count)
+
+
+def worst_threshold_lsb(offsets, lsb):
+    """Largest distance of any rising or falling threshold from zero, in LSB."""
+    values = np.concatenate([np.asarray(offsets.rising, dtype=float), np.asarray(offsets.falling, dtype=float)])
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MearungError("thresholds must be finite and at least one")
+    if not lsb > 0:
+        raise MearungError(f"an LSB must be above 0 V, not {lsb}")
+    return float(np.max(np.abs(values)) / lsb)
