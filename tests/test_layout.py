@@ -42,11 +42,11 @@ def script_text(rec, kit, tmp_path):
 def test_placeholder_script_places_every_finger_unit(sky130, tmp_path):
     text = script_text(record(), sky130, tmp_path)
     placed = re.findall(r"^\s*identify (\S+)$", text, re.MULTILINE)
-    # 4 inputs of 8 fingers in 2-finger units, 2 dummies, 26 other MOS, 4 loads
-    assert len(placed) == 16 + 2 + 26 + 4
+    # 4 inputs of 8 fingers in 2-finger units, 2 dummies, 26 other MOS with the 4 on the axis in halves, 4 loads
+    assert len(placed) == 16 + 2 + 26 + 4 + 4
     assert sum(name.startswith("pin_p_u") for name in placed) == 4
     assert "dummy_l" in placed and "dummy_r" in placed
-    assert all(name in placed for name in ("pload_p", "sload_n", "stail", "srqb_nb"))
+    assert all(name in placed for name in ("pload_p", "sload_n", "stail_left", "stail_right", "srqb_nb"))
 
 
 def test_ports_are_labelled_in_schematic_order(sky130, tmp_path):
@@ -59,7 +59,7 @@ def test_ports_are_labelled_in_schematic_order(sky130, tmp_path):
 def test_one_stage_drops_the_second_stage(sky130, tmp_path):
     text = script_text(record("one_stage"), sky130, tmp_path)
     placed = re.findall(r"^\s*identify (\S+)$", text, re.MULTILINE)
-    assert len(placed) == 16 + 2 + 23 + 2
+    assert len(placed) == 16 + 2 + 23 + 3 + 2
     assert not any(name.startswith(("sin_", "stail", "sload_")) for name in placed)
 
 
@@ -82,14 +82,18 @@ def test_garbled_load_strip_count_is_named(sky130, tmp_path):
 def test_wide_record_is_wider_than_placeholder(sky130):
     small = comparator.plan(record(), sky130)
     wide = comparator.plan(record("wide"), sky130)
-    assert wide.width > small.width and wide.height > small.height
+    assert wide.width > small.width and wide.area > small.area
     assert len(wide.rows["input"].items) == 4 * 6 + 2
 
 
 def test_input_units_alternate_and_share_orientation(sky130):
     row = comparator.plan(record(), sky130).rows["input"]
     names = [item[0].rsplit("_u", 1)[0] for item in row.items[1:-1]]
-    assert names[:8] == ["pin_p", "pref_n", "pin_n", "pref_p", "pref_p", "pin_n", "pref_n", "pin_p"]
+    assert names[:8] == ["pin_p", "pref_p", "pref_n", "pin_n", "pin_n", "pref_n", "pref_p", "pin_p"]
+    assert names[8:] == [name[:-1] + {"p": "n", "n": "p"}[name[-1]] for name in reversed(names[:8])]
+    for side in "pn":
+        assert sum(i for i, name in enumerate(names) if name == f"pin_{side}") == \
+            sum(i for i, name in enumerate(names) if name == f"pref_{side}")
     shapes = {(mos.finger_width, mos.length, mos.fingers) for _, mos, _, _, _ in row.items}
     assert shapes == {(5.0, 0.5, 2)}
 
@@ -98,6 +102,75 @@ def test_dummies_are_tied_to_avss(sky130):
     row = comparator.plan(record(), sky130).rows["input"]
     for name, _, _, gate, stripes in (row.items[0], row.items[-1]):
         assert gate == "avss" and set(stripes) == {"avss"}
+
+
+# MIRROR SYMMETRY
+
+def mate(net):
+    return comparator.MATE.get(net, net)
+
+
+@pytest.mark.parametrize("name", ["placeholder", "one_stage", "long_loads"])
+def test_rows_mirror_about_the_axis(sky130, name):
+    floorplan = comparator.plan(record(name), sky130)
+    axis = floorplan.axis
+    for row in floorplan.rows.values():
+        placed = {(round(x, 3), gate, tuple(stripes), mos.fingers, mos.length)
+                  for _, mos, x, gate, stripes in row.items}
+        for _, mos, x, gate, stripes in row.items:
+            mirror = (round(2 * axis - x, 3), mate(gate), tuple(mate(net) for net in reversed(stripes)),
+                      mos.fingers, mos.length)
+            assert mirror in placed, f"{row.name} row: nothing mirrors {x:.3f} {gate} {stripes}"
+
+
+@pytest.mark.parametrize("name", ["placeholder", "one_stage", "long_loads"])
+def test_tracks_and_columns_mirror_about_the_axis(sky130, name):
+    floorplan = comparator.plan(record(name), sky130)
+    axis = floorplan.axis
+    for channel in floorplan.channels.values():
+        if channel.name == "loads":
+            continue
+        wires = {(net, track, round(x1, 3), round(x2, 3)) for net, track, x1, x2 in channel.wires}
+        for net, track, x1, x2 in wires:
+            assert (mate(net), track, round(2 * axis - x2, 3), round(2 * axis - x1, 3)) in wires, \
+                f"{channel.name}: nothing mirrors {net} on track {track}"
+    columns = {(net, round(x, 3)) for net, xs in floorplan.columns.items() for x in xs}
+    for net, x in columns:
+        assert (mate(net), round(2 * axis - x, 3)) in columns
+        assert abs(x - axis) >= comparator.AXIS_KEEP
+
+
+def test_load_tracks_of_a_pair_run_alike(sky130):
+    channel = comparator.plan(record("long_loads"), sky130).channels["loads"]
+    for net in ("o1p", "o2p"):
+        own = sorted((track, round(x2 - x1, 3)) for name, track, x1, x2 in channel.wires if name == net)
+        other = sorted((track, round(x2 - x1, 3)) for name, track, x1, x2 in channel.wires if name == mate(net))
+        assert own == other
+
+
+def test_crossed_pair_swaps_tracks_at_the_axis(sky130):
+    floorplan = comparator.plan(record(), sky130)
+    channel = floorplan.channels["core_stripes"]
+    assert [(net, other) for net, other, _ in channel.crossings] == [("lon", "lop")]
+    _, _, track = channel.crossings[0]
+    axis = floorplan.axis
+    assert channel.track_y("lon", axis - 2) == channel.track_y("lop", axis + 2) == channel.level(track)
+    assert channel.track_y("lop", axis - 2) == channel.track_y("lon", axis + 2) == channel.level(track + 1)
+
+
+def test_unequal_mirror_devices_fail(sky130, tmp_path):
+    rec = record()
+    rec["devices"]["lxp_n"]["w"] = 2 * rec["devices"]["lxp_p"]["w"]
+    with pytest.raises(MearungError, match="cannot mirror each other"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_odd_width_on_the_axis_keeps_its_sum(sky130):
+    rec = record()
+    rec["devices"]["stail"]["w"] = 1.51
+    row = comparator.plan(rec, sky130).rows["core"]
+    widths = [mos.finger_width * mos.fingers for name, mos, _, _, _ in row.items if name.startswith("stail_")]
+    assert sorted(widths) == [0.75, 0.76]
 
 
 # FOLDED LOADS
@@ -304,7 +377,7 @@ def test_magic_builds_the_placeholder_within_a_minute(sky130, tmp_path):
     assert time.monotonic() - start < 60
     assert gds.stat().st_size > 10000
     assert (tmp_path / "mag" / "comparator_sky130.mag").is_file()
-    assert floorplan.area < 1500
+    assert floorplan.area < 1650
 
 
 def read_mag(path):

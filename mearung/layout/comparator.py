@@ -11,8 +11,18 @@ from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, S
 from mearung.netlist import comparator_netlist
 
 PORTS = ["vinp", "vinn", "vtop", "vbot", "clk", "vbn", "q", "qb", "avdd", "avss"]
-INPUTS = ["pin_p", "pref_n", "pin_n", "pref_p"]   # one period of the input row
+INPUTS = ["pin_p", "pref_p", "pref_n", "pin_n"]   # one period of the input row, mirror-symmetric
 SHORT_GATE = 0.26                                  # below this, one finger only
+
+# MIRROR SYMMETRY
+# Every cell is drawn mirror-symmetric about its vertical axis, each net facing its mate.
+MATES = [("vinp", "vinn"), ("vtop", "vbot"), ("tailp", "tailn"), ("o1p", "o1n"), ("o2p", "o2n"),
+         ("lx", "ly"), ("lop", "lon"), ("q", "qb"), ("sq", "sqb")]
+MATE = {a: b for pair in MATES for a, b in (pair, pair[::-1])}
+AXIS_GAP = 1.4          # diffusion to diffusion across the axis, room for the track crossings
+LOAD_AXIS_GAP = 1.8     # centre to centre of the two load fingers beside the axis
+CROSS_GAP = 0.7         # via to via of a track crossing, across the axis
+AXIS_KEEP = 1.05        # m3 columns to the axis, clear of the crossings
 
 RULES = ("tap_distance", "cell_edge", "device_gap", "well_gap", "well_margin", "rail_height",
          "track_width", "track_pitch", "track_clearance", "channel_margin", "column_pitch",
@@ -142,12 +152,16 @@ class Point:
 class Row:
     name: str
     items: list = field(default_factory=list)     # (instance, Mos, x, gate net, stripe nets)
-    width: float = 0.0
+    half: float = 0.0                             # axis to the row's outer edge
     pad_y: float = 0.0                            # set when stacked
-    well_x: float = None                          # left edge of the n-well part
+    well: tuple = None                            # n-well left and right edges
 
     def add(self, instance, mos, gate, stripes, x):
         self.items.append((instance, mos, x, gate, stripes))
+
+    @property
+    def width(self):
+        return 2 * self.half
 
     def gate_points(self):
         return [Point(gate, x) for _, _, x, gate, _ in self.items]
@@ -158,6 +172,11 @@ class Row:
             for cx, net in zip(mos.contact_x(), stripes):
                 points.append(Point(net, x + cx))
         return points
+
+    def moved(self, dx):
+        self.items = [(instance, mos, snap(x + dx), gate, stripes) for instance, mos, x, gate, stripes in self.items]
+        if self.well:
+            self.well = (snap(self.well[0] + dx), snap(self.well[1] + dx))
 
     @property
     def rise(self):
@@ -174,16 +193,26 @@ def stripe_nets(fingers, source, drain):
 
 
 def fill_row(row, entries, rules):
-    x = rules.cell_edge
-    for instance, mos, gate, stripes in entries:
-        if mos.polarity == "p" and row.well_x is None:
-            if row.items:
-                x += rules.well_gap - rules.device_gap
-            row.well_x = x - rules.well_margin
-        x += mos.half_width
-        row.add(instance, mos, gate, stripes, x)
-        x += mos.half_width + rules.device_gap
-    row.width = x - rules.device_gap + rules.cell_edge
+    """Place entries left to right about an axis at x = 0; the entries must mirror each other."""
+    count = len(entries)
+    if count % 2:
+        raise MearungError(f"row {row.name}: {count} devices cannot sit in mirror pairs")
+    right = entries[count // 2:]
+    positions = []
+    x = AXIS_GAP / 2
+    for index, (_, mos, _, _) in enumerate(right):
+        if index:
+            x += rules.well_gap if mos.polarity != right[index - 1][1].polarity else rules.device_gap
+        positions.append(x + mos.half_width)
+        x += 2 * mos.half_width
+    xs = [-value for value in reversed(positions)] + positions
+    for (instance, mos, gate, stripes), x in zip(entries, xs):
+        row.add(instance, mos, gate, stripes, snap(x))
+    row.half = snap(x + rules.cell_edge)
+    pmos = [(x - mos.half_width, x + mos.half_width) for _, mos, x, _, _ in row.items if mos.polarity == "p"]
+    if pmos:
+        left, right = min(a for a, _ in pmos), max(b for _, b in pmos)
+        row.well = (snap(left - rules.well_margin), snap(right + rules.well_margin))
 
 
 # CHANNELS
@@ -193,9 +222,10 @@ class Channel:
     name: str
     rules: Rules
     points: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)   # net -> track index
-    spans: dict = field(default_factory=dict)    # net -> (x1, x2)
+    wires: list = field(default_factory=list)    # (net, track, x1, x2) of each metal2 piece
+    crossings: list = field(default_factory=list)  # (net on the lower track at left, its mate, lower track)
     count: int = 0
+    axis: float = 0.0
     y0: float = 0.0
 
     @property
@@ -206,33 +236,94 @@ class Channel:
     def top(self):
         return self.y0 + self.height
 
-    def track_y(self, net):
-        return self.y0 + self.rules.channel_margin + (self.tracks[net] + 0.5) * self.rules.track_pitch
+    @property
+    def tracks(self):
+        return {net for net, _, _, _ in self.wires}
+
+    def level(self, track):
+        return self.y0 + self.rules.channel_margin + (track + 0.5) * self.rules.track_pitch
+
+    def track_y(self, net, x):
+        for name, track, x1, x2 in self.wires:
+            if name == net and x1 - 1e-6 <= x <= x2 + 1e-6:
+                return self.level(track)
+        raise MearungError(f"channel {self.name}: no wire of {net} at x {x:.3f}")
 
     def nets(self):
         return sorted({p.net for p in self.points})
 
-    def pack(self, columns):
-        spans = {}
+    def pack(self, columns, axis):
+        """Mirror-symmetric tracks: a net and its mate share a track, one each side of the axis.
+
+        A net with points on both sides of its mate takes two tracks with its mate and changes
+        track with it at the axis, so each of the two runs as long beside the same neighbours.
+        """
+        self.axis = axis
+        rules = self.rules
+        half = VIA2_PAD / 2
+        xs = {}
         for point in self.points:
-            spans.setdefault(point.net, []).append(point.x)
-        for net, xs in spans.items():
-            if net in columns:
-                xs.append(columns[net])
-            half = VIA2_PAD / 2
-            self.spans[net] = (min(xs) - half, max(xs) + half)
-        ends = []
-        for net in sorted(self.spans, key=lambda n: (self.spans[n][0], n)):
-            left, right = self.spans[net]
-            for index, end in enumerate(ends):
-                if end + self.rules.track_clearance <= left:
-                    ends[index] = right
-                    self.tracks[net] = index
-                    break
+            xs.setdefault(point.net, []).append(point.x)
+        for net in xs:
+            xs[net] += columns.get(net, [])
+
+        slots = []
+        for net in sorted(xs):
+            mate = MATE.get(net, net)
+            if mate == net:
+                reach = max(abs(x - axis) for x in xs[net]) + half
+                slots.append(("single", net, None, axis - reach, axis))
+                continue
+            if mate in xs and mate < net:
+                continue
+            if mate not in xs:
+                reach = max(abs(x - axis) for x in xs[net]) + half
+                slots.append(("single", net, None, axis - reach, axis))
+                continue
+            own, other = xs[net], xs[mate]
+            direct = [x for x in own if x < axis] + [2 * axis - x for x in other if x > axis]
+            crossed = [x for x in other if x < axis] + [2 * axis - x for x in own if x > axis]
+            if not direct:
+                net, mate, direct, crossed = mate, net, crossed, direct
+            low = min(direct + crossed) - half
+            high = max(direct) + half
+            if crossed or high + rules.track_clearance / 2 > axis:
+                slots.append(("crossing", net, mate, low, axis))
             else:
-                self.tracks[net] = len(ends)
-                ends.append(right)
-        self.count = len(ends)
+                slots.append(("pair", net, mate, low, high))
+
+        occupied = []
+        crossing_tracks = []
+
+        def free(track, low, high):
+            while len(occupied) <= track:
+                occupied.append([])
+            return all(end + rules.track_clearance <= low or high + rules.track_clearance <= start
+                       for start, end in occupied[track])
+
+        for kind, net, mate, low, high in sorted(slots, key=lambda slot: (slot[3], slot[1])):
+            track = 0
+            while True:
+                if kind != "crossing" and free(track, low, high):
+                    break
+                if kind == "crossing" and free(track, low, high) and free(track + 1, low, high) \
+                        and all(abs(track - other) >= 3 for other in crossing_tracks):
+                    break
+                track += 1
+            occupied[track].append((low, high))
+            mirror = 2 * axis
+            if kind == "single":
+                self.wires.append((net, track, low, mirror - low))
+            elif kind == "pair":
+                self.wires += [(net, track, low, high), (mate, track, mirror - high, mirror - low)]
+            else:
+                occupied[track + 1].append((low, high))
+                crossing_tracks.append(track)
+                inner = axis - CROSS_GAP / 2 + half
+                self.wires += [(net, track, low, inner), (mate, track, mirror - inner, mirror - low),
+                               (mate, track + 1, low, inner), (net, track + 1, mirror - inner, mirror - low)]
+                self.crossings.append((net, mate, track))
+        self.count = len(occupied)
 
 
 def place_columns(wanted, low, high, pitch):
@@ -340,12 +431,16 @@ class Floorplan:
         per_unit = 2 if mos.fingers % 2 == 0 and mos.length >= SHORT_GATE else 1
         unit = Mos(mos.model, "n", mos.finger_width, mos.length, per_unit)
         units = mos.fingers // per_unit
+
+        # Units run forward and backward, palindromic about the middle, so every pair keeps a common centroid
         entries = [("dummy_l", unit, "avss", ["avss"] * (per_unit + 1))]
         for index in range(units):
-            order = INPUTS if index % 2 == 0 else INPUTS[::-1]
+            order = INPUTS if min(index, units - 1 - index) % 2 == 0 else INPUTS[::-1]
             for name in order:
                 _, drain, gate, source = self._mos(name)
                 stripes = [source, drain, source][:per_unit + 1]
+                if index * len(INPUTS) + order.index(name) >= units * len(INPUTS) // 2:
+                    stripes = stripes[::-1]
                 entries.append((f"{name}_u{index}", unit, gate, stripes))
         entries.append(("dummy_r", unit, "avss", ["avss"] * (per_unit + 1)))
         row = Row("input")
@@ -353,17 +448,23 @@ class Floorplan:
         self.rows["input"] = row
 
         rest = [name for name in self.netlist if name not in INPUTS]
+        left = self._left_half(rest, row)
         entries = []
         for model in (self.kit.nmos, self.kit.pmos):
-            for name in rest:
-                if self.netlist[name][1] != model:
-                    continue
-                size, drain, gate, source = self._mos(name)
-                device = finger_plan(self.kit, name, size)
-                entries.append((name, device, gate, stripe_nets(device.fingers, source, drain)))
+            for name, instance, size, stripes, gate in left:
+                if self.netlist[name][1] == model:
+                    entries.append((instance, finger_plan(self.kit, name, size), gate, stripes))
+        mirrored = []
+        for instance, mos, gate, stripes in reversed(entries):
+            if instance.endswith("_left"):
+                other = self.mirror_of[instance]
+                mirrored.append((other, self.right_halves[other], gate, stripes[::-1]))
+            else:
+                mirror = self.mirror_of[instance]
+                mirrored.append((mirror, mos, MATE.get(gate, gate), [MATE.get(n, n) for n in stripes[::-1]]))
         row = Row("core")
-        fill_row(row, entries, self.rules)
-        if row.well_x is None:
+        fill_row(row, entries + mirrored, self.rules)
+        if row.well is None:
             raise MearungError(f"{self.cell}: no PMOS device in the netlist")
         self.rows["core"] = row
 
@@ -384,30 +485,107 @@ class Floorplan:
         place = {name: index for index, name in enumerate(strip_order([item[0] for item in self.resistors]))}
         self.resistors.sort(key=lambda item: place[item[0]])
 
+        # Turn the loads round when that puts more of their nets on the side those nets already hold
+        sides = {}
+        for point in self.rows["input"].stripe_points() + self.rows["core"].stripe_points() \
+                + self.rows["core"].gate_points():
+            sides.setdefault(point.net, []).append(-1 if point.x < 0 else 1)
+        count = len(self.resistors)
+        score = 0
+        for index, (_, _, net) in enumerate(self.resistors):
+            if net in MATE and count % 2 == 0:
+                score += sum(sides.get(net, [])) * (1 if index < count // 2 else -1)
+        if score > 0:
+            self.resistors.reverse()
+
+    def _left_half(self, names, input_row):
+        """Left half of the core row: of each mirror pair the device that crosses fewest nets, and
+        the left half of each device that is its own mirror."""
+        mos = [name for name in names if self.netlist[name][1] in (self.kit.nmos, self.kit.pmos)]
+        nodes = {}
+        for name in mos:
+            _, drain, gate, source = self._mos(name)
+            nodes[name] = (drain, gate, source)
+        self.mirror_of = {}
+        self.right_halves = {}
+        gates, stripes = set(), set()
+        held = {point.net for point in input_row.stripe_points() + input_row.gate_points() if point.x < 0}
+        left = []
+        for name in mos:
+            if name in self.mirror_of:
+                continue
+            drain, gate, source = nodes[name]
+            swapped = tuple(MATE.get(n, n) for n in (drain, gate, source))
+            size = self._size(name)
+            if swapped == (drain, gate, source):
+                # Split in two, one half each side of the axis. The generator draws widths on a
+                # 0.01 um grid, so an odd width leaves the right half 0.01 um wider.
+                fingers = max(1, size["nf"] // 2)
+                narrow = math.floor(size["w"] * 50 + 1e-6) / 100
+                half = dict(size, w=narrow, nf=fingers)
+                wide = dict(half, w=round(size["w"] - narrow, 3))
+                self.right_halves[f"{name}_right"] = finger_plan(self.kit, name, wide)
+                self.mirror_of[f"{name}_left"] = f"{name}_right"
+                left.append((name, f"{name}_left", half, stripe_nets(finger_plan(self.kit, name, half).fingers,
+                                                                   source, drain), gate))
+                continue
+            mirror = next((other for other in mos if other != name and other not in self.mirror_of
+                           and nodes[other] == swapped and self.netlist[other][1] == self.netlist[name][1]), None)
+            if mirror is None:
+                raise MearungError(f"devices.{name}: no device mirrors it, so the layout cannot be symmetric")
+            if self._size(mirror) != size:
+                raise MearungError(f"devices.{name} and devices.{mirror} differ in size, so they cannot mirror "
+                                   "each other")
+
+            def cost(candidate):
+                d, g, s = nodes[candidate]
+                crossed = (MATE.get(g) in gates) + (MATE.get(d) in stripes) + (MATE.get(s) in stripes)
+                return crossed, -len({d, g, s} & (held | gates | stripes))
+
+            if cost(mirror) < cost(name):
+                name, mirror = mirror, name
+            self.mirror_of[name] = mirror
+            self.mirror_of[mirror] = name
+            drain, gate, source = nodes[name]
+            gates.add(gate)
+            stripes.update((drain, source))
+            left.append((name, name, size, stripe_nets(finger_plan(self.kit, name, size).fingers, source, drain), gate))
+        return left
+
     # ROUTING AND STACKING
     def route(self):
         rows = self.rows
         rules = self.rules
-        mos_right = max(row.width for row in rows.values())
-        self.mos_right = mos_right
 
-        # folded loads side by side under the input row, heads up
-        lefts, x = [], 0.0
-        for index, (_, snake, _) in enumerate(self.resistors):
-            if index:
+        # folded loads side by side under the input row, heads up, about the axis
+        count = len(self.resistors)
+        offsets = [0.0] * count
+        right = range(count // 2, count)
+        x = LOAD_AXIS_GAP / 2 - Snake.finger_width / 2 if count % 2 == 0 else None
+        for index in right:
+            snake = self.resistors[index][1]
+            if x is None:
+                offsets[index] = 0.0
+                x = snake.width / 2
+                continue
+            if index > count // 2:
                 x += rules.resistor_pitch - Snake.finger_width
-            lefts.append(x)
+            offsets[index] = x + snake.width / 2
             x += snake.width
-        span = x
-        self.width = snap(max(mos_right, span + 2 * rules.resistor_margin))
-        offset = (self.width - span) / 2
-        self.res_x = []
+            mirror = count - 1 - index
+            if mirror != index:
+                offsets[mirror] = -offsets[index]
+        span = 2 * x
+        half = max(max(row.half for row in rows.values()), span / 2 + rules.resistor_margin)
+        self.width = 2 * snap(math.ceil(half / 0.005 - 1e-6) * 0.005)
+        self.axis = self.width / 2
+        for row in rows.values():
+            row.moved(self.axis)
+        self.res_x = [snap(self.axis + offset) for offset in offsets]
         load_points = []
-        for (_, snake, net), left in zip(self.resistors, lefts):
-            center = snap(offset + left + snake.width / 2)
-            self.res_x.append(center)
-            low, high = snake.head_x()
-            load_points += [Point("avdd", center + low), Point(net, center + high)]
+        for (_, snake, net), center in zip(self.resistors, self.res_x):
+            for offset, end_net in zip(self._heads(snake, center), ("avdd", net)):
+                load_points.append(Point(end_net, center + offset))
         self.block_height = max(snake.finger_length for _, snake, _ in self.resistors)
 
         channels = {}
@@ -419,20 +597,38 @@ class Floorplan:
         channels["loads"] = loads
         self.channels = channels
 
-        # nets on more than one channel, or on a rail, get an m3 column
+        # nets on more than one channel, or on a rail, get an m3 column, placed on the left and mirrored
         where = {}
         for channel in channels.values():
             for net in channel.nets():
                 where.setdefault(net, set()).add(channel.name)
-        wanted = {}
-        for net, names in where.items():
-            if len(names) > 1 or net in ("avss", "avdd"):
-                xs = [p.x for c in channels.values() for p in c.points if p.net == net]
-                xs.sort()
-                wanted[net] = xs[len(xs) // 2]
-        self.columns = place_columns(wanted, rules.cell_edge, mos_right - rules.cell_edge, rules.column_pitch)
+        points = {}
         for channel in channels.values():
-            channel.pack(self.columns)
+            for point in channel.points:
+                points.setdefault(point.net, []).append(point.x)
+        axis = self.axis
+        wanted, placed = {}, set()
+        for net, names in sorted(where.items()):
+            if not (len(names) > 1 or net in ("avss", "avdd")) or net in placed:
+                continue
+            mate = MATE.get(net, net)
+            placed.update((net, mate))
+            xs, others = points[net], points.get(mate, [])
+            if mate != net and sum(x < axis for x in others) > sum(x < axis for x in xs):
+                net, mate, xs, others = mate, net, others, xs
+            folded = sorted(min(x, 2 * axis - x) for x in xs + ([2 * axis - x for x in others] if mate != net else []))
+            wanted[net] = folded[len(folded) // 2]
+        left = place_columns(wanted, rules.cell_edge, axis - AXIS_KEEP, rules.column_pitch)
+        self.columns = {}
+        for net, x in left.items():
+            mate = MATE.get(net, net)
+            if mate == net:
+                self.columns[net] = [x, snap(2 * axis - x)]
+            else:
+                self.columns[net] = [x]
+                self.columns[mate] = [snap(2 * axis - x)]
+        for channel in channels.values():
+            channel.pack(self.columns, axis)
 
         # bottom to top: avss rail, loads, load channel, input row, tap rail, core row, avdd rail
         self._stack(0.0)
@@ -440,6 +636,11 @@ class Floorplan:
         short = rules.resistor_clearance - (row.pad_y - row.drop - self.block_top)
         if short > 0:
             self._stack(short)
+
+    def _heads(self, snake, center):
+        """Avdd end and net end of a load; loads right of the axis have them the other way round."""
+        low, high = snake.head_x()
+        return (high, low) if center > self.axis + 1e-6 else (low, high)
 
     def _stack(self, slack):
         rows, channels = self.rows, self.channels
@@ -461,7 +662,7 @@ class Floorplan:
             stripes.y0 = y
             y += stripes.height
             if name == "input":
-                self.rail_middle = Box(0, y + 0.2, self.mos_right, y + 0.2 + rail)
+                self.rail_middle = Box(0, y + 0.2, self.width, y + 0.2 + rail)
                 y += rail + 0.4
         self.nwell_bottom = rows["core"].pad_y - rows["core"].drop - self.rules.well_margin
         self.rail_top = Box(0, y, self.width, y + rail)
@@ -517,9 +718,9 @@ class Floorplan:
             # Flattened, so that Magic draws one rpm implant over the neighbouring loads
             # rather than one for each subcell, whose edges would be 0.08 um apart.
             layout.place(instance, snake, x, top - snake.finger_length / 2, orient=180, flat=True)
-            for offset, end_net in zip(snake.head_x(), ("avdd", net)):
+            for offset, end_net in zip(self._heads(snake, x), ("avdd", net)):
                 head_x = x + offset
-                ty = loads.track_y(end_net)
+                ty = loads.track_y(end_net, head_x)
                 for layer, box in snake.head_shapes(head_x, top):
                     layout.rect(layer, box)
                 layout.rect("metal1", Box(head_x - RISER / 2, top - 0.2, head_x + RISER / 2, ty))
@@ -531,21 +732,37 @@ class Floorplan:
         gates = mos.gate_x()
         half = mos.pad_half_width
         layout.rect("metal1", Box(x + gates[0] - half, pad_y - 0.115, x + gates[-1] + half, pad_y + 0.115))
-        ty = channel.track_y(net)
+        ty = channel.track_y(net, x)
         layout.rect("metal1", Box(x - RISER / 2, ty - VIA1_PAD / 2, x + RISER / 2, pad_y))
         layout.via1(x, ty)
 
     def _riser_up(self, x, start, net, channel):
-        ty = channel.track_y(net)
+        ty = channel.track_y(net, x)
         self.layout.rect("metal1", Box(x - RISER / 2, start - 0.1, x + RISER / 2, ty + VIA1_PAD / 2))
         self.layout.via1(x, ty)
 
     def _tracks(self):
+        layout = self.layout
         half = self.rules.track_width / 2
         for channel in self.channels.values():
-            for net, (x1, x2) in channel.spans.items():
-                y = channel.track_y(net)
-                self.layout.rect("metal2", Box(x1, y - half, x2, y + half))
+            for _, track, x1, x2 in channel.wires:
+                y = channel.level(track)
+                layout.rect("metal2", Box(x1, y - half, x2, y + half))
+
+            # A crossing swaps two tracks at the axis: the lower-left net climbs on metal3
+            # and its mate drops on metal1, between the vias that end the four pieces.
+            for _, _, track in channel.crossings:
+                low, high = channel.level(track), channel.level(track + 1)
+                left, right = channel.axis - CROSS_GAP / 2, channel.axis + CROSS_GAP / 2
+                pad = VIA2_PAD / 2
+                layout.via2(left, low)
+                layout.via2(right, high)
+                layout.rect("metal3", Box(left - pad, low - pad, left + pad, high + pad))
+                layout.rect("metal3", Box(left - pad, high - pad, right + pad, high + pad))
+                layout.via1(left, high)
+                layout.via1(right, low)
+                layout.rect("metal1", Box(left - RISER / 2, low - RISER / 2, left + RISER / 2, high))
+                layout.rect("metal1", Box(left - RISER / 2, low - RISER / 2, right, low + RISER / 2))
 
     def _tap_rail(self, box, kind):
         layout = self.layout
@@ -564,8 +781,7 @@ class Floorplan:
         self._tap_rail(self.rail_bottom, "p")
         self._tap_rail(self.rail_middle, "p")
         core = self.rows["core"]
-        well = Box(core.well_x, self.nwell_bottom,
-                   core.width - self.rules.cell_edge + self.rules.well_margin, self.rail_top.y2)
+        well = Box(core.well[0], self.nwell_bottom, core.well[1], self.rail_top.y2)
         top = self.rail_top
         layout.rect("metal1", top)
         layout.rect("metal2", top)
@@ -573,16 +789,20 @@ class Floorplan:
         self._tap_rail(Box(well.x1, top.y1, well.x2, top.y2), "n")
         self.taps = [("n", self.rail_bottom), ("n", self.rail_middle), ("p", Box(well.x1, top.y1, well.x2, top.y2))]
 
+    def _column_ys(self, net, x):
+        rails = {"avss": [self.rail_bottom, self.rail_middle], "avdd": [self.rail_top]}
+        ys = [c.track_y(net, x) for c in self.channels.values() if net in c.tracks]
+        return ys + [(r.y1 + r.y2) / 2 for r in rails.get(net, [])]
+
     def _columns(self):
         layout = self.layout
-        rails = {"avss": [self.rail_bottom, self.rail_middle], "avdd": [self.rail_top]}
-        for net, x in self.columns.items():
-            ys = [c.track_y(net) for c in self.channels.values() if net in c.tracks]
-            ys += [(r.y1 + r.y2) / 2 for r in rails.get(net, [])]
-            for y in ys:
-                layout.via2(x, y)
-            half = VIA2_PAD / 2
-            layout.rect("metal3", Box(x - half, min(ys) - half, x + half, max(ys) + half))
+        half = VIA2_PAD / 2
+        for net, xs in self.columns.items():
+            for x in xs:
+                ys = self._column_ys(net, x)
+                for y in ys:
+                    layout.via2(x, y)
+                layout.rect("metal3", Box(x - half, min(ys) - half, x + half, max(ys) + half))
 
     def _ports(self):
         layout = self.layout
@@ -592,15 +812,15 @@ class Floorplan:
             elif net == "avdd":
                 box, layer = self.rail_top, "metal2"
             elif net in self.columns:
-                x = self.columns[net]
-                ys = [c.track_y(net) for c in self.channels.values() if net in c.tracks]
-                box, layer = Box(x - 0.15, ys[0] - 0.15, x + 0.15, ys[0] + 0.15), "metal3"
+                x = self.columns[net][0]
+                y = self._column_ys(net, x)[0]
+                box, layer = Box(x - 0.15, y - 0.15, x + 0.15, y + 0.15), "metal3"
             else:
                 channel = next((c for c in self.channels.values() if net in c.tracks), None)
                 if channel is None:
                     raise MearungError(f"{self.cell}: port {net} has no wire in the layout")
-                x1, _ = channel.spans[net]
-                y = channel.track_y(net)
+                _, track, x1, _ = next(wire for wire in channel.wires if wire[0] == net)
+                y = channel.level(track)
                 box, layer = Box(x1 + 0.05, y - 0.1, x1 + 0.35, y + 0.1), "metal2"
             layout.label(net, layer, box, index)
 

@@ -30,7 +30,7 @@ The comparator has 2 gain stages ahead of a StrongARM latch and a NAND set-reset
 | I_tail2 | `drop2 / R_load2` | drop2 = 0.6, R_load2 = 9.47e+04 | 6.336 uA | one tail feeds both loads of the second stage |
 | A2 | `gm_2 * R_load2` | gm_2 = 3.174e-05, R_load2 = 9.47e+04 | 3.006 V/V | second stage gain at tt |
 | sigma_os_predicted | `sqrt(sigma_input^2 + sigma_load^2 + (sigma_second / A1)^2 + (sigma_latch / (A1 * A2))^2 + sigma_ladder^2)` | sigma_input = 0.001326, sigma_load = 0.0006668, sigma_second = 0.003139, sigma_latch = 0.008618, A1 = 4.868, A2 = 3.006, sigma_ladder = 0.0005929 | 1.821 mV | input-referred offset sigma, ladder share included at its full allowance |
-| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.028e-10, t_discharge_x = 4.83e-11, t_discharge_out = 5.194e-11, tau = 8.136e-11, v_start = 0.3171 | 0.2879 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
+| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.356e-10, t_discharge_x = 5.521e-11, t_discharge_out = 6.083e-11, tau = 8.039e-11, v_start = 0.3332 | 0.3315 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
 
 ## Devices
 
@@ -93,37 +93,37 @@ The inputs and taps sit at a common mode of 1140 mV. The tails take vbn, 768.7 m
 | Corner | Check | Value | Limit | Result |
 |---|---|---|---|---|
 | tt | offset sigma | 1.821 mV | at most 1.875 mV | pass |
-| tt | clock to split at 0.5 LSB | 0.2879 ns | at most 2 ns | pass |
+| tt | clock to split at 0.5 LSB | 0.3315 ns | at most 2 ns | pass |
 | tt | tail saturation, lowest tap | 365.3 mV | at least 216.8 mV | pass |
 | tt | input saturation, highest tap | 584.6 mV | at least 156.2 mV | pass |
 | tt | second tail saturation | 449 mV | at least 226.4 mV | pass |
 | tt | second input saturation | 751 mV | at least 222.9 mV | pass |
 | tt | preamp gain A1 * A2 | 13.46 V/V | at least 10.28 V/V | pass |
-| tt | clock to split at 1/16 LSB | 0.4571 ns | at most 2 ns | pass |
+| tt | clock to split at 1/16 LSB | 0.4989 ns | at most 2 ns | pass |
 | tt | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
 | ss_hot | tail saturation, lowest tap | 412.3 mV | at least 250.6 mV | pass |
 | ss_hot | input saturation, highest tap | 361.9 mV | at least 179.7 mV | pass |
 | ss_hot | second tail saturation | 307.7 mV | at least 261.8 mV | pass |
 | ss_hot | second input saturation | 716.4 mV | at least 253.7 mV | pass |
-| ss_hot | clock to split at 1/16 LSB | 0.708 ns | at most 2 ns | pass |
+| ss_hot | clock to split at 1/16 LSB | 0.766 ns | at most 2 ns | pass |
 | ss_hot | first stage tau, tt budget plus 30% | 1.947 ns | at most 2.167 ns | pass |
 | ff_cold | tail saturation, lowest tap | 350.5 mV | at least 173.8 mV | pass |
 | ff_cold | input saturation, highest tap | 942.2 mV | at least 128.4 mV | pass |
 | ff_cold | second tail saturation | 796.9 mV | at least 180.9 mV | pass |
 | ff_cold | second input saturation | 745.9 mV | at least 178.4 mV | pass |
-| ff_cold | clock to split at 1/16 LSB | 0.3325 ns | at most 2 ns | pass |
+| ff_cold | clock to split at 1/16 LSB | 0.364 ns | at most 2 ns | pass |
 | ff_cold | first stage tau, tt budget plus 30% | 1.429 ns | at most 2.167 ns | pass |
 | ss_cold | tail saturation, lowest tap | 318.7 mV | at least 176.1 mV | pass |
 | ss_cold | input saturation, highest tap | 505.4 mV | at least 129.2 mV | pass |
 | ss_cold | second tail saturation | 286.5 mV | at least 186.5 mV | pass |
 | ss_cold | second input saturation | 787.7 mV | at least 183.2 mV | pass |
-| ss_cold | clock to split at 1/16 LSB | 0.849 ns | at most 2 ns | pass |
+| ss_cold | clock to split at 1/16 LSB | 0.9397 ns | at most 2 ns | pass |
 | ss_cold | first stage tau, tt budget plus 30% | 1.784 ns | at most 2.167 ns | pass |
 | tt_min | tail saturation, lowest tap | 375.1 mV | at least 205.9 mV | pass |
 | tt_min | input saturation, highest tap | 484.8 mV | at least 149.8 mV | pass |
 | tt_min | second tail saturation | 374.7 mV | at least 214.9 mV | pass |
 | tt_min | second input saturation | 735.3 mV | at least 211.1 mV | pass |
-| tt_min | clock to split at 1/16 LSB | 0.6403 ns | at most 2 ns | pass |
+| tt_min | clock to split at 1/16 LSB | 0.6951 ns | at most 2 ns | pass |
 | tt_min | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
 | ss_hot | preamp power | 2.316 mW | at most 3.5 mW | pass |
 | ss_hot | latch power | 0.3469 mW | at most 0.6 mW | pass |
@@ -147,11 +147,11 @@ Each figure is predicted for the drawn devices at the design current and held ag
 | offset sigma, load share | tt | 0.6999 mV |
 | offset sigma, second share | tt | 0.6377 mV |
 | offset sigma, latch share | tt | 0.6208 mV |
-| clock to split at 0.5 LSB | tt | 0.2879 ns |
-| clock to split, t_clock | tt | 0.1028 ns |
-| clock to split, t_discharge_x | tt | 0.0483 ns |
-| clock to split, t_discharge_out | tt | 0.05194 ns |
-| clock to split, t_regeneration | tt | 0.08488 ns |
+| clock to split at 0.5 LSB | tt | 0.3315 ns |
+| clock to split, t_clock | tt | 0.1356 ns |
+| clock to split, t_discharge_x | tt | 0.05521 ns |
+| clock to split, t_discharge_out | tt | 0.06083 ns |
+| clock to split, t_regeneration | tt | 0.07987 ns |
 
 ## Latch options
 
