@@ -229,6 +229,76 @@ because the extracted comparator's threshold sits about 0.24 LSB above zero
 (7.6 mV at tt over 200 samples). The clock inverter couples more into lon than
 into lop, and the set-reset latch loads the two outputs unequally, which also
 gives a hysteresis of about 2 mV. At ff_hot_min with the tails at 0.85 the
-shift passes 0.5 LSB. The cause is the layout of the latch and its clock, which
-the review of the built comparator (case 6) redraws mirror-symmetric. Until
-then the case stays on the pending list under the corner crossing study.
+shift passes 0.5 LSB. The cause was the layout of the latch and its clock,
+which is now drawn mirror-symmetric (below). The corner crossings have not
+been run again on the new layout, so the case stays on the pending list under
+the corner crossing study.
+
+Layout symmetry
+---------------
+
+The comparator layout is mirror-symmetric about the cell's vertical axis. Each
+device of the core row faces its mate across the axis, with the PMOS devices
+in the middle under one n-well. The clock inverter, the clocked foot and the
+second stage tail sit on the axis, each split into two halves, one on either
+side. The input row runs pin_p, pref_p, pref_n, pin_n and back, so that each
+pair keeps a common centroid. The loads stay ABBA.
+
+A net and its mate share one track, each on its own side of the axis. Where a
+pair has connections on both sides of the axis (lop and lon above the core
+row, q and qb below it, o1p and o1n in the input row and the loads), the two
+nets take two adjacent tracks and swap them at the axis, so that both run
+equally long beside the same neighbours. Columns of mates are placed as mirror
+images, and each net of its own mate (avss, avdd, clkb) has two.
+
+``tests/test_symmetry.py`` holds the extracted comparator to these figures at
+tt, without mismatch. The kick is the largest excursion of the charge that the
+comparator pushes into a tap source after each clock edge, averaged over a
+high and a low decision of comparator 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before
+     - Now
+     - Limit
+   * - Rising threshold, after a low decision
+     - 0.287 LSB
+     - 0.033 LSB
+     - 0.05 LSB
+   * - Falling threshold, after a high decision
+     - 0.213 LSB
+     - -0.033 LSB
+     - 0.05 LSB
+   * - Kick into vtop, falling and rising clock edge
+     - -0.41 and 0.37 fC
+     - 0.66 and -0.73 fC
+     -
+   * - Kick into vbot, falling and rising clock edge
+     - -0.82 and 0.76 fC
+     - 0.66 and -0.73 fC
+     -
+   * - Larger over smaller tap kick, worse edge
+     - 2.04
+     - 1.002
+     - 1.25
+   * - clkb to lon and to lop
+     - 3.19 and 0.61 fF
+     - 1.60 and 1.60 fF
+     -
+   * - lop to qb and lon to q
+     - 1.90 and 0.35 fF
+     - 1.17 and 1.16 fF
+     -
+   * - o1n to o2p and o1p to o2n
+     - 2.28 and 1.05 fF
+     - 0.29 and 0.29 fF
+     -
+
+The cell grows from 37.6 by 46.7 um to 43.2 by 44.0 um (1758 to 1900 um2).
+The o1 nets still differ by 0.75 fF to avdd, because the loads are ABBA and
+o1n takes the outer strips, but with every capacitance set to its mirror's
+mean the nominal thresholds do not move.
+
