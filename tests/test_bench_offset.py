@@ -8,8 +8,8 @@ from mearung.benches.offset import (Offsets, offset_job, offset_sigma, read_offs
                                     worst_threshold_lsb)
 from mearung.ngspice import NgspiceError, Run, run
 
-WINDOW = 15.625e-3          # half an LSB on SKY130
-STEPS = 8
+WINDOW = 31.25e-3           # one LSB on SKY130
+STEPS = 9
 RESOLUTION = WINDOW / 2 ** STEPS     # half the final bracket
 CELL = "comparator_stand_in"
 
@@ -52,9 +52,9 @@ def test_deck_without_mismatch_switches_it_off(tmp_path, kit):
     assert "MC_MM_SWITCH=0" in job.deck and "MC_MM_SWITCH=1" not in job.deck
 
 
-def test_window_defaults_to_half_an_lsb(tmp_path, kit):
+def test_window_defaults_to_one_lsb(tmp_path, kit):
     job = stand_in_job(tmp_path, kit, [(0.0, 0.0)])
-    assert 'echo "window = 0.015625"' in job.deck
+    assert 'echo "window = 0.03125"' in job.deck
 
 
 # BISECTION
