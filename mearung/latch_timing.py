@@ -2,6 +2,8 @@ import math
 import re
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from mearung import MearungError
 from mearung.characterise import VGS_STEP_V
 from mearung.kits import load_kit
@@ -133,13 +135,7 @@ def _bisect(function, low, high):
         return low
     if function(high) >= 0:
         return high
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if function(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return brentq(function, low, high, xtol=(high - low) * 2.0 ** -BISECTIONS)
 
 
 def clock_to_split(devices, tables, corner_name, vdd, latch_common_mode, latch_difference, wiring=None):

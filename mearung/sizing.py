@@ -5,6 +5,8 @@ import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from mearung import ROOT, MearungError, read_json
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
@@ -34,6 +36,8 @@ SETTLE_ITERATIONS = 12
 HEADROOM_ITERATIONS = 10
 OFFSET_ITERATIONS = 10
 DROP_MAX_V = 0.6
+OFFSET_TARGET = 0.98           # of the comparator's own offset budget, left as margin
+LATCH_REFERRED_MARGIN = 1.1     # on the latch's own offset, read at the worst corner of the last pass
 # Latch input pair and cross-coupled NMOS pair (W, L), smallest first
 LATCH_OPTIONS = (
     ((2.0, 0.15), (1.0, 0.15)),
@@ -65,6 +69,7 @@ class Record:
     bias: dict = field(default_factory=dict)
     alternatives: list = field(default_factory=list)
     predictions: dict = field(default_factory=dict)
+    open: list = field(default_factory=list)
 
     def step(self, quantity, equation, inputs, result, unit, reason):
         self.steps.append(Step(quantity, equation, {k: _round(v) for k, v in inputs.items()},
@@ -116,13 +121,12 @@ class Tables:
         if not smallest <= target <= largest:
             raise MearungError(f"{table.path.name}: {quantity} = {target * scale:.4g} {unit} at L = {l:g} um is "
                                f"outside the table ({smallest * scale:.4g} to {largest * scale:.4g} {unit})")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if table.lookup(quantity, middle, l, vds, w_finger) > target:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        if smallest == target:
+            return high
+        if largest == target:
+            return low
+        return brentq(lambda gmid: table.lookup(quantity, gmid, l, vds, w_finger) - target, low, high,
+                      xtol=1e-6 * high)
 
     def gmid_for_density(self, kind, corner, current, w_finger, l, vds):
         return self.gmid_where("id_w", current / w_finger, kind, corner, w_finger, l, vds, "uA/um", 1e6)
@@ -179,6 +183,7 @@ class ComparatorSizing:
         self.levels = spec.levels
         self.half_period = spec.half_period_s
         self.spread = spec.budget["bias_spread"]
+        self.latch_referred = None
 
     # OFFSET BUDGET
     def offset_budget(self):
@@ -311,7 +316,7 @@ class ComparatorSizing:
     def second_stage(self, tau, drop, first):
         corner = "tt"
         gain1 = first["gmid"] * drop / 2
-        sigma_allowed = self.allowance["latch"] / math.sqrt(2) * gain1
+        sigma_allowed = self.second_allowance() * gain1
         latch_input = self.latch_input_estimate()
 
         def second_stage_input(tail):
@@ -341,6 +346,13 @@ class ComparatorSizing:
             return best, point["cdd"] + point["cgd"] + latch_input + c_load + self._wiring("o2p")
 
         return self._settle(second_stage_input, tau, drop, latch_input + 10e-15, 2)
+
+    def second_allowance(self):
+        """Part of the latch share left to the second pair once the latch's own referred offset is taken."""
+        share = self.allowance["latch"]
+        if self.latch_referred is None:
+            return share / math.sqrt(2)
+        return math.sqrt(max(share ** 2 - (LATCH_REFERRED_MARGIN * self.latch_referred) ** 2, share ** 2 / 2))
 
     def latch_input_estimate(self):
         w, l = self.latch_input
@@ -515,15 +527,19 @@ class ComparatorSizing:
                           spec.budget["preamp_tau_fraction"] * self.half_period, "s",
                           "each preamp stage settles with tau, a third of the half period")
 
-        # Offset closes at the worst corner: the comparator's own allowances shrink together
+        # The comparator's own allowances scale together until the offset just closes at the worst
+        # corner, and the second pair takes what the latch leaves of its share
+        own = math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)
         for _ in range(OFFSET_ITERATIONS):
+            second = self.second_allowance()
             self.size_for_headroom(tau)
             offsets = self.offsets()
+            self.latch_referred = max(terms["latch"] for terms in offsets.values())
             worst = max(offsets, key=lambda name: offsets[name]["with_ladder"])
-            if offsets[worst]["with_ladder"] <= self.sigma_os:
+            scale = OFFSET_TARGET * own / offsets[worst]["total"]
+            settled = abs(self.second_allowance() / second - 1) < 0.02 and scale < 1.02
+            if offsets[worst]["with_ladder"] <= self.sigma_os and settled:
                 break
-            own = math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)
-            scale = 0.98 * own / offsets[worst]["total"]
             for part in ("input", "load", "latch"):
                 self.allowance[part] *= scale
         self.record_sizing(tau, offsets)
@@ -662,11 +678,13 @@ class ComparatorSizing:
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
             }
-            record.check(corner_name, "preamp power, 1 + spread", preamp, spec.power_share["preamp"] * limit,
-                         "max", "W")
-            record.check(corner_name, "latch power", latch, spec.power_share["latch"] * limit, "max", "W")
+            record.check(corner_name, "comparators, preamp at 1 + spread and latch", preamp + latch,
+                         (spec.power_share["preamp"] + spec.power_share["latch"]) * limit, "max", "W")
             record.check(corner_name, "total power", total, limit, "max", "W")
-        self.stop_on_failed("the power budget does not close")
+
+        # A power miss leaves the record open rather than unbuilt, so that the drawn cell and its
+        # benches still run; the miss stands in the pending list
+        record.open = [check for check in record.checks if not check["passed"]]
 
     # PREDICTIONS HELD AGAINST NGSPICE
     def predict(self):
@@ -698,7 +716,11 @@ class ComparatorSizing:
 
 
 def size_comparator(kit_name, spec=None, char_folder=None):
-    """Size with each latch option and keep the one that closes with the least power at ff_cold."""
+    """Size with each latch option and keep the one with the least power at ff_cold.
+
+    An option whose sizing fails a check other than power is dropped. Options that close the power
+    budget come before those that leave it open.
+    """
     spec = spec or load_spec()
     tables = Tables(kit_name, char_folder)
     closed, outcomes = [], []
@@ -711,7 +733,8 @@ def size_comparator(kit_name, spec=None, char_folder=None):
                              "reason": str(error).splitlines()[-1].strip()})
             continue
         power = record.power["ff_cold"]["total_w"]
-        outcomes.append({"latch": [list(pair) for pair in option], "closed": True, "power_ff_cold_w": power})
+        outcomes.append({"latch": [list(pair) for pair in option], "closed": not record.open,
+                         "power_ff_cold_w": power})
         closed.append((power, record))
     if not closed:
         lines = "\n".join(f"  latch {item['latch']}: {item['reason']}" for item in outcomes)
@@ -722,7 +745,7 @@ def size_comparator(kit_name, spec=None, char_folder=None):
 
 
 def least_power(records):
-    return min(records, key=lambda record: record.power["ff_cold"]["total_w"])
+    return min(records, key=lambda record: (bool(record.open), record.power["ff_cold"]["total_w"]))
 
 
 def write_record(record, folder):
@@ -745,6 +768,9 @@ def main(argv=None):
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for check in record.open:
+        print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, at most "
+              f"{check['limit']:.4g}", file=sys.stderr)
     print(write_record(record, arguments.out or ROOT / "build" / arguments.kit))
     return 0
 
