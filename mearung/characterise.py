@@ -9,19 +9,23 @@ import numpy as np
 
 from mearung import ROOT, MearungError
 from mearung.kits import TABLE_CORNERS, load_kit
+from mearung.layout import bins
 from mearung.netlist import render
 from mearung.ngspice import Run, read_table, run_many
 
 # SWEEP GRID
+# Each model bin edge of the kit inside these ranges is swept as well, with the first drawn size
+# past it, so that every bin holds two swept sizes or more and no lookup blends two bins.
 LENGTHS_UM = (0.15, 0.18, 0.22, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0)
-WIDTHS_UM = (0.42, 0.7, 1.0, 2.0, 4.0, 8.0, 16.0)
+WIDTHS_UM = (0.42, 0.48, 0.7, 1.0, 2.0, 4.0, 4.5, 5.5, 6.0, 8.0, 16.0)
+EDGE_STEP_UM = 0.01         # drawn grid of the sizing
 VDS_V = (0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5)
 VGS_STOP_V = 2.2              # past the highest supply, so full drive at ff_cold lies inside every branch
 VGS_STEP_V = 0.01
 DIFFUSION_UM = 0.29         # source and drain extension beyond the gate, one contact row
 
-PROBES = ("id", "gm", "gds", "vdsat", "cgg", "cgd", "cdd", "capbd", "cgdo", "cgso")
-QUANTITIES = ("gm_id", "id_w", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "vgs", "vdsat")
+PROBES = ("id", "gm", "gds", "vdsat", "cgg", "cgd", "cdd", "capbd", "cgdo", "cgso", "ibd")
+QUANTITIES = ("gm_id", "id_w", "gm_gds", "ft", "cgg_w", "cgd_w", "cdd_w", "vgs", "vdsat", "leak_w")
 
 
 def default_folder(kit_name):
@@ -32,23 +36,48 @@ def table_path(folder, kit_name, kind, corner):
     return Path(folder) / f"{kit_name}_{kind}_{corner}.npz"
 
 
-def _devices():
+def bin_edges(kit, kind):
+    """Length and width edges of the kit's model bins of one device, in um."""
+    model = kit.nmos if kind == "nmos" else kit.pmos
+    limits = bins._bins(bins._model_file(kit), model)
+    lengths = sorted({round(value, 6) for lmin, lmax, _, _ in limits for value in (lmin, lmax)})
+    widths = sorted({round(value, 6) for _, _, wmin, wmax in limits for value in (wmin, wmax)})
+    return tuple(lengths), tuple(widths)
+
+
+def sweep_grid(base, edges, step=0.0):
+    """Base sizes, the bin edges between the first and last, and one step past each of those edges.
+
+    Returns the grid and the edges inside it. A size on an edge belongs to the bin below, so the
+    bin above needs the size one step past its edge; every bin must then hold two sizes or more.
+    """
+    low, high = base[0], base[-1]
+    inside = tuple(edge for edge in edges if low < edge < high)
+    grid = sorted(set(base) | set(inside) | {round(edge + step, 6) for edge in inside if step})
+    for below, above in zip((-math.inf,) + inside, inside + (math.inf,)):
+        if sum(1 for size in grid if below < size <= above) < 2:
+            raise MearungError(f"sweep grid {base}: the model bin from {max(below, low):g} to {min(above, high):g} "
+                               f"um holds fewer than two swept sizes")
+    return tuple(grid), inside
+
+
+def _devices(widths):
     devices = []
-    for w in WIDTHS_UM:
+    for w in widths:
         for vds in VDS_V:
             devices.append({"index": len(devices) + 1, "w": w, "vds": vds,
                             "ad": w * DIFFUSION_UM, "pd": 2 * (w + DIFFUSION_UM)})
     return devices
 
 
-def gmid_jobs(kit, kind, corner, work):
+def gmid_jobs(kit, kind, corner, work, lengths, widths):
     model = kit.nmos if kind == "nmos" else kit.pmos
     polarity = 1 if kind == "nmos" else -1
     jobs = []
-    for l in LENGTHS_UM:
+    for l in lengths:
         name = f"{kind}_{corner}_l{l:g}".replace(".", "p")
         deck = render("spice/char_gmid.sp.j2", model=model, corner=corner, l=l,
-                      header=kit.header(corner), devices=_devices(), polarity=polarity,
+                      header=kit.header(corner), devices=_devices(widths), polarity=polarity,
                       probes=PROBES, vgs_stop=VGS_STOP_V, vgs_step=VGS_STEP_V,
                       output=f"{name}.txt")
         jobs.append(Run(name=name, deck=deck, folder=Path(work) / name))
@@ -79,38 +108,42 @@ def reduce_sweep(path, count):
             "cdd": cdd,
             "vgs": np.broadcast_to(vgs, probe["id"].shape),
             "vdsat": np.abs(probe["vdsat"]),
+            "leak": np.abs(probe["ibd"]),
         }
     return values
 
 
 def build_gmid(kit, kind, corner, folder, work):
-    jobs = gmid_jobs(kit, kind, corner, work)
+    length_edges, width_edges = bin_edges(kit, kind)
+    lengths, length_edges = sweep_grid(LENGTHS_UM, length_edges, EDGE_STEP_UM)
+    widths, width_edges = sweep_grid(WIDTHS_UM, width_edges, EDGE_STEP_UM)
+    jobs = gmid_jobs(kit, kind, corner, work, lengths, widths)
     run_many(jobs)
-    devices = _devices()
-    widths = np.array([device["w"] for device in devices])
-    shape = (len(LENGTHS_UM), len(WIDTHS_UM), len(VDS_V))
+    devices = _devices(widths)
+    device_widths = np.array([device["w"] for device in devices])
+    shape = (len(lengths), len(widths), len(VDS_V))
     tables = {}
     for index, job in enumerate(jobs):
         values = reduce_sweep(Path(job.folder) / f"{job.name}.txt", len(devices))
         for name in QUANTITIES:
-            source = {"id_w": "id", "cgg_w": "cgg", "cgd_w": "cgd", "cdd_w": "cdd"}.get(name, name)
+            source = {"id_w": "id", "cgg_w": "cgg", "cgd_w": "cgd", "cdd_w": "cdd", "leak_w": "leak"}.get(name, name)
             curve = values[source]
             if name.endswith("_w"):
-                curve = curve / widths[:, None]
+                curve = curve / device_widths[:, None]
             if name not in tables:
                 tables[name] = np.empty(shape + (curve.shape[1],))
-            tables[name][index] = curve.reshape(len(WIDTHS_UM), len(VDS_V), -1)
+            tables[name][index] = curve.reshape(len(widths), len(VDS_V), -1)
     path = table_path(folder, kit.name, kind, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, kit=kit.name, kind=kind, corner=corner,
-                        model=kit.nmos if kind == "nmos" else kit.pmos,
-                        l=np.array(LENGTHS_UM), w=np.array(WIDTHS_UM), vds=np.array(VDS_V),
-                        **tables)
+                        model=kit.nmos if kind == "nmos" else kit.pmos, temp_c=kit.corner(corner).temp,
+                        l=np.array(lengths), w=np.array(widths), vds=np.array(VDS_V),
+                        l_edges=np.array(length_edges), w_edges=np.array(width_edges), **tables)
     return path
 
 
 def write_summary(folder, kit_name, kinds, corners, gmids=(5, 10, 15, 20), vds=0.9, w=4.0):
-    from mearung.gmid import GmidTable
+    from mearung.gmid import QUANTITIES as LOOKUPS, GmidTable
 
     path = Path(folder) / f"{kit_name}_gmid_summary.csv"
     with path.open("w", newline="") as handle:
@@ -124,7 +157,7 @@ def write_summary(folder, kit_name, kinds, corners, gmids=(5, 10, 15, 20), vds=0
                 for l in LENGTHS_UM:
                     for gmid in gmids:
                         try:
-                            point = {name: table.lookup(name, gmid, l, vds, w) for name in QUANTITIES[1:]}
+                            point = {name: table.lookup(name, gmid, l, vds, w) for name in LOOKUPS}
                         except MearungError:
                             continue
                         writer.writerow([kind, corner, l, w, vds, gmid,

@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from mearung import ROOT, MearungError, read_json
+from mearung.devicecheck import check_sized
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
 from mearung import predict
@@ -737,13 +738,15 @@ def main(argv=None):
     parser.add_argument("--spec", help="specification file, specs/flash5.toml by default")
     parser.add_argument("--out", help="output folder, build/KIT by default")
     arguments = parser.parse_args(argv)
+    folder = Path(arguments.out or ROOT / "build" / arguments.kit)
     try:
         spec = load_spec(arguments.spec)
         record = size_comparator(arguments.kit, spec)
+        check_sized(record, load_kit(arguments.kit), Tables(arguments.kit), folder / "devicecheck")
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(write_record(record, arguments.out or ROOT / "build" / arguments.kit))
+    print(write_record(record, folder))
     return 0
 
 

@@ -2,7 +2,7 @@
 {{ header }}
 vg g 0 dc {{ '%.6g' % (polarity * vgs) }}
 vd d 0 dc {{ '%.6g' % (polarity * vds) }}
-xm d g 0 0 {{ model }} w={{ '%.6g' % w }} l={{ '%.6g' % l }} nf=1 ad={{ '%.6g' % ad }} as={{ '%.6g' % ad }} pd={{ '%.6g' % pd }} ps={{ '%.6g' % pd }}
+xm d g 0 0 {{ model }} w={{ '%.6g' % w }} l={{ '%.6g' % l }} nf={{ nf }} ad={{ '%.6g' % ad }} as={{ '%.6g' % ad }} pd={{ '%.6g' % pd }} ps={{ '%.6g' % pd }}
 
 .control
 op

@@ -1,0 +1,125 @@
+import pytest
+
+from conftest import KIT
+from mearung import MearungError
+from mearung.benches import built_record
+from mearung.devicecheck import TOLERANCE, _simulated, check_devices, check_sized, preamp_points
+from mearung.ngspice import Run
+from mearung.sizing import Record, Tables
+
+PREAMP = {"pin_p", "sin_p", "ptail_p", "stail"}
+
+
+@pytest.fixture(scope="module")
+def design(kit, char_folder):
+    return {"record": built_record(KIT), "kit": kit, "tables": Tables(KIT, char_folder)}
+
+
+# BUILT RECORD AGAINST NGSPICE
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_preamp_devices_agree_with_ngspice(design, tmp_path, corner):
+    record = design["record"]
+    points = preamp_points(record, corner)
+    figures = check_devices(record, design["kit"], design["tables"], corner, points, tmp_path)
+    assert set(figures) == PREAMP
+    for name, row in figures.items():
+        device = record["devices"][name]
+        assert (row["w"], row["l"], row["nf"]) == (device["w"], device["l"], device["nf"])
+        assert row["id_table"] == points[name][0] and row["vds"] == points[name][1]
+        assert row["worst_error"] <= TOLERANCE, name
+
+
+def test_points_follow_the_bias_spread(design):
+    record = design["record"]
+    bias = record["bias"]
+    tt, hot = preamp_points(record, "tt"), preamp_points(record, "ss_hot")
+    assert tt["pin_p"] == (bias["tail_current_a"] / 2, 0.45)
+    assert tt["stail"] == (bias["second_tail_current_a"], 0.3)
+    assert hot["ptail_p"][0] == pytest.approx(bias["tail_current_a"] * (1 - bias["spread"]))
+
+
+def test_sized_record_carries_the_checks(design, tmp_path):
+    built = design["record"]
+    record = Record(kit=KIT, cell=built["cell"], devices=built["devices"], bias=built["bias"])
+    check_sized(record, design["kit"], design["tables"], tmp_path, corners=("tt",))
+    assert {check["item"] for check in record.checks} == {f"{name} gm/ID and ID against ngspice" for name in PREAMP}
+    assert all(check["passed"] and check["unit"] == "%" for check in record.checks)
+
+
+# TOLERANCE
+
+class _Placed:
+    """Tables that put one device at a fixed VGS and claim a chosen gm/ID for it."""
+
+    def __init__(self, tables, vgs, gm_id):
+        self.tables, self.vgs, self.gm_id = tables, vgs, gm_id
+
+    def table(self, kind, corner):
+        return self.tables.table(kind, corner)
+
+    def operating_point(self, kind, corner, current, w, nf, l, vds):
+        return {"vgs": self.vgs, "gm_id": self.gm_id}
+
+
+@pytest.fixture(scope="module")
+def simulated(design, tmp_path_factory):
+    """ngspice's current and gm/ID of the input device where the table puts it at tt."""
+    record = design["record"]
+    points = {"pin_p": preamp_points(record, "tt")["pin_p"]}
+    row = check_devices(record, design["kit"], design["tables"], "tt", points,
+                        tmp_path_factory.mktemp("simulated"))["pin_p"]
+    return row
+
+
+@pytest.mark.parametrize("current_ratio, gm_id_ratio, passes", [
+    (1.049, 1.0, True), (0.951, 1.0, True), (1.0, 1.049, True), (1.0, 0.951, True),
+    (1.051, 1.0, False), (0.949, 1.0, False), (1.0, 1.051, False), (1.0, 0.949, False),
+    (1.051, 0.97, False), (0.97, 1.051, False),
+])
+def test_check_just_either_side_of_tolerance(design, simulated, tmp_path, current_ratio, gm_id_ratio, passes):
+    tables = _Placed(design["tables"], simulated["vgs"], simulated["gm_id_ngspice"] * gm_id_ratio)
+    points = {"pin_p": (simulated["id_ngspice"] * current_ratio, 0.45)}
+    if passes:
+        row = check_devices(design["record"], design["kit"], tables, "tt", points, tmp_path)["pin_p"]
+        assert row["worst_error"] == pytest.approx(max(abs(current_ratio - 1), abs(gm_id_ratio - 1)), abs=1e-6)
+    else:
+        with pytest.raises(MearungError, match=r"sky130_nmos_tt\.npz: pin_p at tt, W = .* beyond 5%"):
+            check_devices(design["record"], design["kit"], tables, "tt", points, tmp_path)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_device_is_named(design, tmp_path):
+    with pytest.raises(MearungError, match="missing device 'pin_x'"):
+        check_devices(design["record"], design["kit"], design["tables"], "tt", {"pin_x": (1e-5, 0.45)}, tmp_path)
+
+
+def test_resistor_is_not_a_transistor(design, tmp_path):
+    with pytest.raises(MearungError, match="'pload_p' is a sky130_fd_pr__res_high_po_0p35, not a sky130 transistor"):
+        check_devices(design["record"], design["kit"], design["tables"], "tt", {"pload_p": (1e-5, 0.45)}, tmp_path)
+
+
+def test_no_devices_is_not_a_pass(design, tmp_path):
+    with pytest.raises(MearungError, match="no devices to check"):
+        check_devices(design["record"], design["kit"], design["tables"], "tt", {}, tmp_path)
+
+
+def test_current_outside_the_table_names_device_and_table(design, tmp_path):
+    with pytest.raises(MearungError, match=r"pin_p at ss_hot: sky130_nmos_ss_hot\.npz"):
+        check_devices(design["record"], design["kit"], design["tables"], "ss_hot", {"pin_p": (1.0, 0.45)}, tmp_path)
+
+
+@pytest.mark.parametrize("figures, quantity", [({}, "id"), ({"id": 1e-5}, "gm"), ({"id": 0.0, "gm": 1e-4}, "id"),
+                                               ({"id": float("nan"), "gm": 1e-4}, "id")])
+def test_missing_or_garbled_simulation_fails(tmp_path, figures, quantity):
+    job = Run(name="pin_p_tt", deck="", folder=tmp_path, figures=figures)
+    with pytest.raises(MearungError, match=f"ngspice gave no {quantity} above zero for pin_p"):
+        _simulated(job, "pin_p", quantity)
+
+
+@pytest.mark.parametrize("bias", [{}, {"tail_current_a": 2e-5, "second_tail_current_a": 6e-6},
+                                  {"tail_current_a": "twenty", "second_tail_current_a": 6e-6, "spread": 0.15}])
+def test_garbled_bias_fails(bias):
+    with pytest.raises(MearungError, match="missing or garbled bias"):
+        preamp_points({"cell": "comparator_sky130", "bias": bias}, "ss_hot")
