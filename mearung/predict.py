@@ -1,7 +1,7 @@
 import math
 
 from mearung import MearungError
-from mearung import latch_timing
+from mearung import latch_timing, pelgrom
 
 OPERATING_ITERATIONS = 4
 
@@ -67,8 +67,9 @@ def pair_sigma(mismatch, kind, gmid, area):
 
 
 def resistor_sigma(mismatch, device):
-    """Relative mismatch of two loads of this drawn area."""
-    return mismatch["resistor"]["a_r_pct_um"] * 1e-2 / math.sqrt(device["w"] * device["l"] * device["nf"])
+    """Relative mismatch of two loads drawn as this device, by the resistor law of the Pelgrom fits."""
+    sigma, strip = pelgrom.strip_sigma(mismatch["resistor"], device["w"], device["l"])
+    return sigma / strip / math.sqrt(device["nf"])
 
 
 LATCH_GMID = 10.0        # latch pairs near the split, where their offset counts

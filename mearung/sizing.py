@@ -9,7 +9,7 @@ from mearung import ROOT, MearungError, read_json
 from mearung.devicecheck import check_sized
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
-from mearung import predict
+from mearung import pelgrom, predict
 from mearung.resistor import ResistorTable
 from mearung.spec import load_spec
 
@@ -163,10 +163,7 @@ def load_mismatch(kit_name, folder=None):
                           "a_beta_pct_um": float(data[kind]["a_beta_pct_um"])}
         except (KeyError, TypeError, ValueError):
             raise MearungError(f"{path}: missing or garbled fit for {kind}") from None
-    try:
-        fits["resistor"] = {"a_r_pct_um": float(data["resistor"]["a_r_pct_um"])}
-    except (KeyError, TypeError, ValueError):
-        raise MearungError(f"{path}: missing or garbled fit for the resistor") from None
+    fits["resistor"] = pelgrom.read_resistor_fit(data, path)
     return fits
 
 
@@ -431,12 +428,16 @@ class ComparatorSizing:
                               {"sigma_load": self.share["load"], "A1": gain, "drop1": drop},
                               self.share["load"] * gain / drop, "",
                               "relative mismatch the two first stage loads may show")
-        area = record.step("WL_R1", "(A_R / sigma_R1)^2",
-                           {"A_R": self.mismatch["resistor"]["a_r_pct_um"] * 1e-2, "sigma_R1": sigma_r},
-                           (self.mismatch["resistor"]["a_r_pct_um"] * 1e-2 / sigma_r) ** 2, "um2",
-                           "resistor area for the load share, drawn as parallel strips")
+        fit = self.mismatch["resistor"]
+        strips, area = pelgrom.load_strips(fit, sigma_r, first["resistance"], kit.resistor_width_um,
+                                           self.resistor.length, self.spec.path)
+        record.step("WL_R1", "A_R^2 / (sigma_R1^2 - B_R^2 / (N_R1^3 * R_load1^2))",
+                    {"A_R": fit["a_r_pct_um"] * 1e-2, "B_R": fit["b_r_ohm"], "N_R1": strips,
+                     "R_load1": first["resistance"], "sigma_R1": sigma_r}, area, "um2",
+                    "body area for the load share, drawn as the fewest parallel strips N_R1 that reach it; "
+                    "the heads of each strip add B_R in series with a body N_R1 times the load")
         for name in ("pload_p", "pload_n"):
-            self._resistor(name, first["resistance"], "first stage load, R = tau / C_out1", area)
+            self._resistor(name, first["resistance"], "first stage load, R = tau / C_out1", strips)
 
     def record_second_stage(self, second, drop, tau):
         record, kit = self.record, self.kit
@@ -454,31 +455,24 @@ class ComparatorSizing:
         for name in ("sload_p", "sload_n"):
             self._resistor(name, second["resistance"], "second stage load, R = tau / C_out2")
 
-    def _resistor(self, name, resistance, reason, area=0.0):
-        """Parallel strips of the kit's resistor, as few as give the area asked for."""
+    def _resistor(self, name, resistance, reason, strips=1):
+        """Parallel strips of the kit's resistor."""
         width = self.kit.resistor_width_um
-        strips = 1
-        while strips * width * self.resistor.length(strips * resistance) < area:
-            strips += 1
         length = self.resistor.length(strips * resistance)
         self.record.devices[name] = {"model": self.kit.resistor, "w": width, "l": _snap(length), "nf": strips,
                                      "reason": f"{reason}, {resistance / 1e3:.3g} kohm in {strips} "
                                                f"parallel strip{'s' if strips > 1 else ''}"}
-
-    def _resistor_area(self, name):
-        device = self.record.devices[name]
-        return device["w"] * device["l"] * device["nf"]
 
     # OFFSET CLOSURE
     def offset_total(self):
         record, first, second = self.record, self.first, self.second
         mismatch = self.mismatch
         sigma_input = math.sqrt(2) * _sigma_pair(mismatch, "nmos", first["gmid"], first["w"] * first["l"])
-        sigma_r1 = mismatch["resistor"]["a_r_pct_um"] * 1e-2 / math.sqrt(self._resistor_area("pload_p"))
+        sigma_r1 = predict.resistor_sigma(mismatch, record.devices["pload_p"])
         drop = first["tail"] * first["resistance"]
         sigma_load = drop * sigma_r1 / self.gain1
         sigma_second = _sigma_pair(mismatch, "nmos", second["gmid"], second["w"] * second["l"])
-        sigma_r2 = mismatch["resistor"]["a_r_pct_um"] * 1e-2 / math.sqrt(self._resistor_area("sload_p"))
+        sigma_r2 = predict.resistor_sigma(mismatch, record.devices["sload_p"])
         sigma_second = math.hypot(sigma_second, second["tail"] * second["resistance"] * sigma_r2 / self.gain2)
         sigma_latch = self.sigma_latch()
         referred = math.hypot(sigma_second / self.gain1, sigma_latch / (self.gain1 * self.gain2))

@@ -96,6 +96,25 @@ def test_missing_and_garbled_mismatch_fits(tmp_path):
         load_mismatch(KIT, tmp_path)
 
 
+@pytest.mark.parametrize("name, message", [("pelgrom_without_resistor.json", "lack the resistor section"),
+                                           ("pelgrom_one_area_law.json", "resistor fit lacks b_r_ohm"),
+                                           ("pelgrom_garbled_resistor.json", "resistor b_r_ohm is '113'")])
+def test_missing_or_garbled_resistor_fit(tmp_path, name, message):
+    shutil.copy(CASES / name, tmp_path / "pelgrom.json")
+    with pytest.raises(MearungError, match=f"pelgrom.json: .*{message}"):
+        load_mismatch(KIT, tmp_path)
+
+
+def test_load_area_solves_the_resistor_law(record):
+    step = next(step for step in record.steps if step.quantity == "WL_R1")
+    inputs = step.inputs
+    heads = inputs["B_R"] ** 2 / (inputs["N_R1"] ** 3 * inputs["R_load1"] ** 2)
+    assert step.result == pytest.approx(inputs["A_R"] ** 2 / (inputs["sigma_R1"] ** 2 - heads), rel=1e-3)
+    load = record.devices["pload_p"]
+    assert load["nf"] == inputs["N_R1"]
+    assert load["w"] * load["l"] * load["nf"] >= step.result
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_resistor_fit_against_direct_run(char_folder, tmp_path, corner):
     kit = load_kit(KIT)
