@@ -27,13 +27,18 @@ GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
 REPORT_SKY130 := $(BUILD)/sky130/sizing-sky130.md
 EXTRACTED_SKY130 := $(BUILD)/extracted/comparator_sky130.spice
 
-$(CHAR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/characterise.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
+# Modules the sizing imports, the device check's deck and the kit's wiring among them
+SIZING_SOURCES := $(addprefix mearung/,__init__.py sizing.py predict.py latch_timing.py devicecheck.py pelgrom.py \
+	gmid.py resistor.py spec.py kits.py netlist.py ngspice.py characterise.py) \
+	mearung/kits/sky130.toml templates/spice/char_point.sp.j2
+
+$(CHAR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/characterise.py mearung/layout/bins.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
 	$(PY) -m mearung.characterise sky130
 
 $(RESISTOR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/resistor.py mearung/kits/sky130.toml templates/spice/char_resistor.sp.j2
 	$(PY) -m mearung.resistor sky130
 
-$(SIZING_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) specs/flash5.toml mearung/sizing.py mearung/predict.py
+$(SIZING_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) specs/flash5.toml $(SIZING_SOURCES)
 	$(PY) -m mearung.sizing sky130
 
 $(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/netlist.py

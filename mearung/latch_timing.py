@@ -9,6 +9,7 @@ from mearung.kits import load_kit
 THRESHOLD_CURRENT_A = 100e-9    # per square, the constant-current threshold
 SWITCHED_GMID = 10.0            # switched devices' capacitances, read as the sizing reads them
 BISECTIONS = 24
+WEAK_SPAN_V = 0.03              # continuation below a table's physical range, within 5% of the sweeps there
 
 WIRING_NODES = ("clkb", "lf", "o2p", "o2p_o2n", "lx", "lx_ly", "lop", "lop_lon")
 PAIRS = {"o2p": ("o2p", "o2n"), "lx": ("lx", "ly"), "lop": ("lop", "lon")}
@@ -92,6 +93,13 @@ class _Latch:
         low, high = table.gmid_range(device["l"], vds, finger)
         return table.lookup("vgs", high, device["l"], vds, finger), table.lookup("vgs", low, device["l"], vds, finger)
 
+    def weak_edge(self, name, vds):
+        """Gate voltage, drain current and gm/ID where the table's physical range ends in weak inversion."""
+        kind, device, finger, table = self._where(name)
+        _, top = table.gmid_range(device["l"], vds, finger)
+        return (table.lookup("vgs", top, device["l"], vds, finger),
+                table.lookup("id_w", top, device["l"], vds, finger) * device["w"], top)
+
     def at_vgs(self, name, vgs, vds):
         kind, device, finger, _ = self._where(name)
         vds = _vds(vds)
@@ -101,17 +109,32 @@ class _Latch:
         _, top = self._vgs_span(name, vds)
         if top < vgs <= top + VGS_STEP_V:
             vgs = top
+
+        # WEAK INVERSION
+        # Below its physical range a device carries the current of the range's edge, falling with
+        # the edge's gm/ID as slope, and capacitances held at the edge. Past WEAK_SPAN_V further
+        # down, where that continuation leaves the sweeps by more than 5%, it is taken as off.
+        edge_vgs, edge_current, edge_gmid = self.weak_edge(name, vds)
+        if vgs < edge_vgs:
+            point = self._point(name, edge_gmid, vds)
+            scale = math.exp(edge_gmid * (vgs - edge_vgs)) if vgs >= edge_vgs - WEAK_SPAN_V else 0.0
+            point.update(id=point["id"] * scale, gm=point["gm"] * scale)
+            return point
         gmid = self.tables.gmid_for_vgs(kind, self.corner, vgs, finger, device["l"], vds)
         return self._point(name, gmid, vds)
 
     def current(self, name, vgs, vds):
-        """Drain current, taken as none below the bottom of the table's gate sweep."""
-        bottom, _ = self._vgs_span(name, _vds(vds))
-        return 0.0 if vgs <= bottom else self.at_vgs(name, vgs, vds)["id"]
+        return self.at_vgs(name, vgs, vds)["id"]
 
     def vgs_for(self, name, current, vds):
+        """Gate voltage at which a device carries current; the inverse of at_vgs, its off step included."""
         kind, device, finger, table = self._where(name)
         vds = _vds(vds)
+        if not current > 0:
+            raise MearungError(f"{table.path.name}: {name} must carry a current above zero, not {current!r} A")
+        edge_vgs, edge_current, edge_gmid = self.weak_edge(name, vds)
+        if current < edge_current:
+            return max(edge_vgs + math.log(current / edge_current) / edge_gmid, edge_vgs - WEAK_SPAN_V)
         gmid = self.tables.gmid_for_density(kind, self.corner, current / device["nf"], finger, device["l"], vds)
         return table.lookup("vgs", gmid, device["l"], vds, finger)
 
