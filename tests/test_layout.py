@@ -354,3 +354,20 @@ def test_magic_without_output_raises(sky130, tmp_path):
     script.write_text("quit -noprompt\n")
     with pytest.raises(MearungError, match="never.gds"):
         run_magic(sky130, script, tmp_path / "quiet.log", [tmp_path / "never.gds"], timeout=60)
+
+
+# FINGERS AGAINST THE NETLIST
+
+def test_fingers_the_layout_cannot_draw_are_refused(sky130, tmp_path):
+    rec = record()
+    rec["devices"]["lin_p"]["nf"] = 2           # a 0.15 um gate is drawn as one finger
+    with pytest.raises(MearungError, match=r"devices\.lin_p: drawn as 1 x 2(\.0)? um, but the netlist gives nf = 2"):
+        comparator.write_script(rec, sky130, tmp_path)
+
+
+def test_input_fingers_other_than_drawn_are_refused(sky130, tmp_path):
+    rec = record()
+    for name in comparator.INPUTS:
+        rec["devices"][name]["l"] = 0.15
+    with pytest.raises(MearungError, match=r"devices\.pin_p: drawn as 1 x .* nf = 8"):
+        comparator.write_script(rec, sky130, tmp_path)

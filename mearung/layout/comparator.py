@@ -324,6 +324,17 @@ class Floorplan:
             raise MearungError(f"devices.{name}: body on {body}, the layout ties it to {expected}")
         return size, drain, gate, source
 
+    def _plan(self, name, size):
+        """Finger plan of a transistor, which must draw the fingers its netlist line gives."""
+        device = finger_plan(self.kit, name, size)
+        params = dict(word.split("=", 1) for word in self.netlist[name][2])
+        if params.get("nf") != str(device.fingers):
+            # LVS compares total widths only, so a schematic nf that the layout does not draw
+            # would pass it while the sizing and its device check simulate other fingers.
+            raise MearungError(f"devices.{name}: drawn as {device.fingers} x {device.finger_width} um, but "
+                               f"the netlist gives nf = {params.get('nf', 'none')}")
+        return device
+
     def build_rows(self):
         for name in INPUTS:
             if name not in self.netlist:
@@ -331,7 +342,7 @@ class Floorplan:
         plans = {}
         for name in INPUTS:
             size, _, _, _ = self._mos(name)
-            plans[name] = (size, finger_plan(self.kit, name, size))
+            plans[name] = (size, self._plan(name, size))
         shapes = {(m.finger_width, m.length, m.fingers) for _, m in plans.values()}
         if len(shapes) != 1:
             raise MearungError(f"{self.cell}: input devices {', '.join(INPUTS)} differ in size, so they "
@@ -359,7 +370,7 @@ class Floorplan:
                 if self.netlist[name][1] != model:
                     continue
                 size, drain, gate, source = self._mos(name)
-                device = finger_plan(self.kit, name, size)
+                device = self._plan(name, size)
                 entries.append((name, device, gate, stripe_nets(device.fingers, source, drain)))
         row = Row("core")
         fill_row(row, entries, self.rules)

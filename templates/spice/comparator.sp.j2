@@ -2,7 +2,7 @@
 .subckt {{ cell }} vinp vinn vtop vbot clk vbn q qb avdd avss
 {%- macro fet(name, d, g, s, b) -%}
 {%- set dev = devices[name] -%}
-x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ '%.3f' % dev.w }} l={{ "%.3f" % dev.l }}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ '%.3f' % dev.w }} l={{ "%.3f" % dev.l }} nf={{ dev.nf }}
 {%- endmacro %}
 {%- macro res(name, a, b) -%}
 {%- set dev = devices[name] -%}
