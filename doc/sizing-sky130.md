@@ -18,19 +18,19 @@ The comparator has 2 gain stages ahead of a StrongARM latch and a NAND set-reset
 | drop1_headroom | `vdd_min - (v_cm + span/2 - VTH + margin)` | vdd_min = 1.62, v_cm = 1.14, span/2 = 0.125, VTH = 0.6606, margin = 0.05 | 965.6 mV | load drop of the first stage at the highest tap, input devices saturated |
 | drop1 | `min(drop1_headroom, drop_max)` | drop1_headroom = 0.9656, drop_max = 0.6 | 600 mV | more drop buys gain at a proportional cost in tail current, so it is capped |
 | drop2 | `drop1` | drop1 = 0.6 | 600 mV | the second stage keeps the first stage's output common mode |
-| WL_in | `2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2` | A_VT = 0.005045, A_beta = 0.001324, gm_ID = 16.26, sigma_input = 0.001326 | 28.96 um2 | four input devices form two pairs, each adding its own variance |
-| R_load1 | `tau / C_out1` | tau = 1.666e-09, C_out1 = 5.525e-14 | 30.16 kohm | the first stage output settles with tau; C_out1 holds both input drains, the load and the second stage input |
-| I_tail1 | `drop1 / R_load1` | drop1 = 0.6, R_load1 = 3.016e+04 | 19.89 uA | each output node carries both half-tails, so its drop is one tail current times R |
-| A1 | `gm_in * R_load1` | gm_in = 0.0001614, R_load1 = 3.016e+04 | 4.868 V/V | first stage gain at tt |
-| sigma_R1 | `sigma_load * A1 / drop1` | sigma_load = 0.0008385, A1 = 4.868, drop1 = 0.6 | 0.006803 | relative mismatch the two first stage loads may show |
-| WL_R1 | `(A_R / sigma_R1)^2` | A_R = 0.03497, sigma_R1 = 0.006803 | 26.42 um2 | resistor area for the load share, drawn as parallel strips |
+| WL_in | `2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2` | A_VT = 0.005045, A_beta = 0.001324, gm_ID = 16.29, sigma_input = 0.001326 | 28.96 um2 | four input devices form two pairs, each adding its own variance |
+| R_load1 | `tau / C_out1` | tau = 1.666e-09, C_out1 = 5.515e-14 | 30.22 kohm | the first stage output settles with tau; C_out1 holds both input drains, the load and the second stage input |
+| I_tail1 | `drop1 / R_load1` | drop1 = 0.6, R_load1 = 3.022e+04 | 19.86 uA | each output node carries both half-tails, so its drop is one tail current times R |
+| A1 | `gm_in * R_load1` | gm_in = 0.0001614, R_load1 = 3.022e+04 | 4.876 V/V | first stage gain at tt |
+| sigma_R1 | `sigma_load * A1 / drop1` | sigma_load = 0.0008385, A1 = 4.876, drop1 = 0.6 | 0.006815 | relative mismatch the two first stage loads may show |
+| WL_R1 | `A_R^2 / (sigma_R1^2 - B_R^2 / (N_R1^3 * R_load1^2))` | A_R = 0.02959, B_R = 114, N_R1 = 2, R_load1 = 3.022e+04, sigma_R1 = 0.006815 | 19.61 um2 | body area for the load share, drawn as the fewest parallel strips N_R1 that reach it; the heads of each strip add B_R in series with a body N_R1 times the load |
 | A_min | `sigma_latch / sigma_latch_share` | sigma_latch = 0.008618, sigma_latch_share = 0.0008385 | 10.28 V/V | the latch and second stage together keep within the latch share |
-| stages | `1 if A1 >= A_min else 2` | A1 = 4.868, A_min = 10.28 | 2 | a second gain stage is added when the first alone cannot refer the latch offset below its share |
-| R_load2 | `tau / C_out2` | tau = 1.666e-09, C_out2 = 1.76e-14 | 94.7 kohm | the second stage settles with the same tau into the latch input |
-| I_tail2 | `drop2 / R_load2` | drop2 = 0.6, R_load2 = 9.47e+04 | 6.336 uA | one tail feeds both loads of the second stage |
-| A2 | `gm_2 * R_load2` | gm_2 = 3.174e-05, R_load2 = 9.47e+04 | 3.006 V/V | second stage gain at tt |
-| sigma_os_predicted | `sqrt(sigma_input^2 + sigma_load^2 + (sigma_second / A1)^2 + (sigma_latch / (A1 * A2))^2 + sigma_ladder^2)` | sigma_input = 0.001326, sigma_load = 0.0006668, sigma_second = 0.003139, sigma_latch = 0.008618, A1 = 4.868, A2 = 3.006, sigma_ladder = 0.0005929 | 1.821 mV | input-referred offset sigma, ladder share included at its full allowance |
-| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.028e-10, t_discharge_x = 4.83e-11, t_discharge_out = 5.194e-11, tau = 8.136e-11, v_start = 0.3171 | 0.2879 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
+| stages | `1 if A1 >= A_min else 2` | A1 = 4.876, A_min = 10.28 | 2 | a second gain stage is added when the first alone cannot refer the latch offset below its share |
+| R_load2 | `tau / C_out2` | tau = 1.666e-09, C_out2 = 1.76e-14 | 94.67 kohm | the second stage settles with the same tau into the latch input |
+| I_tail2 | `drop2 / R_load2` | drop2 = 0.6, R_load2 = 9.467e+04 | 6.338 uA | one tail feeds both loads of the second stage |
+| A2 | `gm_2 * R_load2` | gm_2 = 3.184e-05, R_load2 = 9.467e+04 | 3.015 V/V | second stage gain at tt |
+| sigma_os_predicted | `sqrt(sigma_input^2 + sigma_load^2 + (sigma_second / A1)^2 + (sigma_latch / (A1 * A2))^2 + sigma_ladder^2)` | sigma_input = 0.001326, sigma_load = 0.0005777, sigma_second = 0.003077, sigma_latch = 0.008618, A1 = 4.876, A2 = 3.015, sigma_ladder = 0.0005929 | 1.785 mV | input-referred offset sigma, ladder share included at its full allowance |
+| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.027e-10, t_discharge_x = 4.822e-11, t_discharge_out = 5.49e-11, tau = 8.138e-11, v_start = 0.3531 | 0.2819 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
 
 ## Devices
 
@@ -61,14 +61,14 @@ The comparator has 2 gain stages ahead of a StrongARM latch and a NAND set-reset
 | pref_p | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
 | pin_n | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
 | pref_n | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
-| pload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.67 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
-| pload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.67 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
+| pload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.77 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
+| pload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.77 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
 | sin_p | sky130_fd_pr__nfet_01v8 | 1.52 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 10.1 /V |
 | sin_n | sky130_fd_pr__nfet_01v8 | 1.52 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 10.1 /V |
-| sload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.21 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
-| sload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.21 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
-| ptail_p | sky130_fd_pr__nfet_01v8 | 4.74 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
-| ptail_n | sky130_fd_pr__nfet_01v8 | 4.74 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
+| sload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.18 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
+| sload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.18 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
+| ptail_p | sky130_fd_pr__nfet_01v8 | 4.73 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
+| ptail_n | sky130_fd_pr__nfet_01v8 | 4.73 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
 | stail | sky130_fd_pr__nfet_01v8 | 1.51 | 1 | 1 | tail at gm/ID = 10 /V for 6.34 uA, L = 1 um for output resistance |
 
 ## Power split
@@ -77,60 +77,76 @@ Preamp and latch power are estimated from the sized currents and switched capaci
 
 | Part | ss_hot | ff_cold | allocation |
 |---|---|---|---|
-| preamp | 2.316 mW | 3.255 mW | 3.5 mW |
-| latch | 0.3469 mW | 0.5183 mW | 0.6 mW |
+| preamp | 2.313 mW | 3.251 mW | 3.5 mW |
+| latch | 0.3468 mW | 0.5181 mW | 0.6 mW |
 | ladder | 0.5 mW | 0.5 mW | 0.5 mW |
 | clock | 0.15 mW | 0.15 mW | 0.15 mW |
 | digital | 0.25 mW | 0.25 mW | 0.25 mW |
-| total | 3.563 mW | 4.674 mW | 5 mW limit |
+| total | 3.56 mW | 4.669 mW | 5 mW limit |
 
 ## Bias
 
-The inputs and taps sit at a common mode of 1140 mV. The tails take vbn, 768.7 mV at tt for 19.89 uA a first stage tail and 6.336 uA in the second stage. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
+The inputs and taps sit at a common mode of 1140 mV. The tails take vbn, 768.7 mV at tt for 19.86 uA a first stage tail and 6.338 uA in the second stage. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
 
 ## Checks
 
 | Corner | Check | Value | Limit | Result |
 |---|---|---|---|---|
-| tt | offset sigma | 1.821 mV | at most 1.875 mV | pass |
-| tt | clock to split at 0.5 LSB | 0.2879 ns | at most 2 ns | pass |
-| tt | tail saturation, lowest tap | 365.3 mV | at least 216.8 mV | pass |
-| tt | input saturation, highest tap | 584.6 mV | at least 156.2 mV | pass |
-| tt | second tail saturation | 449 mV | at least 226.4 mV | pass |
-| tt | second input saturation | 751 mV | at least 222.9 mV | pass |
-| tt | preamp gain A1 * A2 | 13.46 V/V | at least 10.28 V/V | pass |
-| tt | clock to split at 1/16 LSB | 0.4571 ns | at most 2 ns | pass |
+| tt | offset sigma | 1.785 mV | at most 1.875 mV | pass |
+| tt | clock to split at 0.5 LSB | 0.2819 ns | at most 2 ns | pass |
+| tt | tail saturation, lowest tap | 366.3 mV | at least 214.9 mV | pass |
+| tt | input saturation, highest tap | 583.7 mV | at least 156.1 mV | pass |
+| tt | second tail saturation | 449.7 mV | at least 225.6 mV | pass |
+| tt | second input saturation | 750.3 mV | at least 222.2 mV | pass |
+| tt | preamp gain A1 * A2 | 13.52 V/V | at least 10.28 V/V | pass |
+| tt | clock to split at 1/16 LSB | 0.4512 ns | at most 2 ns | pass |
 | tt | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
-| ss_hot | tail saturation, lowest tap | 412.3 mV | at least 250.6 mV | pass |
-| ss_hot | input saturation, highest tap | 361.9 mV | at least 179.7 mV | pass |
-| ss_hot | second tail saturation | 307.7 mV | at least 261.8 mV | pass |
-| ss_hot | second input saturation | 716.4 mV | at least 253.7 mV | pass |
-| ss_hot | clock to split at 1/16 LSB | 0.708 ns | at most 2 ns | pass |
+| ss_hot | tail saturation, lowest tap | 413.3 mV | at least 247.3 mV | pass |
+| ss_hot | input saturation, highest tap | 360.9 mV | at least 179.7 mV | pass |
+| ss_hot | second tail saturation | 308.3 mV | at least 261.1 mV | pass |
+| ss_hot | second input saturation | 715.8 mV | at least 253.2 mV | pass |
+| ss_hot | clock to split at 1/16 LSB | 0.707 ns | at most 2 ns | pass |
 | ss_hot | first stage tau, tt budget plus 30% | 1.947 ns | at most 2.167 ns | pass |
-| ff_cold | tail saturation, lowest tap | 350.5 mV | at least 173.8 mV | pass |
-| ff_cold | input saturation, highest tap | 942.2 mV | at least 128.4 mV | pass |
-| ff_cold | second tail saturation | 796.9 mV | at least 180.9 mV | pass |
-| ff_cold | second input saturation | 745.9 mV | at least 178.4 mV | pass |
-| ff_cold | clock to split at 1/16 LSB | 0.3325 ns | at most 2 ns | pass |
+| ff_cold | tail saturation, lowest tap | 351.4 mV | at least 172.6 mV | pass |
+| ff_cold | input saturation, highest tap | 941.4 mV | at least 128.2 mV | pass |
+| ff_cold | second tail saturation | 797.4 mV | at least 180.2 mV | pass |
+| ff_cold | second input saturation | 745.4 mV | at least 177.9 mV | pass |
+| ff_cold | clock to split at 1/16 LSB | 0.3278 ns | at most 2 ns | pass |
 | ff_cold | first stage tau, tt budget plus 30% | 1.429 ns | at most 2.167 ns | pass |
-| ss_cold | tail saturation, lowest tap | 318.7 mV | at least 176.1 mV | pass |
-| ss_cold | input saturation, highest tap | 505.4 mV | at least 129.2 mV | pass |
-| ss_cold | second tail saturation | 286.5 mV | at least 186.5 mV | pass |
-| ss_cold | second input saturation | 787.7 mV | at least 183.2 mV | pass |
-| ss_cold | clock to split at 1/16 LSB | 0.849 ns | at most 2 ns | pass |
+| ss_cold | tail saturation, lowest tap | 319.6 mV | at least 174.7 mV | pass |
+| ss_cold | input saturation, highest tap | 504.5 mV | at least 129 mV | pass |
+| ss_cold | second tail saturation | 287.7 mV | at least 185.5 mV | pass |
+| ss_cold | second input saturation | 786.6 mV | at least 182.5 mV | pass |
+| ss_cold | clock to split at 1/16 LSB | 0.8579 ns | at most 2 ns | pass |
 | ss_cold | first stage tau, tt budget plus 30% | 1.784 ns | at most 2.167 ns | pass |
-| tt_min | tail saturation, lowest tap | 375.1 mV | at least 205.9 mV | pass |
-| tt_min | input saturation, highest tap | 484.8 mV | at least 149.8 mV | pass |
-| tt_min | second tail saturation | 374.7 mV | at least 214.9 mV | pass |
-| tt_min | second input saturation | 735.3 mV | at least 211.1 mV | pass |
-| tt_min | clock to split at 1/16 LSB | 0.6403 ns | at most 2 ns | pass |
+| tt_min | tail saturation, lowest tap | 376.1 mV | at least 204 mV | pass |
+| tt_min | input saturation, highest tap | 483.9 mV | at least 149.7 mV | pass |
+| tt_min | second tail saturation | 375.4 mV | at least 214.2 mV | pass |
+| tt_min | second input saturation | 734.6 mV | at least 210.5 mV | pass |
+| tt_min | clock to split at 1/16 LSB | 0.632 ns | at most 2 ns | pass |
 | tt_min | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
-| ss_hot | preamp power | 2.316 mW | at most 3.5 mW | pass |
-| ss_hot | latch power | 0.3469 mW | at most 0.6 mW | pass |
-| ss_hot | total power | 3.563 mW | at most 5 mW | pass |
-| ff_cold | preamp power | 3.255 mW | at most 3.5 mW | pass |
-| ff_cold | latch power | 0.5183 mW | at most 0.6 mW | pass |
-| ff_cold | total power | 4.674 mW | at most 5 mW | pass |
+| ss_hot | preamp power | 2.313 mW | at most 3.5 mW | pass |
+| ss_hot | latch power | 0.3468 mW | at most 0.6 mW | pass |
+| ss_hot | total power | 3.56 mW | at most 5 mW | pass |
+| ff_cold | preamp power | 3.251 mW | at most 3.5 mW | pass |
+| ff_cold | latch power | 0.5181 mW | at most 0.6 mW | pass |
+| ff_cold | total power | 4.669 mW | at most 5 mW | pass |
+| tt | pin_p gm/ID and ID against ngspice | 0.1057 % | at most 5 % | pass |
+| tt | sin_p gm/ID and ID against ngspice | 0.3381 % | at most 5 % | pass |
+| tt | ptail_p gm/ID and ID against ngspice | 0.02634 % | at most 5 % | pass |
+| tt | stail gm/ID and ID against ngspice | 0.2074 % | at most 5 % | pass |
+| ss_hot | pin_p gm/ID and ID against ngspice | 0.2938 % | at most 5 % | pass |
+| ss_hot | sin_p gm/ID and ID against ngspice | 0.2954 % | at most 5 % | pass |
+| ss_hot | ptail_p gm/ID and ID against ngspice | 0.01333 % | at most 5 % | pass |
+| ss_hot | stail gm/ID and ID against ngspice | 0.1814 % | at most 5 % | pass |
+| ff_cold | pin_p gm/ID and ID against ngspice | 0.9269 % | at most 5 % | pass |
+| ff_cold | sin_p gm/ID and ID against ngspice | 0.4347 % | at most 5 % | pass |
+| ff_cold | ptail_p gm/ID and ID against ngspice | 0.1558 % | at most 5 % | pass |
+| ff_cold | stail gm/ID and ID against ngspice | 0.1313 % | at most 5 % | pass |
+| ss_cold | pin_p gm/ID and ID against ngspice | 0.2222 % | at most 5 % | pass |
+| ss_cold | sin_p gm/ID and ID against ngspice | 0.5375 % | at most 5 % | pass |
+| ss_cold | ptail_p gm/ID and ID against ngspice | 0.05751 % | at most 5 % | pass |
+| ss_cold | stail gm/ID and ID against ngspice | 0.2314 % | at most 5 % | pass |
 
 ## Predictions
 
@@ -138,20 +154,20 @@ Each figure is predicted for the drawn devices at the design current and held ag
 
 | Figure | Corner | Predicted |
 |---|---|---|
-| first stage gain A1 | tt | 4.639 V/V |
-| preamp gain A1 * A2 | tt | 13.88 V/V |
-| first stage gain A1 | ss_hot | 4.273 V/V |
-| preamp gain A1 * A2 | ss_hot | 12.46 V/V |
-| offset sigma of the comparator alone | tt | 1.744 mV |
+| first stage gain A1 | tt | 4.645 V/V |
+| preamp gain A1 * A2 | tt | 13.95 V/V |
+| first stage gain A1 | ss_hot | 4.276 V/V |
+| preamp gain A1 * A2 | ss_hot | 12.5 V/V |
+| offset sigma of the comparator alone | tt | 1.705 mV |
 | offset sigma, input share | tt | 1.326 mV |
-| offset sigma, load share | tt | 0.6999 mV |
-| offset sigma, second share | tt | 0.6377 mV |
-| offset sigma, latch share | tt | 0.6208 mV |
-| clock to split at 0.5 LSB | tt | 0.2879 ns |
-| clock to split, t_clock | tt | 0.1028 ns |
-| clock to split, t_discharge_x | tt | 0.0483 ns |
-| clock to split, t_discharge_out | tt | 0.05194 ns |
-| clock to split, t_regeneration | tt | 0.08488 ns |
+| offset sigma, load share | tt | 0.6064 mV |
+| offset sigma, second share | tt | 0.6332 mV |
+| offset sigma, latch share | tt | 0.6179 mV |
+| clock to split at 0.5 LSB | tt | 0.2819 ns |
+| clock to split, t_clock | tt | 0.1027 ns |
+| clock to split, t_discharge_x | tt | 0.04822 ns |
+| clock to split, t_discharge_out | tt | 0.0549 ns |
+| clock to split, t_regeneration | tt | 0.07613 ns |
 
 ## Latch options
 
@@ -159,7 +175,7 @@ The tool sizes the comparator with each latch option and keeps the one that clos
 
 | Input pair (W, L) | Cross-coupled pair (W, L) | Outcome |
 |---|---|---|
-| 2, 0.15 | 1, 0.15 | does not close: tt: preamp gain A1 * A2 = 14.43 V/V, at least 19.03 |
-| 3, 0.15 | 1.5, 0.2 | does not close: tt: preamp gain A1 * A2 = 14.09 V/V, at least 14.19 |
-| 4, 0.2 | 2, 0.3 | closes, 4.674 mW at ff_cold |
-| 6, 0.2 | 3, 0.3 | does not close: ff_cold: latch power = 0.0006646 W, at most 0.0006 |
+| 2, 0.15 | 1, 0.15 | does not close: tt: preamp gain A1 * A2 = 14.51 V/V, at least 19.03 |
+| 3, 0.15 | 1.5, 0.2 | does not close: tt: preamp gain A1 * A2 = 14.16 V/V, at least 14.19 |
+| 4, 0.2 | 2, 0.3 | closes, 4.669 mW at ff_cold |
+| 6, 0.2 | 3, 0.3 | does not close: ff_cold: latch power = 0.0006643 W, at most 0.0006 |
