@@ -8,9 +8,10 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from mearung import ROOT, MearungError, read_json
+from mearung.devicecheck import check_sized
 from mearung.gmid import GmidTable
 from mearung.kits import load_kit
-from mearung import latch_timing, predict
+from mearung import latch_timing, pelgrom, predict
 from mearung.resistor import ResistorTable
 from mearung.spec import load_spec
 
@@ -162,10 +163,7 @@ def load_mismatch(kit_name, folder=None):
                           "a_beta_pct_um": float(data[kind]["a_beta_pct_um"])}
         except (KeyError, TypeError, ValueError):
             raise MearungError(f"{path}: missing or garbled fit for {kind}") from None
-    try:
-        fits["resistor"] = {"a_r_pct_um": float(data["resistor"]["a_r_pct_um"])}
-    except (KeyError, TypeError, ValueError):
-        raise MearungError(f"{path}: missing or garbled fit for the resistor") from None
+    fits["resistor"] = pelgrom.read_resistor_fit(data, path)
     return fits
 
 
@@ -259,20 +257,19 @@ class ComparatorSizing:
         wiring = self.kit.wiring
         return wiring[node] + wiring[f"{node}_{node[:-1]}n"]
 
-    def load_plan(self, resistance, area):
-        """Strips of the kit's resistor for one load, as few as give the area, and the capacitance at its
-        output: the kit's model puts half of each strip's body capacitance at each end."""
-        width = self.kit.resistor_width_um
-        strips = 1
-        while strips * width * self.resistor.length(strips * resistance) < area:
-            strips += 1
+    def load_plan(self, resistance, sigma_r):
+        """Strips of the kit's resistor for one load, as few as hold its relative mismatch within sigma_r,
+        and the capacitance at its output: the kit's model puts half of each strip's body capacitance
+        at each end."""
+        strips, _ = pelgrom.load_strips(self.mismatch["resistor"], sigma_r, resistance, self.kit.resistor_width_um,
+                                        self.resistor.length, self.spec.path)
         length = self.resistor.length(strips * resistance)
         return strips, length, strips * self.kit.resistor_cap_f_per_um * length / 2
 
-    def load_area(self, allowance, gain, drop):
-        """Resistor area that keeps the load mismatch, referred to the stage input, within allowance."""
-        sigma_r = allowance * gain / drop
-        return (self.mismatch["resistor"]["a_r_pct_um"] * 1e-2 / sigma_r) ** 2
+    @staticmethod
+    def load_sigma(allowance, gain, drop):
+        """Relative load mismatch that keeps the load's offset, referred to the stage input, within allowance."""
+        return allowance * gain / drop
 
     def first_stage(self, tau, drop):
         """Size the first stage for settling time tau with a load drop of drop volts."""
@@ -298,8 +295,8 @@ class ComparatorSizing:
                                    f"input offset share of {self.allowance['input'] * 1e3:.3g} mV at "
                                    f"{tail * 1e6:.3g} uA a tail")
             state, load = best
-            area = self.load_area(self.allowance["load"], state["gmid"] * drop / 2, drop)
-            state["strips"], state["strip_length"], c_load = self.load_plan(drop / tail, area)
+            sigma_r = self.load_sigma(self.allowance["load"], state["gmid"] * drop / 2, drop)
+            state["strips"], state["strip_length"], c_load = self.load_plan(drop / tail, sigma_r)
             return state, load + self.c_next + c_load + self._wiring("o1p")
 
         return self._settle(first_stage_input, tau, drop, 60e-15, 1)
@@ -341,8 +338,8 @@ class ComparatorSizing:
                 raise MearungError(f"{self.spec.path}: the second stage cannot meet its offset share of "
                                    f"{sigma_allowed * 1e3:.3g} mV at {tail * 1e6:.3g} uA")
             point = best["point"]
-            area = self.load_area(self.allowance["latch"] * gain1, best["gmid"] * drop, drop)
-            best["strips"], best["strip_length"], c_load = self.load_plan(2 * drop / tail, area)
+            sigma_r = self.load_sigma(self.allowance["latch"] * gain1, best["gmid"] * drop, drop)
+            best["strips"], best["strip_length"], c_load = self.load_plan(2 * drop / tail, sigma_r)
             return best, point["cdd"] + point["cgd"] + latch_input + c_load + self._wiring("o2p")
 
         return self._settle(second_stage_input, tau, drop, latch_input + 10e-15, 2)
@@ -762,16 +759,18 @@ def main(argv=None):
     parser.add_argument("--spec", help="specification file, specs/flash5.toml by default")
     parser.add_argument("--out", help="output folder, build/KIT by default")
     arguments = parser.parse_args(argv)
+    folder = Path(arguments.out or ROOT / "build" / arguments.kit)
     try:
         spec = load_spec(arguments.spec)
         record = size_comparator(arguments.kit, spec)
+        check_sized(record, load_kit(arguments.kit), Tables(arguments.kit), folder / "devicecheck")
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for check in record.open:
         print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, at most "
               f"{check['limit']:.4g}", file=sys.stderr)
-    print(write_record(record, arguments.out or ROOT / "build" / arguments.kit))
+    print(write_record(record, folder))
     return 0
 
 
