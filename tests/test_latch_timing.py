@@ -26,6 +26,12 @@ C6 lx avss 2e-15
 C7 ly avss 4e-15
 C8 lop lon 3e-15
 C9 lop avss 1e-15
+C10 o1p avss 2e-15
+C11 o1n avss 4e-15
+C12 o1p o1n 1e-15
+C13 q avss 1e-15
+C14 qb avss 3e-15
+C15 q qb 2e-15
 .ends cell
 """
 
@@ -97,7 +103,7 @@ def test_missing_device_or_input_fails(design):
 def test_wiring_sums_each_node_and_averages_pairs():
     femtofarads = {name: value * 1e15 for name, value in extracted_wiring(NETLIST, "cell").items()}
     assert femtofarads == pytest.approx({"clkb": 12, "lf": 1, "o2p": 4, "o2p_o2n": 0, "lx": 4, "lx_ly": 1,
-                                         "lop": 4.5, "lop_lon": 3})
+                                         "lop": 4.5, "lop_lon": 3, "o1p": 4, "o1p_o1n": 1, "q": 4, "q_qb": 2})
 
 
 def test_wiring_refuses_garbled_or_missing_nodes():

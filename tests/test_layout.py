@@ -433,8 +433,9 @@ def test_magic_without_output_raises(sky130, tmp_path):
 
 def test_fingers_the_layout_cannot_draw_are_refused(sky130, tmp_path):
     rec = record()
-    rec["devices"]["lin_p"]["nf"] = 2           # a 0.15 um gate is drawn as one finger
-    with pytest.raises(MearungError, match=r"devices\.lin_p: drawn as 1 x 2(\.0)? um, but the netlist gives nf = 2"):
+    for name in ("lin_p", "lin_n"):
+        rec["devices"][name]["nf"] = 2          # a 0.15 um gate is drawn as one finger
+    with pytest.raises(MearungError, match=r"devices\.lin_[pn]: drawn as 1 x 2(\.0)? um, but the netlist gives nf = 2"):
         comparator.write_script(rec, sky130, tmp_path)
 
 

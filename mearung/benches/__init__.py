@@ -22,6 +22,18 @@ def built_record(kit_name, folder=None):
     return record
 
 
+def built_netlist(record, kit_name, folder=None):
+    """Netlist the tool wrote from the sizing record (make), before layout."""
+    cell = record["cell"]
+    path = Path(folder or BUILD / kit_name / "netlist") / f"{cell}.spice"
+    if not path.is_file():
+        raise MearungError(f"{path}: netlist not found (run make)")
+    text = path.read_text()
+    if f".subckt {cell} " not in text:
+        raise MearungError(f"{path}: holds no subcircuit {cell}")
+    return text
+
+
 def extracted_netlist(cell, folder=None):
     """Netlist that signoff extract wrote for one cell (make extract)."""
     path = Path(folder or EXTRACTED) / f"{cell}.spice"

@@ -1,0 +1,100 @@
+import pytest
+
+from conftest import KIT
+from mearung import MearungError
+from mearung.benches import built_netlist, built_record
+from mearung.benches.operating import DEVICES, NODES, measure_operating, operating_job, read_operating, threshold_case
+from mearung.kits import load_kit
+from mearung.ngspice import NgspiceError, Run
+from mearung.predict import stage_gains
+from mearung.resistor import ResistorTable
+from mearung.sizing import Tables
+from mearung.spec import load_spec
+
+COMPARATORS = (1, 16, 31)
+HIGH_SPREAD = 1.15            # tails at the upper end of the bias generator's 15%
+MARGIN_V = 0.05               # least VDS above VDSAT of a saturated preamp device
+
+
+@pytest.fixture(scope="module")
+def design(char_folder):
+    record = built_record(KIT)
+    return {"record": record, "netlist": built_netlist(record, KIT), "kit": load_kit(KIT),
+            "tables": Tables(KIT, char_folder), "resistor": ResistorTable.load(KIT, char_folder)}
+
+
+# BUILT NETLIST AT THE UPPER END OF THE SPREAD
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ss_cold", "tt_min"])
+def test_built_comparator_at_the_upper_end_of_the_spread(design, tmp_path, corner):
+    record, kit = design["record"], design["kit"]
+    point = measure_operating(record, design["netlist"], kit, corner, tmp_path, COMPARATORS, HIGH_SPREAD)
+
+    # Two first-stage tails and one second-stage tail a comparator; the bias reference is taken off
+    tails = 2 * record["bias"]["tail_current_a"] + record["bias"]["second_tail_current_a"]
+    assert point["supply"] == pytest.approx(len(COMPARATORS) * tails * HIGH_SPREAD, rel=0.10)
+
+    predicted = stage_gains(record, design["tables"], design["resistor"], corner, kit.corner(corner).vdd,
+                            HIGH_SPREAD)
+    for k, comparator in point["comparators"].items():
+        assert comparator["out1"] == pytest.approx(predicted["out1"], abs=0.03), k
+        assert comparator["out2"] == pytest.approx(predicted["out2"], abs=0.03), k
+        for device, margin in comparator["margins"].items():
+            assert margin >= MARGIN_V, f"comparator {k}, {device}: {margin:.3f} V"
+
+
+# TAPS
+
+def test_taps_of_the_end_comparators():
+    spec = load_spec()
+    lowest, middle, highest = (threshold_case(k, spec, KIT) for k in (1, 16, 31))
+    assert (lowest.top, lowest.bot) == pytest.approx((0.234375, -0.234375))
+    assert (middle.top, middle.bot) == pytest.approx((0.0, 0.0))
+    assert (highest.top, highest.bot) == pytest.approx((-0.234375, 0.234375))
+    for k in (0, 32):
+        with pytest.raises(MearungError, match=f"comparator {k} is outside 1 to 31"):
+            threshold_case(k, spec, KIT)
+
+
+# READING
+
+def _figures(margin_of_pin):
+    figures = {"supply": 1e-4}
+    for node in NODES:
+        figures[f"{node}_1"] = {"o1p": 1.4, "o1n": 1.4, "o2p": 1.3, "o2n": 1.3}.get(node, 0.5)
+    for device in DEVICES:
+        figures[f"vdsat_{device}_1"] = 0.1
+    figures["vdsat_pin_p_1"] = 1.4 - 0.5 - margin_of_pin
+    return figures
+
+
+@pytest.mark.parametrize("margin", [0.049, 0.051])
+def test_margin_is_vds_less_vdsat(tmp_path, margin):
+    job = Run("operating", "", tmp_path, figures=_figures(margin))
+    read = read_operating(job, (7,))
+    assert read["comparators"][7]["margins"]["pin_p"] == pytest.approx(margin)
+    assert read["comparators"][7]["margins"]["ptail_p"] == pytest.approx(0.5 - 0.1)
+    assert read["comparators"][7]["out1"] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("key", ["supply", "o2n_1", "vdsat_stail_1"])
+def test_missing_figure_fails(tmp_path, key):
+    figures = _figures(0.1)
+    del figures[key]
+    with pytest.raises(NgspiceError, match=f"no '{key}' in the output"):
+        read_operating(Run("operating", "", tmp_path, figures=figures), (7,))
+
+
+def test_mixed_preamp_models_are_refused(design, tmp_path):
+    record = dict(design["record"], devices=dict(design["record"]["devices"]))
+    record["devices"]["stail"] = dict(record["devices"]["stail"], model="sky130_fd_pr__pfet_01v8")
+    with pytest.raises(MearungError, match="more than one model"):
+        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+
+
+def test_garbled_run_fails(design, tmp_path):
+    job = operating_job(design["record"], design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+    job.deck = job.deck.replace("let supply = ", "let supply = nonsense_vector + ")
+    with pytest.raises(NgspiceError):
+        from mearung.ngspice import run
+        read_operating(run(job), COMPARATORS)
