@@ -302,3 +302,129 @@ The o1 nets still differ by 0.75 fF to avdd, because the loads are ABBA and
 o1n takes the outer strips, but with every capacitance set to its mirror's
 mean the nominal thresholds do not move.
 
+
+Review of the comparator's sizing
+---------------------------------
+
+A review of the SKY130 comparator's sizing read the tool's equations and ran
+the extracted comparator_sky130 as drawn at commit 79b2bcd. The cell passed
+DRC, LVS and extraction but did not close its own budgets. Each case was
+mended at its cause in the tool. "Before" figures are of the record and
+netlist of 79b2bcd; "now" figures are of the sizing run of ``make`` on the
+commit that adds this section, unless a row names another run. The operating
+figures come from the operating bench (``mearung.benches.operating``) at
+ss_hot with the tails at 1.15 times their design current, comparators 1, 16
+and 31 at their thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 30 20
+
+   * - #
+     - Case
+     - What failed
+     - What the tool now does
+     - Test
+   * - 1
+     - Swing
+     - Every headroom equation saw plus or minus 125 mV, while the taps of
+       comparators 1 and 31 lie 234 mV from the common mode and the inputs
+       reach 250 mV. The operating bench on the 79b2bcd netlist gives the
+       first-stage tail of the pair on the lowest tap 0.017 V above its VDSAT
+       and the second-stage tail 0.095 V into triode at ss_hot.
+     - The ladder span is full scale over two, taps 1 and 31 lie 15/32 of it
+       either side of the common mode, each input reaches a quarter of full
+       scale. Saturation margins are checked at the thresholds of comparators
+       1, 16 and 31 and at both ends of full scale, at every check corner.
+       The common mode rises from 1.14 to 1.27 V; the least margin of
+       comparators 1 and 31 at ss_hot is now 0.096 V (first-stage tail) and
+       0.110 V (second-stage tail).
+     - ``test_sizing.py``: lowest tap, checks of comparators 1, 16 and 31;
+       ``test_operating.py``: taps and every margin of the built netlist.
+   * - 2
+     - Bias spread
+     - Saturation was checked at 0.85 times the tail current.
+     - Saturation, headroom and power at 1 + spread; gain, offset and
+       regeneration at 1 - spread.
+     - ``test_sizing.py``: every saturation check names 1 + spread.
+   * - 3
+     - Offset at every corner
+     - The offset total used gm times R at tt only, and left out the PMOS
+       cross pair. With the new equations the 79b2bcd record predicts 2.04,
+       2.13, 2.07, 1.72 and 1.93 mV at tt, ss_hot, ff_cold, ss_cold and
+       minimum supply, against 1.875 mV.
+     - Offset sigma is predicted at each check corner with that corner's
+       gds-loaded gains and the tails at 1 - spread. The latch input pair
+       counts whole; both cross pairs count divided by the latch's
+       integration gain, read from the timing model at 1/16 LSB. The input,
+       load and latch allowances shrink together until the worst corner
+       closes: now 1.757, 1.841, 1.727, 1.643 and 1.753 mV.
+     - ``test_sizing.py``: offset at every check corner.
+   * - 4
+     - Loads
+     - The first-stage output capacitance counted one strip of the load;
+       the second-stage drop was taken at the whole tail, so the latch input
+       sat near 1.5 V instead of the stated level.
+     - Load capacitance comes from the strips as drawn, their count chosen
+       inside the settling loop; each second-stage load carries half its
+       tail. The record states the latch input common mode, and a check
+       holds it 0.2 V above the latch pair's threshold at 1 + spread. At
+       ss_hot the operating bench now reads 1.14 V at the latch input (1.37 V
+       before).
+     - ``test_sizing.py``: latch input check at every corner;
+       ``test_operating.py``: o1 and o2 within 30 mV of the prediction.
+   * - 5
+     - Power and the local clock
+     - The latch estimate left out the clock inverter and most of the drawn
+       wiring.
+     - Latch charge takes the clock inverter, the set-reset latch and the
+       kit's wiring of the drawn cell; the preamp counts at 1 + spread.
+       The power does not close: 31 comparators at ff_cold estimate
+       4.45 mW of preamp and 1.83 mW of latch, 7.19 mW with the allocations,
+       against 5 mW. Three attempts are recorded in the pending list; the
+       topology study takes the change of design.
+     - ``test_sizing.py``: preamp against a hand calculation; the power
+       check stays as a listed miss.
+   * - 6
+     - Layout symmetry
+     - See the section above.
+     - See the section above.
+     - ``test_symmetry.py``.
+   * - 7
+     - Tables
+     - Interpolating in log W across a model bin was up to 10% off, and
+       pfet rows at L = 0.15 um ran into leakage.
+     - Tables are kept inside model bins and inside each curve's physical
+       range; a lookup outside it names the table. Each sized preamp device
+       is checked by a direct ngspice operating point at its drawn W, L and
+       fingers; the worst of the sizing run is 0.84% against 5%. Below a
+       table's range the latch timing takes weak inversion for 30 mV, then
+       off.
+     - ``test_gmid.py``, ``test_devicecheck.py``.
+   * - 8
+     - Resistor matching
+     - One area law took the end resistance as body and came out about 17%
+       high.
+     - The fit is sigma^2 = (A_R R_body)^2 / (W L) + B_R^2 for one strip,
+       body and heads apart: A_R = 2.96 % um, B_R = 114 ohm, from the
+       mismatch run of ``make``. The strip count of each load follows from
+       it (three strips of 44.6 um for the first stage now).
+     - ``test_pelgrom.py``; ``test_sizing.py``: the load area solves the law.
+   * - 9
+     - Tests that cannot fail
+     - The power hand calculation was the tool's own expression, and two
+       tests could not fail because sizing raised first.
+     - The hand values are literals. A power miss leaves the record open
+       rather than raising, so the tests run. The operating bench of the
+       built netlist checks o1 and o2, the avdd current and every saturation
+       margin at 1 + spread. It found the second-stage tail carrying 7 to
+       13% less than its design current, because it sat at a lower VDS than
+       the bias reference; the tails are now sized for their own VDS and the
+       prediction mirrors them from the reference.
+     - ``test_sizing.py``, ``test_operating.py``.
+   * - 10
+     - Stale pending row
+     - The pending row of the SKY130 cut_spacing fault said the entry was
+       not added.
+     - The row is dropped.
+     - ``signoff run``, lock group.

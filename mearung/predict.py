@@ -29,7 +29,7 @@ def load_resistance(record, resistor, name, corner):
 VDS_RANGE_V = (0.1, 1.5)         # the tables' VDS sweep; a device outside it is read at its end
 
 
-def _inside(vds):
+def table_vds(vds):
     return min(max(vds, VDS_RANGE_V[0]), VDS_RANGE_V[1])
 
 
@@ -37,43 +37,75 @@ def _point(tables, device, current, vds_of, corner):
     """Operating point of a drawn device whose VDS follows from its own VGS, and that VDS."""
     vds = 0.45
     for _ in range(OPERATING_ITERATIONS):
-        point = tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds))
+        point = tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], table_vds(vds))
         vds = vds_of(point["vgs"])
-    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds)), vds
+    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], table_vds(vds)), vds
 
 
-def stage_gains(record, tables, resistor, corner, vdd, tail_scale=1.0, common_mode=None, gate=None):
+def reference_vgs(tables, record, current, corner):
+    """Gate level vbn of the bias reference, a diode-connected device that carries current."""
+    width = _bias(record, "reference_width_um")
+    device = {"w": width, "nf": 1, "l": _device(record, "ptail_p")["l"]}
+    vgs = 0.8
+    for _ in range(OPERATING_ITERATIONS):
+        vgs = tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"],
+                                     table_vds(vgs))["vgs"]
+    return vgs
+
+
+def mirrored_current(tables, device, vgs, vds, corner):
+    """Current of a tail device whose gate sits at the reference's vgs and whose drain sits at vds."""
+    table = tables.table("nmos", corner)
+    w_finger = device["w"] / device["nf"]
+    gmid = tables.gmid_for_vgs("nmos", corner, vgs, w_finger, device["l"], table_vds(vds))
+    return table.lookup("id_w", gmid, device["l"], table_vds(vds), w_finger) * device["w"]
+
+
+def stage_gains(record, tables, resistor, corner, vdd, tail_scale=1.0, common_mode=None, gate=None, mirror=True):
     """Gain, bias and saturation margins of both preamp stages of a sized comparator at one corner.
 
     Each first-stage output node carries one input device of each pair, so its load carries
     the whole tail current and sees two drains. Each second-stage load carries half its tail.
     gate is the level of both gates of a balanced first-stage pair, the common mode by default.
+    With mirror, each tail takes the gate level of the bias reference fed with the design
+    current times tail_scale, and carries what that gate gives at the tail's own drain level;
+    without it, each tail carries its design current times tail_scale.
     """
-    tail1 = _bias(record, "tail_current_a") * tail_scale
+    reference = _bias(record, "tail_current_a") * tail_scale
+    tail1 = reference
     tail2 = _bias(record, "second_tail_current_a") * tail_scale
     common_mode = _bias(record, "common_mode_v") if common_mode is None else common_mode
     gate = common_mode if gate is None else gate
     r1 = load_resistance(record, resistor, "pload_p", corner)
     r2 = load_resistance(record, resistor, "sload_p", corner)
-    out1 = vdd - tail1 * r1
-    out2 = vdd - tail2 / 2 * r2
+    vbn = reference_vgs(tables, record, reference, corner) if mirror else None
 
-    first, vds1 = _point(tables, _device(record, "pin_p"), tail1 / 2, lambda vgs: out1 - (gate - vgs), corner)
-    second, vds2 = _point(tables, _device(record, "sin_p"), tail2 / 2, lambda vgs: out2 - (out1 - vgs), corner)
-    source1, source2 = gate - first["vgs"], out1 - second["vgs"]
+    def bias(tail1, tail2):
+        out1 = vdd - tail1 * r1
+        out2 = vdd - tail2 / 2 * r2
+        first, vds1 = _point(tables, _device(record, "pin_p"), tail1 / 2, lambda vgs: out1 - (gate - vgs), corner)
+        second, vds2 = _point(tables, _device(record, "sin_p"), tail2 / 2, lambda vgs: out2 - (out1 - vgs),
+                              corner)
+        return out1, out2, first, vds1, second, vds2, gate - first["vgs"], out1 - second["vgs"]
+
+    out1, out2, first, vds1, second, vds2, source1, source2 = bias(tail1, tail2)
+    for _ in range(OPERATING_ITERATIONS if mirror else 0):
+        tail1 = mirrored_current(tables, _device(record, "ptail_p"), vbn, source1, corner)
+        tail2 = mirrored_current(tables, _device(record, "stail"), vbn, source2, corner)
+        out1, out2, first, vds1, second, vds2, source1, source2 = bias(tail1, tail2)
     tail_point = _tail(tables, _device(record, "ptail_p"), tail1, source1, corner)
     stail_point = _tail(tables, _device(record, "stail"), tail2, source2, corner)
     gain1 = first["gm"] / (1 / r1 + 2 * first["gds"])
     gain2 = second["gm"] / (1 / r2 + second["gds"])
     return {"A1": gain1, "A2": gain2, "A": gain1 * gain2, "R1": r1, "R2": r2, "out1": out1, "out2": out2,
             "vds1": vds1, "vds2": vds2, "first": first, "second": second, "tail1": tail1, "tail2": tail2,
-            "source1": source1, "source2": source2,
+            "source1": source1, "source2": source2, "vbn": vbn,
             "margins": {"tail": source1 - tail_point["vdsat"], "input": vds1 - first["vdsat"],
                         "second tail": source2 - stail_point["vdsat"], "second input": vds2 - second["vdsat"]}}
 
 
 def _tail(tables, device, current, vds, corner):
-    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], _inside(vds))
+    return tables.operating_point("nmos", corner, current, device["w"], device["nf"], device["l"], table_vds(vds))
 
 
 def pair_sigma(mismatch, kind, gmid, area):

@@ -65,13 +65,24 @@ def render(record, source):
     lines += ["", "## Bias", "",
               f"The inputs and taps sit at a common mode of {_scaled(bias['common_mode_v'], 'V')}. "
               f"The tails take vbn, {_scaled(bias['vbn_tt_v'], 'V')} at tt for {_scaled(bias['tail_current_a'], 'A')} "
-              f"a first stage tail and {_scaled(bias['second_tail_current_a'], 'A')} in the second stage. "
+              f"a first stage tail and {_scaled(bias['second_tail_current_a'], 'A')} in the second stage, "
+              f"from a diode-connected reference of W = {_number(bias['reference_width_um'])} um fed with the "
+              "first-stage tail current; each tail is sized to carry its current at its own drain level at tt. "
               f"{bias['note'][0].upper()}{bias['note'][1:]}.",
               "", "## Checks", "", "| Corner | Check | Value | Limit | Result |", "|---|---|---|---|---|"]
     for check in record["checks"]:
         bound = "at least" if check["sense"] == "min" else "at most"
         lines.append(f"| {check['corner']} | {check['item']} | {_scaled(check['value'], check['unit'])} | "
                      f"{bound} {_scaled(check['limit'], check['unit'])} | {'pass' if check['passed'] else 'FAIL'} |")
+
+    if record.get("open"):
+        lines += ["", "## Open checks", "",
+                  "These checks fail and are listed in the pending list; the record is written so that the cell "
+                  "and its benches still run.", "", "| Corner | Check | Value | Limit |", "|---|---|---|---|"]
+        for check in record["open"]:
+            bound = "at least" if check["sense"] == "min" else "at most"
+            lines.append(f"| {check['corner']} | {check['item']} | {_scaled(check['value'], check['unit'])} | "
+                         f"{bound} {_scaled(check['limit'], check['unit'])} |")
 
     predictions = record.get("predictions")
     if predictions:
@@ -93,13 +104,18 @@ def render(record, source):
 
     if record.get("alternatives"):
         lines += ["", "## Latch options", "",
-                  "The tool sizes the comparator with each latch option and keeps the one that closes with the "
+                  "The tool sizes the comparator with each latch option. An option that fails a check other "
+                  "than power is dropped; of the rest, one that closes the power checks comes first, then the "
                   "least power at ff_cold.", "", "| Input pair (W, L) | Cross-coupled pair (W, L) | Outcome |",
                   "|---|---|---|"]
         for option in record["alternatives"]:
             (w_in, l_in), (w_cross, l_cross) = option["latch"]
-            outcome = (f"closes, {_scaled(option['power_ff_cold_w'], 'W')} at ff_cold" if option["closed"]
-                       else f"does not close: {option['reason']}")
+            if "reason" in option:
+                outcome = f"dropped: {option['reason']}"
+            elif option["closed"]:
+                outcome = f"closes, {_scaled(option['power_ff_cold_w'], 'W')} at ff_cold"
+            else:
+                outcome = f"power left open, {_scaled(option['power_ff_cold_w'], 'W')} at ff_cold"
             lines.append(f"| {w_in:g}, {l_in:g} | {w_cross:g}, {l_cross:g} | {outcome} |")
     return "\n".join(lines) + "\n"
 

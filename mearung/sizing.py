@@ -296,6 +296,7 @@ class ComparatorSizing:
                                    f"{tail * 1e6:.3g} uA a tail")
             state, load = best
             sigma_r = self.load_sigma(self.allowance["load"], state["gmid"] * drop / 2, drop)
+            state["sigma_r"] = sigma_r
             state["strips"], state["strip_length"], c_load = self.load_plan(drop / tail, sigma_r)
             return state, load + self.c_next + c_load + self._wiring("o1p")
 
@@ -339,6 +340,7 @@ class ComparatorSizing:
                                    f"{sigma_allowed * 1e3:.3g} mV at {tail * 1e6:.3g} uA")
             point = best["point"]
             sigma_r = self.load_sigma(self.allowance["latch"] * gain1, best["gmid"] * drop, drop)
+            best["sigma_r"] = sigma_r
             best["strips"], best["strip_length"], c_load = self.load_plan(2 * drop / tail, sigma_r)
             return best, point["cdd"] + point["cgd"] + latch_input + c_load + self._wiring("o2p")
 
@@ -395,15 +397,26 @@ class ComparatorSizing:
 
     # TAILS
     def tails(self):
-        kit = self.kit
-        first, second = self.first, self.second
+        """Bias reference and tails.
+
+        The reference is a diode at gm/ID = 10 /V carrying the first-stage tail current, and its
+        VGS is vbn. Each tail takes vbn at its gate and is sized to carry its design current at
+        its own drain level at tt with the inputs at the common mode, which lies below the
+        reference's VDS, so a copy of the reference would carry less.
+        """
+        kit, first, second = self.kit, self.first, self.second
         table = self.tables.table("nmos", "tt")
+        vbn = 0.8
+        for _ in range(predict.OPERATING_ITERATIONS):
+            w_ref = first["tail"] / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, vbn, 4.0)
+            vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, vbn, w_ref)
+        w_ref = first["tail"] / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, vbn, w_ref)
+        reasons = {}
         for name, current in (("ptail_p", first["tail"]), ("ptail_n", first["tail"]), ("stail", second["tail"])):
-            w = current / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
-            self._device(name, kit.nmos, max(w, kit.wmin_um), TAIL_LENGTH_UM,
-                         f"tail at gm/ID = 10 /V for {current * 1e6:.3g} uA, L = 1 um for output resistance")
-        tail_w = self.record.devices["ptail_p"]["w"]
-        vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, 0.3, 4.0)
+            reasons[name] = f"tail for {current * 1e6:.3g} uA from vbn at its own drain level, L = 1 um for output " \
+                            "resistance"
+            self._device(name, kit.nmos, max(w_ref * current / first["tail"], kit.wmin_um), TAIL_LENGTH_UM,
+                         reasons[name])
         self.record.bias = {
             "vbn_tt_v": _round(vbn),
             "common_mode_v": self.common_mode,
@@ -413,8 +426,25 @@ class ComparatorSizing:
             "spread": self.spread,
             "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
                     f"+-{self.spread * 100:.0f}% of the design value over the corners",
-            "reference_width_um": _round(tail_w),
+            "reference_width_um": _snap(w_ref),
         }
+        point = predict.stage_gains(self.drawn(), self.tables, self.resistor, "tt", self.kit.corner("tt").vdd,
+                                    mirror=False)
+        for name, current, drain in (("ptail_p", first["tail"], point["source1"]),
+                                     ("ptail_n", first["tail"], point["source1"]),
+                                     ("stail", second["tail"], point["source2"])):
+            self._device(name, kit.nmos, max(self.tail_width(current, vbn, drain), kit.wmin_um), TAIL_LENGTH_UM,
+                         reasons[name])
+
+    def tail_width(self, current, vbn, vds):
+        """Width of a tail that carries current with its gate at vbn and its drain at vds, at tt."""
+        table = self.tables.table("nmos", "tt")
+        w = FINGER_MAX_UM / 2
+        for _ in range(predict.OPERATING_ITERATIONS):
+            nf, _ = _fingers(w)
+            gmid = self.tables.gmid_for_vgs("nmos", "tt", vbn, w / nf, TAIL_LENGTH_UM, predict.table_vds(vds))
+            w = current / table.lookup("id_w", gmid, TAIL_LENGTH_UM, predict.table_vds(vds), w / nf)
+        return w
 
     def drawn(self):
         record = self.record
@@ -460,26 +490,40 @@ class ComparatorSizing:
                 raise MearungError(f"{self.spec.path}: no load drop keeps the input devices and the second tail "
                                    f"saturated at a common mode of {common_mode:.3g} V")
             if common_mode == self.common_mode and abs(drop - self.drop) < 0.002:
-                return
+                if drop >= self.drop:
+                    return
+
+                # Just short of the margin: one more pass a millivolt below what the last one allows
+                self.drop = drop - 0.001
+                continue
             self.common_mode, self.drop = common_mode, min(drop, self.drop) if common_mode > self.common_mode else drop
         raise MearungError(f"{self.spec.path}: the common mode and load drop did not settle in "
                            f"{HEADROOM_ITERATIONS} steps")
 
     def size_stages(self, tau):
-        """Both stages, the second stage's input loading the first, then the latch and tails."""
+        """Both stages, the second stage's input loading the first, then the latch and tails.
+
+        A change of input length can make the search cycle between two or three states. A state
+        whose first stage was sized for at least the second stage's input it then drives meets
+        tau, so after the last step the one of those with the least tail current stands.
+        """
         self.c_next = 20e-15
+        sufficient = []
         for _ in range(SETTLE_ITERATIONS):
             first = self.first_stage(tau, self.drop)
             second = self.second_stage(tau, self.drop, first)
-            converged = abs(second["c_in"] - self.c_next) < 0.02 * self.c_next
-            if converged:
+            if abs(second["c_in"] - self.c_next) < 0.02 * self.c_next:
                 break
+            if second["c_in"] <= self.c_next:
+                sufficient.append((2 * first["tail"] + second["tail"], first, second))
 
             # Half steps, because a change of input length can swing the load back and forth
             self.c_next = 0.5 * (self.c_next + second["c_in"])
         else:
-            raise MearungError(f"{self.spec.path}: the second stage input capacitance did not settle in "
-                               f"{SETTLE_ITERATIONS} steps")
+            if not sufficient:
+                raise MearungError(f"{self.spec.path}: the second stage input capacitance did not settle in "
+                                   f"{SETTLE_ITERATIONS} steps")
+            _, first, second = min(sufficient, key=lambda state: state[0])
         self.first, self.second = first, second
         self.place_devices()
         self.tails()
@@ -572,12 +616,16 @@ class ComparatorSizing:
         record.step("R_load1", "tau / C_out1", {"tau": tau, "C_out1": first["c_out"]}, first["resistance"], "ohm",
                     "C_out1 holds both input drains, the load strips as drawn, the second stage input and the "
                     "kit's wiring of o1p")
+        self.record_load(1, first, "the first-stage loads' own offset, sigma_R1 * drop / A1, within the load "
+                                   "allowance")
         record.step("I_tail1", "drop / R_load1", {"drop": self.drop, "R_load1": first["resistance"]},
                     first["tail"], "A", "each output node carries both half-tails, so its drop is one tail "
                     "current times R")
         record.step("R_load2", "tau / C_out2", {"tau": tau, "C_out2": second["c_out"]}, second["resistance"],
                     "ohm", "C_out2 holds the second stage drain, its load strips, the latch input and the kit's "
                     "wiring of o2p")
+        self.record_load(2, second, "the second-stage loads' own offset, sigma_R2 * drop / A2, referred through "
+                                    "A1, within the latch allowance")
         record.step("I_tail2", "2 * drop / R_load2", {"drop": self.drop, "R_load2": second["resistance"]},
                     second["tail"], "A", "each second-stage load carries half the tail")
         gains = predict.stage_gains(self.drawn(), self.tables, self.resistor, "tt", self.kit.corner("tt").vdd)
@@ -595,6 +643,19 @@ class ComparatorSizing:
                         f"input-referred offset sigma at {corner_name} with the tails at 1 - spread; the latch "
                         "pairs are referred through both stages and the cross pairs also through the latch's "
                         "integration gain")
+
+    def record_load(self, stage, state, reason):
+        """Steps of one stage's load: the strips in parallel and the body area the resistor law asks for."""
+        fit, record = self.mismatch["resistor"], self.record
+        inputs = {"A_R": fit["a_r_pct_um"] * 1e-2, "B_R": fit["b_r_ohm"], f"sigma_R{stage}": state["sigma_r"],
+                  f"R_load{stage}": state["resistance"]}
+        record.step(f"N_R{stage}", "fewest strips whose body area, at the kit's width and the strip length of "
+                    f"N_R{stage} * R_load{stage}, reaches WL_R{stage}", inputs, state["strips"], "",
+                    "each strip is N times the load, so its heads count N^3 times less in the load's variance")
+        inputs[f"N_R{stage}"] = state["strips"]
+        record.step(f"WL_R{stage}", f"A_R^2 / (sigma_R{stage}^2 - B_R^2 / (N_R{stage}^3 * R_load{stage}^2))",
+                    inputs, pelgrom.body_area(fit, state["sigma_r"], state["resistance"], state["strips"]), "um2",
+                    reason)
 
     # REGENERATION
     def clock_to_split(self, corner_name, input_v, tail_scale=1.0):

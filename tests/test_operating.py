@@ -6,7 +6,7 @@ from mearung.benches import built_netlist, built_record
 from mearung.benches.operating import DEVICES, NODES, measure_operating, operating_job, read_operating, threshold_case
 from mearung.kits import load_kit
 from mearung.ngspice import NgspiceError, Run
-from mearung.predict import stage_gains
+from mearung.predict import mirrored_current, reference_vgs, stage_gains
 from mearung.resistor import ResistorTable
 from mearung.sizing import Tables
 from mearung.spec import load_spec
@@ -98,3 +98,18 @@ def test_garbled_run_fails(design, tmp_path):
     with pytest.raises(NgspiceError):
         from mearung.ngspice import run
         read_operating(run(job), COMPARATORS)
+
+
+# BIAS MIRROR
+
+def test_mirror_copies_the_reference_and_follows_its_drain(design):
+    record, tables = design["record"], design["tables"]
+    current = record["bias"]["tail_current_a"]
+    vbn = reference_vgs(tables, record, current, "tt")
+    copy = {"w": record["bias"]["reference_width_um"], "nf": 1, "l": record["devices"]["ptail_p"]["l"]}
+    assert mirrored_current(tables, copy, vbn, vbn, "tt") == pytest.approx(current, rel=0.01)
+    double = dict(copy, w=2 * copy["w"], nf=2)
+    assert mirrored_current(tables, double, vbn, vbn, "tt") == pytest.approx(2 * current, rel=0.01)
+    # A lower drain gives less current, a higher one more
+    assert mirrored_current(tables, copy, vbn, vbn - 0.3, "tt") < current
+    assert mirrored_current(tables, copy, vbn, vbn + 0.3, "tt") > current

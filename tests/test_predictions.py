@@ -52,7 +52,7 @@ def test_offset_prediction(design, tmp_path):
     """200 comparators with mismatch in one transient, each threshold the middle of its rising and falling ones."""
     kit, spec = design["kit"], design["spec"]
     predicted = offset_sigma(design["record"], design["tables"], design["resistor"], design["mismatch"], "tt",
-                             kit.corner("tt").vdd)["total"]
+                             kit.corner("tt").vdd, 1.0, spec.lsb_v(KIT) / 16)["total"]
     offsets = offset_bench.measure_offsets(design["record"], design["netlist"], kit, "tt", tmp_path,
                                            count=offset_bench.COUNT)
     simulated = offset_bench.offset_sigma(offsets.thresholds)

@@ -38,3 +38,20 @@ def test_missing_and_garbled_records_fail(tmp_path, capsys):
     assert main([str(partial), str(tmp_path / "out.md")]) == 1
     assert "garbled sizing record" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+def test_open_checks_and_latch_outcomes_are_listed():
+    record = _record()
+    record["open"] = [{"corner": "ff_cold", "item": "total power", "value": 7.2e-3, "limit": 5e-3, "sense": "max",
+                       "unit": "W", "passed": False}]
+    record["alternatives"].append({"latch": [[8.0, 0.2], [4.0, 0.3]], "closed": False, "power_ff_cold_w": 7.2e-3})
+    text = render(record, "a test record")
+    assert "## Open checks" in text
+    assert "| ff_cold | total power | 7.2 mW | at most 5 mW |" in text
+    assert "| 8, 0.2 | 4, 0.3 | power left open, 7.2 mW at ff_cold |" in text
+    assert "| 2, 0.15 | 1, 0.15 | dropped: tt: preamp gain" in text
+    assert "| 4, 0.2 | 2, 0.3 | closes, 4.695 mW at ff_cold |" in text
+
+
+def test_no_open_section_when_all_close():
+    assert "## Open checks" not in render(_record(), "a test record")

@@ -48,12 +48,13 @@ def extracted_netlist(cell, folder=None):
 def supplies(record, kit, corner_name, tail_scale=1.0):
     """Supply, common mode and tail bias lines shared by the comparator benches.
 
-    vbn comes from a diode-connected copy of the first-stage tail fed with the design
-    current, so every tail carries its design current at any corner, as the bias
-    generator is required to hold it.
+    vbn comes from the bias reference, a diode-connected device of the record's reference
+    width and the tails' length fed with the design current, as the bias generator is
+    required to hold it; each tail is sized to carry its design current from that vbn at
+    its own drain level at tt.
     """
     corner = kit.corner(corner_name)
     tail = record["devices"]["ptail_p"]
     return render("spice/bench_supplies.sp.j2", vdd=corner.vdd, common_mode=record["bias"]["common_mode_v"],
                   current=record["bias"]["tail_current_a"] * tail_scale, model=tail["model"],
-                  w=tail["w"], l=tail["l"])
+                  w=record["bias"]["reference_width_um"], l=tail["l"])

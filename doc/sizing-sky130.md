@@ -13,36 +13,42 @@ The comparator has 2 gain stages ahead of a StrongARM latch and a NAND set-reset
 | sigma_load | `sigma_os * sqrt(share)` | sigma_os = 0.001875, share = 0.2 | 0.8385 mV | offset allowed to the load, its share of the variance |
 | sigma_latch | `sigma_os * sqrt(share)` | sigma_os = 0.001875, share = 0.2 | 0.8385 mV | offset allowed to the latch, its share of the variance |
 | sigma_ladder | `sigma_os * sqrt(share)` | sigma_os = 0.001875, share = 0.1 | 0.5929 mV | offset allowed to the ladder, its share of the variance |
-| tau | `preamp_tau_fraction * T/2` | preamp_tau_fraction = 0.3333, T/2 = 5e-09 | 1.667 ns | the preamp output settles within a third of the half period |
-| v_cm | `span/2 + VGS_in + VDSsat_tail + 2 * margin` | span/2 = 0.125, VGS_in = 0.7606, VDSsat_tail = 0.1514, margin = 0.05 | 1137 mV | the lowest tap keeps its tail saturated at ss_cold and minimum supply, rounded up to 10 mV |
-| drop1_headroom | `vdd_min - (v_cm + span/2 - VTH + margin)` | vdd_min = 1.62, v_cm = 1.14, span/2 = 0.125, VTH = 0.6606, margin = 0.05 | 965.6 mV | load drop of the first stage at the highest tap, input devices saturated |
-| drop1 | `min(drop1_headroom, drop_max)` | drop1_headroom = 0.9656, drop_max = 0.6 | 600 mV | more drop buys gain at a proportional cost in tail current, so it is capped |
-| drop2 | `drop1` | drop1 = 0.6 | 600 mV | the second stage keeps the first stage's output common mode |
-| WL_in | `2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2` | A_VT = 0.005045, A_beta = 0.001324, gm_ID = 16.29, sigma_input = 0.001326 | 28.96 um2 | four input devices form two pairs, each adding its own variance |
-| R_load1 | `tau / C_out1` | tau = 1.666e-09, C_out1 = 5.515e-14 | 30.22 kohm | the first stage output settles with tau; C_out1 holds both input drains, the load and the second stage input |
-| I_tail1 | `drop1 / R_load1` | drop1 = 0.6, R_load1 = 3.022e+04 | 19.86 uA | each output node carries both half-tails, so its drop is one tail current times R |
-| A1 | `gm_in * R_load1` | gm_in = 0.0001614, R_load1 = 3.022e+04 | 4.876 V/V | first stage gain at tt |
-| sigma_R1 | `sigma_load * A1 / drop1` | sigma_load = 0.0008385, A1 = 4.876, drop1 = 0.6 | 0.006815 | relative mismatch the two first stage loads may show |
-| WL_R1 | `A_R^2 / (sigma_R1^2 - B_R^2 / (N_R1^3 * R_load1^2))` | A_R = 0.02959, B_R = 114, N_R1 = 2, R_load1 = 3.022e+04, sigma_R1 = 0.006815 | 19.61 um2 | body area for the load share, drawn as the fewest parallel strips N_R1 that reach it; the heads of each strip add B_R in series with a body N_R1 times the load |
-| A_min | `sigma_latch / sigma_latch_share` | sigma_latch = 0.008618, sigma_latch_share = 0.0008385 | 10.28 V/V | the latch and second stage together keep within the latch share |
-| stages | `1 if A1 >= A_min else 2` | A1 = 4.876, A_min = 10.28 | 2 | a second gain stage is added when the first alone cannot refer the latch offset below its share |
-| R_load2 | `tau / C_out2` | tau = 1.666e-09, C_out2 = 1.76e-14 | 94.67 kohm | the second stage settles with the same tau into the latch input |
-| I_tail2 | `drop2 / R_load2` | drop2 = 0.6, R_load2 = 9.467e+04 | 6.338 uA | one tail feeds both loads of the second stage |
-| A2 | `gm_2 * R_load2` | gm_2 = 3.184e-05, R_load2 = 9.467e+04 | 3.015 V/V | second stage gain at tt |
-| sigma_os_predicted | `sqrt(sigma_input^2 + sigma_load^2 + (sigma_second / A1)^2 + (sigma_latch / (A1 * A2))^2 + sigma_ladder^2)` | sigma_input = 0.001326, sigma_load = 0.0005777, sigma_second = 0.003077, sigma_latch = 0.008618, A1 = 4.876, A2 = 3.015, sigma_ladder = 0.0005929 | 1.785 mV | input-referred offset sigma, ladder share included at its full allowance |
-| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.027e-10, t_discharge_x = 4.822e-11, t_discharge_out = 5.49e-11, tau = 8.138e-11, v_start = 0.3531 | 0.2819 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
+| ladder_span | `full_scale_vpp / 2` | full_scale_vpp = 1 | 500 mV | vrefp - vrefn, in 32 equal segments |
+| tap_excursion | `(levels / 2 - 1) / levels * ladder_span` | levels = 32, ladder_span = 0.5 | 234.4 mV | taps 1 and 31, which comparators 1 and 31 see, lie this far either side of the common mode |
+| input_excursion | `full_scale_vpp / 4` | full_scale_vpp = 1 | 250 mV | each input at full scale, a quarter of the differential peak to peak about the common mode |
+| tau | `preamp_tau_fraction * T/2` | preamp_tau_fraction = 0.3333, T/2 = 5e-09 | 1.667 ns | each preamp stage settles with tau, a third of the half period |
+| allowance_scale | `min over corners of sigma_own / sigma_own_predicted` | sigma_own = 0.001779 | 0.9791 | the input, load and latch allowances shrink together until the offset closes at the worst check corner with the tails at 1 - spread |
+| v_cm | `max over corners of (v_cm - input_excursion) - VGS_in - VDSsat_tail >= margin` | input_excursion = 0.25, margin = 0.05, spread = 0.15 | 1270 mV | the lowest input keeps the first-stage tail saturated at every check corner with the tail at 1 + spread, rounded up to 10 mV |
+| drop | `min over corners of drop at which the highest input keeps the input devices, and the lowest first-stage output the second tail, saturated` | margin = 0.05, drop_max = 0.6 | 390.1 mV | load drop at tt of both stages; it grows at a corner with the tail current and the load resistance, so the latch input sits at avdd - drop |
+| WL_in | `2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2` | A_VT = 0.005045, A_beta = 0.001324, gm_ID = 15.27, sigma_input = 0.001298 | 30.2 um2 | four input devices form two pairs, each adding its own variance |
+| R_load1 | `tau / C_out1` | tau = 1.666e-09, C_out1 = 1.104e-13 | 15.1 kohm | C_out1 holds both input drains, the load strips as drawn, the second stage input and the kit's wiring of o1p |
+| N_R1 | `fewest strips whose body area, at the kit's width and the strip length of N_R1 * R_load1, reaches WL_R1` | A_R = 0.02959, B_R = 114, sigma_R1 = 0.006268, R_load1 = 1.51e+04 | 3 | each strip is N times the load, so its heads count N^3 times less in the load's variance |
+| WL_R1 | `A_R^2 / (sigma_R1^2 - B_R^2 / (N_R1^3 * R_load1^2))` | A_R = 0.02959, B_R = 114, sigma_R1 = 0.006268, R_load1 = 1.51e+04, N_R1 = 3 | 23.55 um2 | the first-stage loads' own offset, sigma_R1 * drop / A1, within the load allowance |
+| I_tail1 | `drop / R_load1` | drop = 0.3901, R_load1 = 1.51e+04 | 25.83 uA | each output node carries both half-tails, so its drop is one tail current times R |
+| R_load2 | `tau / C_out2` | tau = 1.666e-09, C_out2 = 2.438e-14 | 68.36 kohm | C_out2 holds the second stage drain, its load strips, the latch input and the kit's wiring of o2p |
+| N_R2 | `fewest strips whose body area, at the kit's width and the strip length of N_R2 * R_load2, reaches WL_R2` | A_R = 0.02959, B_R = 114, sigma_R2 = 0.03007, R_load2 = 6.836e+04 | 1 | each strip is N times the load, so its heads count N^3 times less in the load's variance |
+| WL_R2 | `A_R^2 / (sigma_R2^2 - B_R^2 / (N_R2^3 * R_load2^2))` | A_R = 0.02959, B_R = 114, sigma_R2 = 0.03007, R_load2 = 6.836e+04, N_R2 = 1 | 0.9716 um2 | the second-stage loads' own offset, sigma_R2 * drop / A2, referred through A1, within the latch allowance |
+| I_tail2 | `2 * drop / R_load2` | drop = 0.3901, R_load2 = 6.836e+04 | 11.41 uA | each second-stage load carries half the tail |
+| A1 | `gm_in / (1 / R_load1 + 2 gds_in)` | gm_in = 0.0001977, R_load1 = 1.51e+04 | 2.896 V/V | first stage gain at tt |
+| A2 | `gm_2 / (1 / R_load2 + gds_2)` | gm_2 = 7.047e-05, R_load2 = 6.852e+04 | 4.701 V/V | second stage gain at tt |
+| sigma_os_tt | `sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)` | input = 0.001298, load = 0.0005745, second = 0.0007259, latch = 0.0004585, integration_gain = 4.513 | 1.762 mV | input-referred offset sigma at tt with the tails at 1 - spread; the latch pairs are referred through both stages and the cross pairs also through the latch's integration gain |
+| sigma_os_ss_hot | `sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)` | input = 0.001298, load = 0.000711, second = 0.0007771, latch = 0.0005068, integration_gain = 5.533 | 1.845 mV | input-referred offset sigma at ss_hot with the tails at 1 - spread; the latch pairs are referred through both stages and the cross pairs also through the latch's integration gain |
+| sigma_os_ff_cold | `sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)` | input = 0.001298, load = 0.0004881, second = 0.0007155, latch = 0.0004646, integration_gain = 3.571 | 1.733 mV | input-referred offset sigma at ff_cold with the tails at 1 - spread; the latch pairs are referred through both stages and the cross pairs also through the latch's integration gain |
+| sigma_os_ss_cold | `sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)` | input = 0.001298, load = 0.0004954, second = 0.0005843, latch = 0.0002878, integration_gain = 10.14 | 1.645 mV | input-referred offset sigma at ss_cold with the tails at 1 - spread; the latch pairs are referred through both stages and the cross pairs also through the latch's integration gain |
+| sigma_os_tt_min | `sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)` | input = 0.001298, load = 0.0005757, second = 0.0007271, latch = 0.0004377, integration_gain = 7.043 | 1.758 mV | input-referred offset sigma at tt_min with the tails at 1 - spread; the latch pairs are referred through both stages and the cross pairs also through the latch's integration gain |
+| t_clock_to_split | `t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)` | t_clock = 1.54e-10, t_discharge_x = 5.179e-11, t_discharge_out = 1.183e-10, tau = 9.092e-11, v_start = 0.6855 | 0.3489 ns | falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration from the split the input pair built up, with the kit's wiring of the drawn latch |
 
 ## Devices
 
 | Device | Model | W (um) | L (um) | Fingers or strips | Reason |
 |---|---|---|---|---|---|
-| lin_p | sky130_fd_pr__nfet_01v8 | 4 | 0.2 | 1 | latch input pair, offset referred through both stages |
-| lin_n | sky130_fd_pr__nfet_01v8 | 4 | 0.2 | 1 | latch input pair, offset referred through both stages |
-| lfoot | sky130_fd_pr__nfet_01v8 | 8 | 0.15 | 1 | clocked foot carries both input devices |
-| lxn_p | sky130_fd_pr__nfet_01v8 | 2 | 0.3 | 1 | cross-coupled NMOS, sized with the input pair for offset |
-| lxn_n | sky130_fd_pr__nfet_01v8 | 2 | 0.3 | 1 | cross-coupled NMOS, sized with the input pair for offset |
-| lxp_p | sky130_fd_pr__pfet_01v8 | 1 | 0.15 | 1 | cross-coupled PMOS, regeneration gm |
-| lxp_n | sky130_fd_pr__pfet_01v8 | 1 | 0.15 | 1 | cross-coupled PMOS, regeneration gm |
+| lin_p | sky130_fd_pr__nfet_01v8 | 6 | 0.2 | 1 | latch input pair, offset referred through both stages |
+| lin_n | sky130_fd_pr__nfet_01v8 | 6 | 0.2 | 1 | latch input pair, offset referred through both stages |
+| lfoot | sky130_fd_pr__nfet_01v8 | 12 | 0.15 | 2 | clocked foot carries both input devices |
+| lxn_p | sky130_fd_pr__nfet_01v8 | 3 | 0.3 | 1 | cross-coupled NMOS, sized with the input pair for offset |
+| lxn_n | sky130_fd_pr__nfet_01v8 | 3 | 0.3 | 1 | cross-coupled NMOS, sized with the input pair for offset |
+| lxp_p | sky130_fd_pr__pfet_01v8 | 3 | 0.3 | 1 | cross-coupled PMOS, as large as the NMOS pair, whose offset it matches after the latch's own integration gain |
+| lxp_n | sky130_fd_pr__pfet_01v8 | 3 | 0.3 | 1 | cross-coupled PMOS, as large as the NMOS pair, whose offset it matches after the latch's own integration gain |
 | lpre_op | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 | precharge to avdd while clk is high |
 | lpre_on | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 | precharge to avdd while clk is high |
 | lpre_x | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 | precharge to avdd while clk is high |
@@ -57,19 +63,19 @@ The comparator has 2 gain stages ahead of a StrongARM latch and a NAND set-reset
 | srq_nb | sky130_fd_pr__nfet_01v8 | 0.84 | 0.15 | 1 | NAND set-reset latch, two in series |
 | srqb_na | sky130_fd_pr__nfet_01v8 | 0.84 | 0.15 | 1 | NAND set-reset latch, two in series |
 | srqb_nb | sky130_fd_pr__nfet_01v8 | 0.84 | 0.15 | 1 | NAND set-reset latch, two in series |
-| pin_p | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
-| pref_p | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
-| pin_n | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
-| pref_n | sky130_fd_pr__nfet_01v8 | 14.48 | 2 | 2 | input pair, W*L = 29 um2 for the input offset share, gm/ID = 16.3 /V |
-| pload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.77 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
-| pload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 59.77 | 2 | first stage load, R = tau / C_out1, 30.2 kohm in 2 parallel strips |
-| sin_p | sky130_fd_pr__nfet_01v8 | 1.52 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 10.1 /V |
-| sin_n | sky130_fd_pr__nfet_01v8 | 1.52 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 10.1 /V |
-| sload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.18 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
-| sload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 94.18 | 1 | second stage load, R = tau / C_out2, 94.7 kohm in 1 parallel strip |
-| ptail_p | sky130_fd_pr__nfet_01v8 | 4.73 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
-| ptail_n | sky130_fd_pr__nfet_01v8 | 4.73 | 1 | 1 | tail at gm/ID = 10 /V for 19.9 uA, L = 1 um for output resistance |
-| stail | sky130_fd_pr__nfet_01v8 | 1.51 | 1 | 1 | tail at gm/ID = 10 /V for 6.34 uA, L = 1 um for output resistance |
+| pin_p | sky130_fd_pr__nfet_01v8 | 15.1 | 2 | 2 | input pair, W*L = 30.2 um2 for the input offset share, gm/ID = 15.3 /V |
+| pref_p | sky130_fd_pr__nfet_01v8 | 15.1 | 2 | 2 | input pair, W*L = 30.2 um2 for the input offset share, gm/ID = 15.3 /V |
+| pin_n | sky130_fd_pr__nfet_01v8 | 15.1 | 2 | 2 | input pair, W*L = 30.2 um2 for the input offset share, gm/ID = 15.3 /V |
+| pref_n | sky130_fd_pr__nfet_01v8 | 15.1 | 2 | 2 | input pair, W*L = 30.2 um2 for the input offset share, gm/ID = 15.3 /V |
+| sin_p | sky130_fd_pr__nfet_01v8 | 3.84 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 12.3 /V |
+| sin_n | sky130_fd_pr__nfet_01v8 | 3.84 | 2 | 1 | second stage pair, sized for the latch offset share referred through A1, gm/ID = 12.3 /V |
+| pload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 44.55 | 3 | first stage load, R = tau / C_out1, 15.1 kohm in 3 parallel strips |
+| pload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 44.55 | 3 | first stage load, R = tau / C_out1, 15.1 kohm in 3 parallel strips |
+| sload_p | sky130_fd_pr__res_high_po_0p35 | 0.35 | 67.9 | 1 | second stage load, R = tau / C_out2, 68.4 kohm in 1 parallel strip |
+| sload_n | sky130_fd_pr__res_high_po_0p35 | 0.35 | 67.9 | 1 | second stage load, R = tau / C_out2, 68.4 kohm in 1 parallel strip |
+| ptail_p | sky130_fd_pr__nfet_01v8 | 5.71 | 1 | 1 | tail for 25.8 uA from vbn at its own drain level, L = 1 um for output resistance |
+| ptail_n | sky130_fd_pr__nfet_01v8 | 5.71 | 1 | 1 | tail for 25.8 uA from vbn at its own drain level, L = 1 um for output resistance |
+| stail | sky130_fd_pr__nfet_01v8 | 2.61 | 1 | 1 | tail for 11.4 uA from vbn at its own drain level, L = 1 um for output resistance |
 
 ## Power split
 
@@ -77,76 +83,233 @@ Preamp and latch power are estimated from the sized currents and switched capaci
 
 | Part | ss_hot | ff_cold | allocation |
 |---|---|---|---|
-| preamp | 2.313 mW | 3.251 mW | 3.5 mW |
-| latch | 0.3468 mW | 0.5181 mW | 0.6 mW |
+| preamp | 3.643 mW | 4.452 mW | 3.5 mW |
+| latch | 1.223 mW | 1.833 mW | 0.6 mW |
 | ladder | 0.5 mW | 0.5 mW | 0.5 mW |
 | clock | 0.15 mW | 0.15 mW | 0.15 mW |
 | digital | 0.25 mW | 0.25 mW | 0.25 mW |
-| total | 3.56 mW | 4.669 mW | 5 mW limit |
+| total | 5.766 mW | 7.185 mW | 5 mW limit |
 
 ## Bias
 
-The inputs and taps sit at a common mode of 1140 mV. The tails take vbn, 768.7 mV at tt for 19.86 uA a first stage tail and 6.338 uA in the second stage. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
+The inputs and taps sit at a common mode of 1270 mV. The tails take vbn, 769.4 mV at tt for 25.83 uA a first stage tail and 11.41 uA in the second stage, from a diode-connected reference of W = 5.64 um fed with the first-stage tail current; each tail is sized to carry its current at its own drain level at tt. Vbn comes from a bias generator on avdd, not yet built; its current must stay within +-15% of the design value over the corners.
 
 ## Checks
 
 | Corner | Check | Value | Limit | Result |
 |---|---|---|---|---|
-| tt | offset sigma | 1.785 mV | at most 1.875 mV | pass |
-| tt | clock to split at 0.5 LSB | 0.2819 ns | at most 2 ns | pass |
-| tt | tail saturation, lowest tap | 366.3 mV | at least 214.9 mV | pass |
-| tt | input saturation, highest tap | 583.7 mV | at least 156.1 mV | pass |
-| tt | second tail saturation | 449.7 mV | at least 225.6 mV | pass |
-| tt | second input saturation | 750.3 mV | at least 222.2 mV | pass |
-| tt | preamp gain A1 * A2 | 13.52 V/V | at least 10.28 V/V | pass |
-| tt | clock to split at 1/16 LSB | 0.4512 ns | at most 2 ns | pass |
-| tt | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
-| ss_hot | tail saturation, lowest tap | 413.3 mV | at least 247.3 mV | pass |
-| ss_hot | input saturation, highest tap | 360.9 mV | at least 179.7 mV | pass |
-| ss_hot | second tail saturation | 308.3 mV | at least 261.1 mV | pass |
-| ss_hot | second input saturation | 715.8 mV | at least 253.2 mV | pass |
-| ss_hot | clock to split at 1/16 LSB | 0.707 ns | at most 2 ns | pass |
-| ss_hot | first stage tau, tt budget plus 30% | 1.947 ns | at most 2.167 ns | pass |
-| ff_cold | tail saturation, lowest tap | 351.4 mV | at least 172.6 mV | pass |
-| ff_cold | input saturation, highest tap | 941.4 mV | at least 128.2 mV | pass |
-| ff_cold | second tail saturation | 797.4 mV | at least 180.2 mV | pass |
-| ff_cold | second input saturation | 745.4 mV | at least 177.9 mV | pass |
-| ff_cold | clock to split at 1/16 LSB | 0.3278 ns | at most 2 ns | pass |
-| ff_cold | first stage tau, tt budget plus 30% | 1.429 ns | at most 2.167 ns | pass |
-| ss_cold | tail saturation, lowest tap | 319.6 mV | at least 174.7 mV | pass |
-| ss_cold | input saturation, highest tap | 504.5 mV | at least 129 mV | pass |
-| ss_cold | second tail saturation | 287.7 mV | at least 185.5 mV | pass |
-| ss_cold | second input saturation | 786.6 mV | at least 182.5 mV | pass |
-| ss_cold | clock to split at 1/16 LSB | 0.8579 ns | at most 2 ns | pass |
-| ss_cold | first stage tau, tt budget plus 30% | 1.784 ns | at most 2.167 ns | pass |
-| tt_min | tail saturation, lowest tap | 376.1 mV | at least 204 mV | pass |
-| tt_min | input saturation, highest tap | 483.9 mV | at least 149.7 mV | pass |
-| tt_min | second tail saturation | 375.4 mV | at least 214.2 mV | pass |
-| tt_min | second input saturation | 734.6 mV | at least 210.5 mV | pass |
-| tt_min | clock to split at 1/16 LSB | 0.632 ns | at most 2 ns | pass |
-| tt_min | first stage tau, tt budget plus 30% | 1.667 ns | at most 2.167 ns | pass |
-| ss_hot | preamp power | 2.313 mW | at most 3.5 mW | pass |
-| ss_hot | latch power | 0.3468 mW | at most 0.6 mW | pass |
-| ss_hot | total power | 3.56 mW | at most 5 mW | pass |
-| ff_cold | preamp power | 3.251 mW | at most 3.5 mW | pass |
-| ff_cold | latch power | 0.5181 mW | at most 0.6 mW | pass |
-| ff_cold | total power | 4.669 mW | at most 5 mW | pass |
-| tt | pin_p gm/ID and ID against ngspice | 0.1057 % | at most 5 % | pass |
-| tt | sin_p gm/ID and ID against ngspice | 0.3381 % | at most 5 % | pass |
-| tt | ptail_p gm/ID and ID against ngspice | 0.02634 % | at most 5 % | pass |
-| tt | stail gm/ID and ID against ngspice | 0.2074 % | at most 5 % | pass |
-| ss_hot | pin_p gm/ID and ID against ngspice | 0.2938 % | at most 5 % | pass |
-| ss_hot | sin_p gm/ID and ID against ngspice | 0.2954 % | at most 5 % | pass |
-| ss_hot | ptail_p gm/ID and ID against ngspice | 0.01333 % | at most 5 % | pass |
-| ss_hot | stail gm/ID and ID against ngspice | 0.1814 % | at most 5 % | pass |
-| ff_cold | pin_p gm/ID and ID against ngspice | 0.9269 % | at most 5 % | pass |
-| ff_cold | sin_p gm/ID and ID against ngspice | 0.4347 % | at most 5 % | pass |
-| ff_cold | ptail_p gm/ID and ID against ngspice | 0.1558 % | at most 5 % | pass |
-| ff_cold | stail gm/ID and ID against ngspice | 0.1313 % | at most 5 % | pass |
-| ss_cold | pin_p gm/ID and ID against ngspice | 0.2222 % | at most 5 % | pass |
-| ss_cold | sin_p gm/ID and ID against ngspice | 0.5375 % | at most 5 % | pass |
-| ss_cold | ptail_p gm/ID and ID against ngspice | 0.05751 % | at most 5 % | pass |
-| ss_cold | stail gm/ID and ID against ngspice | 0.2314 % | at most 5 % | pass |
+| tt | clock to split at 0.5 LSB | 0.3489 ns | at most 2 ns | pass |
+| tt | tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 651.8 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 1, pair P at threshold, 1 + spread | 389.1 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 444.2 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 1, pair P at threshold, 1 + spread | 576 mV | at least 50 mV | pass |
+| tt | tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 188.4 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 1, pair N at threshold, 1 + spread | 874.8 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 462.4 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 1, pair N at threshold, 1 + spread | 556.9 mV | at least 50 mV | pass |
+| tt | tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 419.8 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 16, pair P at threshold, 1 + spread | 629.9 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 451.1 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 16, pair P at threshold, 1 + spread | 568.8 mV | at least 50 mV | pass |
+| tt | tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 419.8 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 16, pair N at threshold, 1 + spread | 629.9 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 451.1 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 16, pair N at threshold, 1 + spread | 568.8 mV | at least 50 mV | pass |
+| tt | tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 188.4 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 31, pair P at threshold, 1 + spread | 874.8 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 462.4 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 31, pair P at threshold, 1 + spread | 556.9 mV | at least 50 mV | pass |
+| tt | tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 651.8 mV | at least 50 mV | pass |
+| tt | input saturation margin, comparator 31, pair N at threshold, 1 + spread | 389.1 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 444.2 mV | at least 50 mV | pass |
+| tt | second input saturation margin, comparator 31, pair N at threshold, 1 + spread | 576 mV | at least 50 mV | pass |
+| tt | tail saturation margin, full scale, highest input, 1 + spread | 667.3 mV | at least 50 mV | pass |
+| tt | input saturation margin, full scale, highest input, 1 + spread | 373.1 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, full scale, highest input, 1 + spread | 443.7 mV | at least 50 mV | pass |
+| tt | second input saturation margin, full scale, highest input, 1 + spread | 576.5 mV | at least 50 mV | pass |
+| tt | tail saturation margin, full scale, lowest input, 1 + spread | 173.1 mV | at least 50 mV | pass |
+| tt | input saturation margin, full scale, lowest input, 1 + spread | 891.4 mV | at least 50 mV | pass |
+| tt | second tail saturation margin, full scale, lowest input, 1 + spread | 463.4 mV | at least 50 mV | pass |
+| tt | second input saturation margin, full scale, lowest input, 1 + spread | 555.8 mV | at least 50 mV | pass |
+| tt | latch input common mode above its pair's threshold plus 0.2 V, 1 + spread | 1352 mV | at least 811.7 mV | pass |
+| tt | offset sigma, 1 - spread | 1.762 mV | at most 1.875 mV | pass |
+| tt | clock to split at 1/16 LSB, 1 - spread | 0.5406 ns | at most 2 ns | pass |
+| tt | first stage tau, budget plus 30% | 1.666 ns | at most 2.167 ns | pass |
+| ss_hot | tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 626.7 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 1, pair P at threshold, 1 + spread | 66.87 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 166.6 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 1, pair P at threshold, 1 + spread | 553.2 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 166.4 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 1, pair N at threshold, 1 + spread | 554.6 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 187 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 1, pair N at threshold, 1 + spread | 529.6 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 397.1 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 16, pair P at threshold, 1 + spread | 307.6 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 173.9 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 16, pair P at threshold, 1 + spread | 544.8 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 397.1 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 16, pair N at threshold, 1 + spread | 307.6 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 173.9 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 16, pair N at threshold, 1 + spread | 544.8 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 166.4 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 31, pair P at threshold, 1 + spread | 554.6 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 187 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 31, pair P at threshold, 1 + spread | 529.6 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 626.7 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, comparator 31, pair N at threshold, 1 + spread | 66.87 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 166.6 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, comparator 31, pair N at threshold, 1 + spread | 553.2 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, full scale, highest input, 1 + spread | 641.8 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, full scale, highest input, 1 + spread | 50.88 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, full scale, highest input, 1 + spread | 166.1 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, full scale, highest input, 1 + spread | 553.8 mV | at least 50 mV | pass |
+| ss_hot | tail saturation margin, full scale, lowest input, 1 + spread | 151.1 mV | at least 50 mV | pass |
+| ss_hot | input saturation margin, full scale, lowest input, 1 + spread | 571.7 mV | at least 50 mV | pass |
+| ss_hot | second tail saturation margin, full scale, lowest input, 1 + spread | 188.5 mV | at least 50 mV | pass |
+| ss_hot | second input saturation margin, full scale, lowest input, 1 + spread | 527.9 mV | at least 50 mV | pass |
+| ss_hot | latch input common mode above its pair's threshold plus 0.2 V, 1 + spread | 1136 mV | at least 757.2 mV | pass |
+| ss_hot | offset sigma, 1 - spread | 1.845 mV | at most 1.875 mV | pass |
+| ss_hot | clock to split at 1/16 LSB, 1 - spread | 0.8568 ns | at most 2 ns | pass |
+| ss_hot | first stage tau, budget plus 30% | 1.946 ns | at most 2.167 ns | pass |
+| ff_cold | tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 670.3 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 1, pair P at threshold, 1 + spread | 680 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 709 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 1, pair P at threshold, 1 + spread | 599.6 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 206.6 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 1, pair N at threshold, 1 + spread | 1164 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 725.6 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 1, pair N at threshold, 1 + spread | 582.2 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 438.2 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 16, pair P at threshold, 1 + spread | 920.4 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 715.7 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 16, pair P at threshold, 1 + spread | 592.5 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 438.2 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 16, pair N at threshold, 1 + spread | 920.4 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 715.7 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 16, pair N at threshold, 1 + spread | 592.5 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 206.6 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 31, pair P at threshold, 1 + spread | 1164 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 725.6 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 31, pair P at threshold, 1 + spread | 582.2 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 670.3 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, comparator 31, pair N at threshold, 1 + spread | 680 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 709 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, comparator 31, pair N at threshold, 1 + spread | 599.6 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, full scale, highest input, 1 + spread | 685.8 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, full scale, highest input, 1 + spread | 664 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, full scale, highest input, 1 + spread | 708.6 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, full scale, highest input, 1 + spread | 600 mV | at least 50 mV | pass |
+| ff_cold | tail saturation margin, full scale, lowest input, 1 + spread | 191.1 mV | at least 50 mV | pass |
+| ff_cold | input saturation margin, full scale, lowest input, 1 + spread | 1180 mV | at least 50 mV | pass |
+| ff_cold | second tail saturation margin, full scale, lowest input, 1 + spread | 726.4 mV | at least 50 mV | pass |
+| ff_cold | second input saturation margin, full scale, lowest input, 1 + spread | 581.4 mV | at least 50 mV | pass |
+| ff_cold | latch input common mode above its pair's threshold plus 0.2 V, 1 + spread | 1575 mV | at least 847.5 mV | pass |
+| ff_cold | offset sigma, 1 - spread | 1.733 mV | at most 1.875 mV | pass |
+| ff_cold | clock to split at 1/16 LSB, 1 - spread | 0.3773 ns | at most 2 ns | pass |
+| ff_cold | first stage tau, budget plus 30% | 1.428 ns | at most 2.167 ns | pass |
+| ss_cold | tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 634 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 1, pair P at threshold, 1 + spread | 256.8 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 226.5 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 1, pair P at threshold, 1 + spread | 674.7 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 170.7 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 1, pair N at threshold, 1 + spread | 745.3 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 247.7 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 1, pair N at threshold, 1 + spread | 651.3 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 402.3 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 16, pair P at threshold, 1 + spread | 498.9 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 234.9 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 16, pair P at threshold, 1 + spread | 665.4 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 402.3 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 16, pair N at threshold, 1 + spread | 498.9 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 234.9 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 16, pair N at threshold, 1 + spread | 665.4 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 170.7 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 31, pair P at threshold, 1 + spread | 745.3 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 247.7 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 31, pair P at threshold, 1 + spread | 651.3 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 634 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, comparator 31, pair N at threshold, 1 + spread | 256.8 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 226.5 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, comparator 31, pair N at threshold, 1 + spread | 674.7 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, full scale, highest input, 1 + spread | 649.5 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, full scale, highest input, 1 + spread | 240.7 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, full scale, highest input, 1 + spread | 226 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, full scale, highest input, 1 + spread | 675.3 mV | at least 50 mV | pass |
+| ss_cold | tail saturation margin, full scale, lowest input, 1 + spread | 155.3 mV | at least 50 mV | pass |
+| ss_cold | input saturation margin, full scale, lowest input, 1 + spread | 761.9 mV | at least 50 mV | pass |
+| ss_cold | second tail saturation margin, full scale, lowest input, 1 + spread | 248.7 mV | at least 50 mV | pass |
+| ss_cold | second input saturation margin, full scale, lowest input, 1 + spread | 650.2 mV | at least 50 mV | pass |
+| ss_cold | latch input common mode above its pair's threshold plus 0.2 V, 1 + spread | 1165 mV | at least 887 mV | pass |
+| ss_cold | offset sigma, 1 - spread | 1.645 mV | at most 1.875 mV | pass |
+| ss_cold | clock to split at 1/16 LSB, 1 - spread | 0.9776 ns | at most 2 ns | pass |
+| ss_cold | first stage tau, budget plus 30% | 1.783 ns | at most 2.167 ns | pass |
+| tt_min | tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 650.5 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 1, pair P at threshold, 1 + spread | 209.5 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 1, pair P at threshold, 1 + spread | 266.2 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 1, pair P at threshold, 1 + spread | 585.6 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 187.5 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 1, pair N at threshold, 1 + spread | 695.2 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 1, pair N at threshold, 1 + spread | 284.3 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 1, pair N at threshold, 1 + spread | 565.9 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 418.8 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 16, pair P at threshold, 1 + spread | 450.2 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 16, pair P at threshold, 1 + spread | 273 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 16, pair P at threshold, 1 + spread | 578 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 418.8 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 16, pair N at threshold, 1 + spread | 450.2 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 16, pair N at threshold, 1 + spread | 273 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 16, pair N at threshold, 1 + spread | 578 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 187.5 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 31, pair P at threshold, 1 + spread | 695.2 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 31, pair P at threshold, 1 + spread | 284.3 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 31, pair P at threshold, 1 + spread | 565.9 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 650.5 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, comparator 31, pair N at threshold, 1 + spread | 209.5 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, comparator 31, pair N at threshold, 1 + spread | 266.2 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, comparator 31, pair N at threshold, 1 + spread | 585.6 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, full scale, highest input, 1 + spread | 665.9 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, full scale, highest input, 1 + spread | 193.5 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, full scale, highest input, 1 + spread | 265.8 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, full scale, highest input, 1 + spread | 586.1 mV | at least 50 mV | pass |
+| tt_min | tail saturation margin, full scale, lowest input, 1 + spread | 172.2 mV | at least 50 mV | pass |
+| tt_min | input saturation margin, full scale, lowest input, 1 + spread | 711.7 mV | at least 50 mV | pass |
+| tt_min | second tail saturation margin, full scale, lowest input, 1 + spread | 285.3 mV | at least 50 mV | pass |
+| tt_min | second input saturation margin, full scale, lowest input, 1 + spread | 564.8 mV | at least 50 mV | pass |
+| tt_min | latch input common mode above its pair's threshold plus 0.2 V, 1 + spread | 1182 mV | at least 811.7 mV | pass |
+| tt_min | offset sigma, 1 - spread | 1.758 mV | at most 1.875 mV | pass |
+| tt_min | clock to split at 1/16 LSB, 1 - spread | 0.761 ns | at most 2 ns | pass |
+| tt_min | first stage tau, budget plus 30% | 1.666 ns | at most 2.167 ns | pass |
+| ss_hot | comparators, preamp at 1 + spread and latch | 4.866 mW | at most 4.1 mW | FAIL |
+| ss_hot | total power | 5.766 mW | at most 5 mW | FAIL |
+| ff_cold | comparators, preamp at 1 + spread and latch | 6.285 mW | at most 4.1 mW | FAIL |
+| ff_cold | total power | 7.185 mW | at most 5 mW | FAIL |
+| tt | pin_p gm/ID and ID against ngspice | 0.1551 % | at most 5 % | pass |
+| tt | sin_p gm/ID and ID against ngspice | 0.03015 % | at most 5 % | pass |
+| tt | ptail_p gm/ID and ID against ngspice | 0.05152 % | at most 5 % | pass |
+| tt | stail gm/ID and ID against ngspice | 0.05064 % | at most 5 % | pass |
+| ss_hot | pin_p gm/ID and ID against ngspice | 0.2689 % | at most 5 % | pass |
+| ss_hot | sin_p gm/ID and ID against ngspice | 0.07747 % | at most 5 % | pass |
+| ss_hot | ptail_p gm/ID and ID against ngspice | 0.04831 % | at most 5 % | pass |
+| ss_hot | stail gm/ID and ID against ngspice | 0.1902 % | at most 5 % | pass |
+| ff_cold | pin_p gm/ID and ID against ngspice | 0.8406 % | at most 5 % | pass |
+| ff_cold | sin_p gm/ID and ID against ngspice | 0.1759 % | at most 5 % | pass |
+| ff_cold | ptail_p gm/ID and ID against ngspice | 0.1094 % | at most 5 % | pass |
+| ff_cold | stail gm/ID and ID against ngspice | 0.02831 % | at most 5 % | pass |
+| ss_cold | pin_p gm/ID and ID against ngspice | 0.2562 % | at most 5 % | pass |
+| ss_cold | sin_p gm/ID and ID against ngspice | 0.108 % | at most 5 % | pass |
+| ss_cold | ptail_p gm/ID and ID against ngspice | 0.05104 % | at most 5 % | pass |
+| ss_cold | stail gm/ID and ID against ngspice | 0.1061 % | at most 5 % | pass |
+
+## Open checks
+
+These checks fail and are listed in the pending list; the record is written so that the cell and its benches still run.
+
+| Corner | Check | Value | Limit |
+|---|---|---|---|
+| ss_hot | comparators, preamp at 1 + spread and latch | 4.866 mW | at most 4.1 mW |
+| ss_hot | total power | 5.766 mW | at most 5 mW |
+| ff_cold | comparators, preamp at 1 + spread and latch | 6.285 mW | at most 4.1 mW |
+| ff_cold | total power | 7.185 mW | at most 5 mW |
 
 ## Predictions
 
@@ -154,28 +317,28 @@ Each figure is predicted for the drawn devices at the design current and held ag
 
 | Figure | Corner | Predicted |
 |---|---|---|
-| first stage gain A1 | tt | 4.645 V/V |
-| preamp gain A1 * A2 | tt | 13.95 V/V |
-| first stage gain A1 | ss_hot | 4.276 V/V |
-| preamp gain A1 * A2 | ss_hot | 12.5 V/V |
-| offset sigma of the comparator alone | tt | 1.705 mV |
-| offset sigma, input share | tt | 1.326 mV |
-| offset sigma, load share | tt | 0.6064 mV |
-| offset sigma, second share | tt | 0.6332 mV |
-| offset sigma, latch share | tt | 0.6179 mV |
-| clock to split at 0.5 LSB | tt | 0.2819 ns |
-| clock to split, t_clock | tt | 0.1027 ns |
-| clock to split, t_discharge_x | tt | 0.04822 ns |
-| clock to split, t_discharge_out | tt | 0.0549 ns |
-| clock to split, t_regeneration | tt | 0.07613 ns |
+| first stage gain A1 | tt | 2.896 V/V |
+| preamp gain A1 * A2 | tt | 13.61 V/V |
+| first stage gain A1 | ss_hot | 2.738 V/V |
+| preamp gain A1 * A2 | ss_hot | 11.92 V/V |
+| offset sigma of the comparator alone | tt | 1.617 mV |
+| offset sigma, input share | tt | 1.298 mV |
+| offset sigma, load share | tt | 0.605 mV |
+| offset sigma, second share | tt | 0.6537 mV |
+| offset sigma, latch share | tt | 0.3666 mV |
+| clock to split at 0.5 LSB | tt | 0.3489 ns |
+| clock to split, t_clock | tt | 0.154 ns |
+| clock to split, t_discharge_x | tt | 0.05179 ns |
+| clock to split, t_discharge_out | tt | 0.1183 ns |
+| clock to split, t_regeneration | tt | 0.02475 ns |
 
 ## Latch options
 
-The tool sizes the comparator with each latch option and keeps the one that closes with the least power at ff_cold.
+The tool sizes the comparator with each latch option. An option that fails a check other than power is dropped; of the rest, one that closes the power checks comes first, then the least power at ff_cold.
 
 | Input pair (W, L) | Cross-coupled pair (W, L) | Outcome |
 |---|---|---|
-| 2, 0.15 | 1, 0.15 | does not close: tt: preamp gain A1 * A2 = 14.51 V/V, at least 19.03 |
-| 3, 0.15 | 1.5, 0.2 | does not close: tt: preamp gain A1 * A2 = 14.16 V/V, at least 14.19 |
-| 4, 0.2 | 2, 0.3 | closes, 4.669 mW at ff_cold |
-| 6, 0.2 | 3, 0.3 | does not close: ff_cold: latch power = 0.0006643 W, at most 0.0006 |
+| 2, 0.15 | 1, 0.15 | power left open, 9.557 mW at ff_cold |
+| 3, 0.15 | 1.5, 0.2 | power left open, 7.453 mW at ff_cold |
+| 4, 0.2 | 2, 0.3 | power left open, 7.199 mW at ff_cold |
+| 6, 0.2 | 3, 0.3 | power left open, 7.185 mW at ff_cold |
