@@ -9,8 +9,8 @@ from mearung.kits import load_kit
 from mearung.netlist import render
 from mearung.ngspice import Run, run
 from mearung.resistor import ResistorTable
-from mearung.sizing import (CHECK_CORNERS, ComparatorSizing, Record, least_power, load_mismatch, main,
-                            size_comparator)
+from mearung.sizing import (CHECK_CORNERS, LATCH_OPTIONS, ComparatorSizing, Record, least_power, load_mismatch,
+                            main, size_comparator)
 from mearung.spec import load_spec
 
 
@@ -103,7 +103,7 @@ def test_power_closes_at_ff_cold(record):
 
 def test_tight_power_budget_leaves_the_power_checks_open(char_folder, pelgrom_path):
     spec = load_spec(CASES / "spec" / "tight_power.toml")
-    record = size_comparator(KIT, spec=spec, char_folder=char_folder)
+    record = ComparatorSizing(spec, KIT, char_folder, latch=LATCH_OPTIONS[2]).size()
     assert record.open
     assert {check["item"] for check in record.open} <= POWER_ITEMS
     total = [check for check in record.open if check["item"] == "total power"]
