@@ -57,6 +57,10 @@ signoff/pending, which .ci/run prints at its end.
 | sizing report | `python -m mearung.report RECORD OUT` | build/sky130/sizing-sky130.md, copied to doc/ by `make views` |
 | extraction | `make extract` (`signoff extract`) | build/extracted/comparator_sky130.spice, which the benches simulate |
 
+When sizing meets every check but power, it still writes the record, with the failed power checks
+under `open` and printed as `open:` lines, so that the cell and its benches can run; the miss stands in
+signoff/pending. Any other failed check stops sizing with an error that lists it.
+
 The sizing record also holds the tool's predictions of the comparator's preamp gain,
 offset sigma and clock-to-split time. tests/test_predictions.py holds each one against
 an ngspice run of the extracted comparator:
