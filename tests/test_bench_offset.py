@@ -4,7 +4,7 @@ import pytest
 from conftest import CASES, KIT
 from mearung import MearungError, read_json
 from mearung.benches import built_record, extracted_netlist
-from mearung.benches.offset import (Offsets, offset_job, offset_sigma, read_offsets, read_thresholds,
+from mearung.benches.offset import (Offsets, offset_job, offset_sigma, part_counts, read_offsets, read_thresholds,
                                     worst_threshold_lsb)
 from mearung.ngspice import NgspiceError, Run, run
 
@@ -178,3 +178,14 @@ def test_extracted_comparator_has_thresholds_inside_the_window(tmp_path, kit):
     offsets = read_offsets(job, 1)
     assert np.all(np.abs(offsets.thresholds) < WINDOW)
     assert np.all(offsets.hysteresis >= -2 * RESOLUTION)
+
+
+@pytest.mark.parametrize("count, parts, expected", [(200, 4, [50, 50, 50, 50]), (7, 3, [3, 2, 2]), (3, 3, [1, 1, 1])])
+def test_parts_split_the_count(count, parts, expected):
+    assert part_counts(count, parts) == expected
+
+
+@pytest.mark.parametrize("count, parts", [(2, 3), (5, 0)])
+def test_parts_that_cannot_be_filled_fail(count, parts):
+    with pytest.raises(MearungError, match="cannot be split"):
+        part_counts(count, parts)

@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,11 +9,12 @@ import numpy as np
 from mearung import MearungError
 from mearung.benches import supplies
 from mearung.netlist import render
-from mearung.ngspice import DEFAULT_SEED, NgspiceError, Run, run
+from mearung.ngspice import DEFAULT_SEED, NgspiceError, Run, run, workers
 from mearung.spec import load_spec
 
 # BISECTION
 COUNT = 200
+PARTS = 4                   # runs side by side, one thread each
 STEPS = 9                   # halvings of each bracket, 0.12 mV wide at the end for one LSB
 WARM_UP_CYCLES = 2
 WINDOW_CYCLES = 5             # four checks and one cycle at the middle of the window
@@ -143,9 +145,28 @@ def offset_sigma(thresholds):
     return float(np.std(values, ddof=1))
 
 
-def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, timeout_s=3600, **options):
-    job = run(offset_job(record, netlist, kit, corner, folder, count=count, **options), timeout_s=timeout_s)
-    return read_offsets(job, count)
+def part_counts(count, parts):
+    """Comparators in each of parts runs, as even as count allows."""
+    if count < parts or parts < 1:
+        raise MearungError(f"offset bench: {count} comparators cannot be split into {parts} runs")
+    return [count // parts + (1 if part < count % parts else 0) for part in range(parts)]
+
+
+def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, parts=PARTS, seed=DEFAULT_SEED,
+                    timeout_s=3600, **options):
+    """Thresholds of count mismatched comparators, split over parts runs side by side.
+
+    Each run takes its own fixed seed, seed plus its index, so the samples differ between runs.
+    """
+    counts = part_counts(count, parts)
+    jobs = [offset_job(record, netlist, kit, corner, folder, count=part_count, seed=seed + part,
+                       name=f"offset_{record['cell']}_{corner}_{part + 1}", **options)
+            for part, part_count in enumerate(counts)]
+    with ThreadPoolExecutor(max_workers=min(parts, workers())) as pool:
+        done = list(pool.map(lambda job: run(job, timeout_s=timeout_s), jobs))
+    results = [read_offsets(job, part_count) for job, part_count in zip(done, counts)]
+    return Offsets(rising=np.concatenate([result.rising for result in results]),
+                   falling=np.concatenate([result.falling for result in results]), job=done[0])
 
 
 def worst_threshold_lsb(offsets, lsb):
