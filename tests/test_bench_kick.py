@@ -23,9 +23,17 @@ def stand_in_job(kit, folder, ctop=1e-15, cbot=1e-15):
     return job
 
 
+def input_job(kit, folder, ctop=1e-15, cinp=1e-15):
+    cell = "kick_input_stand_in"
+    record = dict(read_json(CASES / "clocked_record.json", "sizing record"), cell=cell)
+    job = kick_job(record, (CASES / f"{cell}.spice").read_text(), kit, "tt", folder)
+    job.deck = job.deck.replace(f" {cell}\n", f" {cell} ctop={ctop!r} cinp={cinp!r}\n")
+    return job
+
+
 def good_lines():
     lines = []
-    for tap in ("top", "bot"):
+    for tap in ("top", "bot", "inp"):
         for decision in ("high", "low"):
             lines += [f"{tap}_{decision}_fall_start =  1.000000e-17",
                       f"{tap}_{decision}_fall_max   =  5.000000e-17 at=  2.51e-08",
@@ -64,6 +72,14 @@ def test_stand_in_kicks_its_capacitance_times_the_supply(kit, tmp_path):
     assert kicks[("bot", "rise")] == pytest.approx(2e-15 * VDD, rel=0.02)
 
 
+def test_stand_in_kicks_its_input_capacitance_times_the_supply(kit, tmp_path):
+    kicks = read_kicks(run(input_job(kit, tmp_path, ctop=1e-15, cinp=3e-15)))
+    assert kicks[("inp", "fall")] == pytest.approx(-3e-15 * VDD, rel=0.02)
+    assert kicks[("inp", "rise")] == pytest.approx(3e-15 * VDD, rel=0.02)
+    assert kicks[("top", "fall")] == pytest.approx(-1e-15 * VDD, rel=0.02)
+    assert kicks[("bot", "rise")] == pytest.approx(0.0, abs=1e-18)
+
+
 @pytest.mark.parametrize("ctop, cbot, passes", [(1e-15, 1.24e-15, True), (1e-15, 1.26e-15, False),
                                                 (1.26e-15, 1e-15, False)],
                          ids=["just inside", "bot just past", "top just past"])
@@ -98,9 +114,19 @@ def test_good_output_reads_the_larger_excursion(kit, tmp_path):
     kicks = read_kicks(logged(kit, tmp_path, good_lines()))
     assert kicks[("top", "fall")] == pytest.approx(-6.1e-16)
     assert kicks[("bot", "rise")] == pytest.approx(7.2e-16)
+    assert kicks[("inp", "fall")] == pytest.approx(-6.1e-16)
 
 
-@pytest.mark.parametrize("name", ["top_high_fall_start", "bot_low_rise_max", "bot_high_fall_min"])
+def test_input_kick_is_read_from_its_own_figures(kit, tmp_path):
+    lines = [line.replace("7.000000e-16", "9.000000e-16") if line.startswith("inp_") else line
+             for line in good_lines()]
+    kicks = read_kicks(logged(kit, tmp_path, lines))
+    assert kicks[("inp", "rise")] == pytest.approx(9.2e-16)
+    assert kicks[("top", "rise")] == pytest.approx(7.2e-16)
+
+
+@pytest.mark.parametrize("name", ["top_high_fall_start", "bot_low_rise_max", "bot_high_fall_min", "inp_low_fall_start",
+                                  "inp_high_rise_max"])
 def test_missing_figure_fails(kit, tmp_path, name):
     lines = [line for line in good_lines() if not re.match(rf"{name}\s", line)]
     with pytest.raises(NgspiceError, match=f"kick_kick_stand_in_tt.sp: no figure '{name}'"):

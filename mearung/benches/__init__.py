@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from mearung import ROOT, MearungError, read_json
@@ -7,6 +8,42 @@ EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build"
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def bias_current(record, source=None):
+    """Design tail current of a record, zero for a cell that draws no bias current.
+
+    A record whose bias holds a current must also name the reference width and the tail
+    device the reference copies; a missing or garbled key is an error that names it.
+    """
+    if not isinstance(record, dict):
+        raise MearungError(f"{source or 'sizing record'}: not a record")
+    source = source or f"sizing record of {record.get('cell', '?')}"
+    bias = record.get("bias")
+    if not isinstance(bias, dict):
+        raise MearungError(f"{source}: missing or garbled key 'bias'")
+    if not _number(bias.get("common_mode_v")):
+        raise MearungError(f"{source}: missing or garbled key 'bias.common_mode_v'")
+    current = bias.get("tail_current_a", 0.0)
+    if not _number(current) or current < 0:
+        raise MearungError(f"{source}: garbled key 'bias.tail_current_a' ({current!r})")
+    if current == 0:
+        return 0.0
+    width = bias.get("reference_width_um")
+    if not _number(width) or width <= 0:
+        raise MearungError(f"{source}: missing or garbled key 'bias.reference_width_um'")
+    devices = record.get("devices")
+    tail = devices.get("ptail_p") if isinstance(devices, dict) else None
+    if not isinstance(tail, dict):
+        raise MearungError(f"{source}: missing key 'devices.ptail_p'")
+    for key in ("model", "l"):
+        if key not in tail:
+            raise MearungError(f"{source}: missing key 'devices.ptail_p.{key}'")
+    return float(current)
+
+
 def built_record(kit_name, folder=None):
     """Sizing record of the comparator as built, with the keys every bench reads."""
     path = Path(folder or BUILD / kit_name) / f"comparator_{kit_name}.sizing.json"
@@ -14,11 +51,7 @@ def built_record(kit_name, folder=None):
     for key in ("cell", "devices", "bias"):
         if key not in record:
             raise MearungError(f"{path}: missing key '{key}'")
-    for key in ("common_mode_v", "tail_current_a"):
-        if key not in record["bias"]:
-            raise MearungError(f"{path}: missing key 'bias.{key}'")
-    if "ptail_p" not in record["devices"]:
-        raise MearungError(f"{path}: missing key 'devices.ptail_p'")
+    bias_current(record, str(path))
     return record
 
 
@@ -51,10 +84,14 @@ def supplies(record, kit, corner_name, tail_scale=1.0):
     vbn comes from the bias reference, a diode-connected device of the record's reference
     width and the tails' length fed with the design current, as the bias generator is
     required to hold it; each tail is sized to carry its design current from that vbn at
-    its own drain level at tt.
+    its own drain level at tt. A cell that draws no bias current gets vbn tied to avss
+    through a 0 V source instead, so that the port never floats.
     """
     corner = kit.corner(corner_name)
-    tail = record["devices"]["ptail_p"]
-    return render("spice/bench_supplies.sp.j2", vdd=corner.vdd, common_mode=record["bias"]["common_mode_v"],
-                  current=record["bias"]["tail_current_a"] * tail_scale, model=tail["model"],
-                  w=record["bias"]["reference_width_um"], l=tail["l"])
+    current = bias_current(record)
+    values = {"vdd": corner.vdd, "common_mode": record["bias"]["common_mode_v"], "current": 0.0}
+    if current > 0:
+        tail = record["devices"]["ptail_p"]
+        values.update(current=current * tail_scale, model=tail["model"], w=record["bias"]["reference_width_um"],
+                      l=tail["l"])
+    return render("spice/bench_supplies.sp.j2", **values)

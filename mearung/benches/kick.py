@@ -15,14 +15,15 @@ COMPARATOR = 16                # taps at the common mode, threshold at zero
 OFFSET_LSB = 1.0               # input either side of the threshold, one case for each decision
 DECISIONS = ("high", "low")
 TAPS = ("top", "bot")
+PORTS = TAPS + ("inp",)        # both taps and one input, each held by its own source
 EDGES = ("fall", "rise")
 WARM_UP_CYCLES = 2
 EDGE_S = 50e-12
 STEP_S = 10e-12
 BALANCE_LIMIT = 1.25           # larger over smaller kick of the two taps
 
-FIGURE = re.compile(r"^\s*((?:top|bot)_(?:high|low)_(?:fall|rise)_(?:start|max|min))\s*=\s*(\S*)")
-FAILED = re.compile(r"(?im)^.*\bmeas\w*\s+\w+\s+((?:top|bot)_\w+)\b.*\bfailed\b.*$")
+FIGURE = re.compile(r"^\s*((?:top|bot|inp)_(?:high|low)_(?:fall|rise)_(?:start|max|min))\s*=\s*(\S*)")
+FAILED = re.compile(r"(?im)^.*\bmeas\w*\s+\w+\s+((?:top|bot|inp)_\w+)\b.*\bfailed\b.*$")
 
 
 @dataclass(frozen=True)
@@ -49,7 +50,7 @@ def kick_job(record, netlist, kit, corner, folder, spec=None):
     deck = render("spice/bench_kick.sp.j2", cell=record["cell"], corner=corner, header=kit.header(corner),
                   netlist=netlist.rstrip("\n"), supplies=supplies(record, kit, corner), vdd=kit.corner(corner).vdd,
                   high=high, edge=EDGE_S, low_width=period - high - EDGE_S, period=period, step=STEP_S,
-                  stop=edges[-1].stop, cases=cases, edges=edges)
+                  stop=edges[-1].stop, cases=cases, edges=edges, ports=PORTS)
     return Run(f"kick_{record['cell']}_{corner}", deck, Path(folder))
 
 
@@ -81,18 +82,18 @@ def kick_figures(job):
 
 
 def read_kicks(job):
-    """Charge pushed into each tap at each edge, in coulombs, averaged over both decisions.
+    """Charge pushed into each tap and into vinp at each edge, in coulombs, averaged over both decisions.
 
-    The kick of one edge is the largest excursion of the tap's accumulated charge from its
+    The kick of one edge is the largest excursion of the port's accumulated charge from its
     value at the edge, up to the next edge, with its sign.
     """
     figures = kick_figures(job)
     kicks = {}
-    for tap in TAPS:
+    for port in PORTS:
         for edge in EDGES:
             values = []
             for decision in DECISIONS:
-                stem = f"{tap}_{decision}_{edge}"
+                stem = f"{port}_{decision}_{edge}"
                 missing = [f"{stem}_{part}" for part in ("start", "max", "min") if f"{stem}_{part}" not in figures]
                 if missing:
                     raise NgspiceError(f"{_deck(job)}: no figure '{missing[0]}' in the output")
@@ -101,7 +102,7 @@ def read_kicks(job):
                     raise NgspiceError(f"{_deck(job)}: {stem} starts at {start:.4g} C, outside its own "
                                        f"extremes {bottom:.4g} and {top:.4g} C")
                 values.append(top - start if top - start >= start - bottom else bottom - start)
-            kicks[(tap, edge)] = sum(values) / len(values)
+            kicks[(port, edge)] = sum(values) / len(values)
     return kicks
 
 

@@ -5,7 +5,7 @@
 * CLOCK, HIGH WHILE THE LATCH RESETS
 vclk clk 0 pulse({{ '%g' % vdd }} 0 {{ '%g' % high }} {{ '%g' % edge }} {{ '%g' % edge }} {{ '%g' % low_width }} {{ '%g' % period }})
 
-* COMPARATORS, ONE FOR EACH DECISION, TAPS HELD BY SOURCES
+* COMPARATORS, ONE FOR EACH DECISION, TAPS AND INPUTS HELD BY SOURCES
 {%- for case in cases %}
 {%- set n = loop.index %}
 * {{ case.decision }}: comparator {{ case.k }}, {{ '%+g' % case.offset_lsb }} LSB from its threshold
@@ -19,16 +19,16 @@ xc{{ n }} inp{{ n }} inn{{ n }} top{{ n }} bot{{ n }} clk vbn q{{ n }} qb{{ n }}
 .control
 tran {{ '%g' % step }} {{ '%g' % stop }} 0 {{ '%g' % step }}
 
-* A positive current through a tap source leaves the comparator's pin, so its
-* integral is the charge pushed into the tap.
+* A positive current through a tap or input source leaves the comparator's pin, so
+* its integral is the charge pushed into the tap or input.
 {%- for case in cases %}
 {%- set n = loop.index %}
-{%- for tap in ('top', 'bot') %}
-let q{{ tap }}{{ n }} = integ(i(v{{ tap }}{{ n }}))
+{%- for port in ports %}
+let q{{ port }}{{ n }} = integ(i(v{{ port }}{{ n }}))
 {%- for edge in edges %}
-meas tran {{ tap }}_{{ case.decision }}_{{ edge.name }}_start find q{{ tap }}{{ n }} at={{ '%g' % edge.start }}
-meas tran {{ tap }}_{{ case.decision }}_{{ edge.name }}_max max q{{ tap }}{{ n }} from={{ '%g' % edge.start }} to={{ '%g' % edge.stop }}
-meas tran {{ tap }}_{{ case.decision }}_{{ edge.name }}_min min q{{ tap }}{{ n }} from={{ '%g' % edge.start }} to={{ '%g' % edge.stop }}
+meas tran {{ port }}_{{ case.decision }}_{{ edge.name }}_start find q{{ port }}{{ n }} at={{ '%g' % edge.start }}
+meas tran {{ port }}_{{ case.decision }}_{{ edge.name }}_max max q{{ port }}{{ n }} from={{ '%g' % edge.start }} to={{ '%g' % edge.stop }}
+meas tran {{ port }}_{{ case.decision }}_{{ edge.name }}_min min q{{ port }}{{ n }} from={{ '%g' % edge.start }} to={{ '%g' % edge.stop }}
 {%- endfor %}
 {%- endfor %}
 {%- endfor %}
