@@ -11,7 +11,7 @@ from mearung.benches.decision import decision_job, run_decisions
 from mearung.ngspice import NgspiceError, run
 from mearung.parasitics import present_estimate
 
-VDD = 1.8
+VDD = 1.8                       # charges are in fC, so every pytest.approx takes abs=0 instead of its 1e-12
 PERIOD_S = 10e-9
 DELAY_S = 300e-12               # the output stand-in's delay after the falling clock edge
 DECIDER = (CASES / "comparator_stand_in.spice").read_text()
@@ -50,14 +50,14 @@ def charge_lines():
 def test_stand_in_draws_its_capacitor_and_resistor_charge(kit, tmp_path):
     """cdump * vdd each cycle and vdd / rstatic over one period: 180 fC and 180 fC."""
     drawn = read_charge(run(charge_stand_in(kit, tmp_path, cdump=100e-15, rstatic=100e3)))
-    assert drawn["charge_c"] == pytest.approx(100e-15 * VDD + VDD / 100e3 * PERIOD_S, rel=0.01)
-    assert drawn["static_current_a"] == pytest.approx(VDD / 100e3, rel=0.01)
+    assert drawn["charge_c"] == pytest.approx(100e-15 * VDD + VDD / 100e3 * PERIOD_S, rel=0.01, abs=0)
+    assert drawn["static_current_a"] == pytest.approx(VDD / 100e3, rel=0.01, abs=0)
 
 
 def test_doubled_capacitor_adds_its_own_charge(kit, tmp_path):
     small = read_charge(run(charge_stand_in(kit, tmp_path / "small", cdump=100e-15)))
     large = read_charge(run(charge_stand_in(kit, tmp_path / "large", cdump=200e-15)))
-    assert large["charge_c"] - small["charge_c"] == pytest.approx(100e-15 * VDD, rel=0.01)
+    assert large["charge_c"] - small["charge_c"] == pytest.approx(100e-15 * VDD, rel=0.01, abs=0)
 
 
 def test_decision_that_never_changes_fails(kit, tmp_path):
@@ -78,7 +78,9 @@ def test_deck_holds_one_comparator_with_its_own_sense_source(kit, tmp_path):
 
 def test_good_charge_output_reads_half_the_window(kit, tmp_path):
     drawn = read_charge(logged(charge_stand_in(kit, tmp_path), charge_lines()))
-    assert drawn == {"charge_c": pytest.approx(3.6e-13), "static_current_a": pytest.approx(1.8e-5), "vdd": 1.8}
+    assert drawn["charge_c"] == pytest.approx(3.6e-13, rel=1e-6, abs=0)
+    assert drawn["static_current_a"] == pytest.approx(1.8e-5, rel=1e-6, abs=0)
+    assert drawn["vdd"] == 1.8
 
 
 @pytest.mark.parametrize("name", ["supply", "charge", "reset_current", "q_1", "qb_3"])
@@ -107,14 +109,14 @@ def test_failed_charge_measure_is_not_read_as_zero(kit, tmp_path):
 
 def test_bank_power_by_hand():
     """31 * 1 pC * 1.98 V * 100 MHz = 6.138 mW, and 29.7 uA * 1.98 V = 58.806 uW."""
-    assert bank_power(1e-12, 1.98, 100e6, 29.7e-6) == pytest.approx(6.138e-3 + 58.806e-6, rel=1e-12)
-    assert bank_power(1e-12, 1.98, 100e6, 0.0) == pytest.approx(6.138e-3, rel=1e-12)
-    assert bank_power(1e-12, 1.98, 100e6, 0.0, comparators=1) == pytest.approx(6.138e-3 / 31, rel=1e-12)
+    assert bank_power(1e-12, 1.98, 100e6, 29.7e-6) == pytest.approx(6.138e-3 + 58.806e-6, rel=1e-9, abs=0)
+    assert bank_power(1e-12, 1.98, 100e6, 0.0) == pytest.approx(6.138e-3, rel=1e-9, abs=0)
+    assert bank_power(1e-12, 1.98, 100e6, 0.0, comparators=1) == pytest.approx(6.138e-3 / 31, rel=1e-9, abs=0)
 
 
 def test_reference_current_by_hand():
     record = read_json(CASES / "sizing_record.json", "sizing record")
-    assert reference_current(record, 1.15) == pytest.approx(record["bias"]["tail_current_a"] * 1.15)
+    assert reference_current(record, 1.15) == pytest.approx(record["bias"]["tail_current_a"] * 1.15, rel=1e-6, abs=0)
     assert reference_current(clocked("charge_stand_in"), 1.15) == 0.0
 
 
@@ -204,7 +206,7 @@ def test_present_static_current_is_its_three_tails(kit, tmp_path, present):
     record, netlist = present
     drawn = measure_charge(record, netlist, kit, "tt", tmp_path)
     tails = 2 * record["bias"]["tail_current_a"] + record["bias"]["second_tail_current_a"]
-    assert drawn["static_current_a"] == pytest.approx(tails, rel=0.05)
+    assert drawn["static_current_a"] == pytest.approx(tails, rel=0.05, abs=0)
     assert drawn["charge_c"] > tails * PERIOD_S
 
 

@@ -9,7 +9,7 @@ from mearung.benches.kick import BALANCE_LIMIT, balance, kick_job, read_kicks
 from mearung.ngspice import NgspiceError, run
 
 CELL = "kick_stand_in"
-VDD = 1.8
+VDD = 1.8                       # kicks are in fC, so every pytest.approx takes abs=0 instead of its 1e-12
 
 
 def stand_in_job(kit, folder, ctop=1e-15, cbot=1e-15):
@@ -66,17 +66,17 @@ def test_deck_holds_a_high_and_a_low_decision(kit, tmp_path):
 
 def test_stand_in_kicks_its_capacitance_times_the_supply(kit, tmp_path):
     kicks = read_kicks(run(stand_in_job(kit, tmp_path, ctop=1e-15, cbot=2e-15)))
-    assert kicks[("top", "fall")] == pytest.approx(-1e-15 * VDD, rel=0.02)
-    assert kicks[("top", "rise")] == pytest.approx(1e-15 * VDD, rel=0.02)
-    assert kicks[("bot", "fall")] == pytest.approx(-2e-15 * VDD, rel=0.02)
-    assert kicks[("bot", "rise")] == pytest.approx(2e-15 * VDD, rel=0.02)
+    assert kicks[("top", "fall")] == pytest.approx(-1e-15 * VDD, rel=0.02, abs=0)
+    assert kicks[("top", "rise")] == pytest.approx(1e-15 * VDD, rel=0.02, abs=0)
+    assert kicks[("bot", "fall")] == pytest.approx(-2e-15 * VDD, rel=0.02, abs=0)
+    assert kicks[("bot", "rise")] == pytest.approx(2e-15 * VDD, rel=0.02, abs=0)
 
 
 def test_stand_in_kicks_its_input_capacitance_times_the_supply(kit, tmp_path):
     kicks = read_kicks(run(input_job(kit, tmp_path, ctop=1e-15, cinp=3e-15)))
-    assert kicks[("inp", "fall")] == pytest.approx(-3e-15 * VDD, rel=0.02)
-    assert kicks[("inp", "rise")] == pytest.approx(3e-15 * VDD, rel=0.02)
-    assert kicks[("top", "fall")] == pytest.approx(-1e-15 * VDD, rel=0.02)
+    assert kicks[("inp", "fall")] == pytest.approx(-3e-15 * VDD, rel=0.02, abs=0)
+    assert kicks[("inp", "rise")] == pytest.approx(3e-15 * VDD, rel=0.02, abs=0)
+    assert kicks[("top", "fall")] == pytest.approx(-1e-15 * VDD, rel=0.02, abs=0)
     assert kicks[("bot", "rise")] == pytest.approx(0.0, abs=1e-18)
 
 
@@ -95,7 +95,7 @@ def test_balance_reports_the_worse_edge(unequal):
     kicks = {("top", "fall"): -1e-15, ("bot", "fall"): -1.1e-15, ("top", "rise"): 1e-15, ("bot", "rise"): 1.1e-15}
     kicks[("bot", unequal)] *= 2
     edge, ratio = balance(kicks)
-    assert edge == unequal and ratio == pytest.approx(2.2)
+    assert edge == unequal and ratio == pytest.approx(2.2, rel=1e-6, abs=0)
 
 
 def test_kicks_of_opposite_sign_are_unbalanced():
@@ -112,17 +112,17 @@ def test_missing_edge_fails():
 
 def test_good_output_reads_the_larger_excursion(kit, tmp_path):
     kicks = read_kicks(logged(kit, tmp_path, good_lines()))
-    assert kicks[("top", "fall")] == pytest.approx(-6.1e-16)
-    assert kicks[("bot", "rise")] == pytest.approx(7.2e-16)
-    assert kicks[("inp", "fall")] == pytest.approx(-6.1e-16)
+    assert kicks[("top", "fall")] == pytest.approx(-6.1e-16, rel=1e-6, abs=0)
+    assert kicks[("bot", "rise")] == pytest.approx(7.2e-16, rel=1e-6, abs=0)
+    assert kicks[("inp", "fall")] == pytest.approx(-6.1e-16, rel=1e-6, abs=0)
 
 
 def test_input_kick_is_read_from_its_own_figures(kit, tmp_path):
     lines = [line.replace("7.000000e-16", "9.000000e-16") if line.startswith("inp_") else line
              for line in good_lines()]
     kicks = read_kicks(logged(kit, tmp_path, lines))
-    assert kicks[("inp", "rise")] == pytest.approx(9.2e-16)
-    assert kicks[("top", "rise")] == pytest.approx(7.2e-16)
+    assert kicks[("inp", "rise")] == pytest.approx(9.2e-16, rel=1e-6, abs=0)
+    assert kicks[("top", "rise")] == pytest.approx(7.2e-16, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["top_high_fall_start", "bot_low_rise_max", "bot_high_fall_min", "inp_low_fall_start",

@@ -4,17 +4,20 @@ import pytest
 
 from conftest import CASES, KIT
 from mearung import MearungError, read_json
-from mearung.benches import built_netlist, built_record
-from mearung.benches.candidate import charge_job, read_charge
+from mearung.benches import built_netlist, built_record, extracted_netlist
+from mearung.benches.candidate import charge_job, measure_charge, read_charge
+from mearung.benches.decision import decision_job, run_decisions
+from mearung.benches.kick import EDGES, measure_kicks
 from mearung.latch_timing import extracted_wiring
 from mearung.ngspice import run
-from mearung.parasitics import (PRESENT_NODES, PRESENT_TWINS, Capacitor, estimate, fit_factor, present_estimate,
-                                with_estimate)
+from mearung.parasitics import (FACTOR, PRESENT_NODES, PRESENT_TWINS, Capacitor, estimate, fit_factor,
+                                present_estimate, with_estimate)
 
-FEMTO = 1e-15
+FEMTO = 1e-15                   # pytest.approx takes abs=0 below, as its default of 1e-12 would pass any fF
 TABLE = {"o1p": 20 * FEMTO, "o1p_o1n": 5 * FEMTO, "clkb": 10 * FEMTO, "lf": 0.0}
 NODES = {"dip": "o1p", "din": "o1p", "clkb": "clkb"}
 TWINS = {("dip", "din"): "o1p_o1n"}
+SPLIT_CASES = [(16, 1 / 16), (16, -1 / 16), (16, 0.5), (16, -0.5)]
 CELL = """* two nodes and a clock
 .subckt pair a b clk avss
 r1 dip a 1k
@@ -33,14 +36,15 @@ def farads(capacitors):
 def test_estimate_by_hand():
     """At 1.5: the coupling 1.5 * 5 fF, each side 1.5 * (20 - 5) fF to avss, clkb 1.5 * 10 fF."""
     capacitors = estimate(NODES, TWINS, TABLE, 1.5)
-    assert farads(capacitors) == {"cwire_dip_din": pytest.approx(7.5 * FEMTO), "cwire_dip": pytest.approx(22.5 * FEMTO),
-                                  "cwire_din": pytest.approx(22.5 * FEMTO), "cwire_clkb": pytest.approx(15 * FEMTO)}
+    expected = {"cwire_dip_din": 7.5, "cwire_dip": 22.5, "cwire_din": 22.5, "cwire_clkb": 15}
+    assert farads(capacitors) == {name: pytest.approx(value * FEMTO, rel=1e-6, abs=0)
+                                  for name, value in expected.items()}
     ends = {capacitor.name: (capacitor.first, capacitor.second) for capacitor in capacitors}
     assert ends["cwire_dip_din"] == ("dip", "din") and ends["cwire_clkb"] == ("clkb", "avss")
 
 
 def test_node_without_a_twin_keeps_its_whole_capacitance():
-    assert farads(estimate({"dip": "o1p"}, {}, TABLE, 1.0)) == {"cwire_dip": pytest.approx(20 * FEMTO)}
+    assert farads(estimate({"dip": "o1p"}, {}, TABLE, 1.0)) == {"cwire_dip": pytest.approx(20 * FEMTO, rel=1e-6, abs=0)}
 
 
 def test_factor_zero_gives_empty_capacitors():
@@ -121,7 +125,50 @@ def test_estimate_capacitor_draws_its_charge_in_simulation(kit, tmp_path):
     loaded = with_estimate(plain, "charge_stand_in", estimate({"dump": "clkb"}, {}, {"clkb": 50 * FEMTO}, 2.0))
     base = read_charge(run(charge_job(record, plain, kit, "tt", tmp_path / "plain")))
     more = read_charge(run(charge_job(record, loaded, kit, "tt", tmp_path / "loaded")))
-    assert more["charge_c"] - base["charge_c"] == pytest.approx(100 * FEMTO * 1.8, rel=0.01)
+    assert more["charge_c"] - base["charge_c"] == pytest.approx(100 * FEMTO * 1.8, rel=0.01, abs=0)
+
+
+# CALIBRATION HELD AGAINST THE EXTRACTED COMPARATOR AT TT
+
+@pytest.fixture(scope="module")
+def present(kit):
+    record = built_record(KIT)
+    return {"record": record, "extracted": extracted_netlist(record["cell"]),
+            "estimate": present_estimate(built_netlist(record, KIT), record["cell"], kit.wiring, FACTOR)}
+
+
+def _splits(present, kit, folder, netlist):
+    rows = run_decisions(decision_job(present["record"], present[netlist], kit, "tt", SPLIT_CASES, folder),
+                         SPLIT_CASES)
+    assert all(row["correct"] for row in rows)
+    times = [row["clock_to_split_s"] for row in rows]
+    return (times[0] + times[1]) / 2, (times[2] + times[3]) / 2
+
+
+def test_calibrated_estimate_gives_the_extracted_clock_to_split(kit, tmp_path, present):
+    """The factor was fitted on the mean of both inputs; each input alone lands within 5%."""
+    estimated = _splits(present, kit, tmp_path / "estimate", "estimate")
+    extracted = _splits(present, kit, tmp_path / "extracted", "extracted")
+    assert sum(estimated) == pytest.approx(sum(extracted), rel=0.02, abs=0)
+    for mine, theirs in zip(estimated, extracted):
+        assert mine == pytest.approx(theirs, rel=0.05, abs=0)
+
+
+def test_calibrated_estimate_gives_the_extracted_charge(kit, tmp_path, present):
+    estimated = measure_charge(present["record"], present["estimate"], kit, "tt", tmp_path / "estimate")
+    extracted = measure_charge(present["record"], present["extracted"], kit, "tt", tmp_path / "extracted")
+    assert estimated["charge_c"] == pytest.approx(extracted["charge_c"], rel=0.05, abs=0)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the extracted comparator's kick into vtop and vinp comes "
+                   "from clkb coupling to tailp and tails in its layout, for which [wiring] has no key; schematic "
+                   "plus estimate gives about -0.03 of it, with the opposite sign")
+def test_calibrated_estimate_gives_the_extracted_kick(kit, tmp_path, present):
+    estimated = measure_kicks(present["record"], present["estimate"], kit, "tt", tmp_path / "estimate")
+    extracted = measure_kicks(present["record"], present["extracted"], kit, "tt", tmp_path / "extracted")
+    for port in ("top", "inp"):
+        for edge in EDGES:
+            assert estimated[(port, edge)] == pytest.approx(extracted[(port, edge)], rel=0.30, abs=0), (port, edge)
 
 
 # FACTOR SEARCH
@@ -134,13 +181,13 @@ def test_fit_of_a_line_lands_on_its_root():
         return 300e-12 + 200e-12 * factor
 
     factor, made = fit_factor(measure, 560e-12, 0.0, 3.0)
-    assert factor == pytest.approx(1.3, rel=1e-6)
+    assert factor == pytest.approx(1.3, rel=1e-6, abs=0)
     assert len(calls) == 3 and [call[0] for call in made] == calls
 
 
 def test_fit_of_a_curve_settles_within_tolerance():
     factor, _ = fit_factor(lambda factor: 1 + factor ** 3, 1 + 1.7 ** 3, 0.0, 4.0)
-    assert 1 + factor ** 3 == pytest.approx(1 + 1.7 ** 3, rel=0.005)
+    assert 1 + factor ** 3 == pytest.approx(1 + 1.7 ** 3, rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("target, message", [(1.0, "lowest factor, 0, the figure 2 is already past"),
