@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mearung import ROOT, MearungError, read_json  # noqa: E402
 from mearung.benches import built_netlist, built_record  # noqa: E402
-from mearung.benches import candidate, kick  # noqa: E402
+from mearung.benches import candidate, kick, offset  # noqa: E402
 from mearung.kits import load_kit  # noqa: E402
 from mearung.parasitics import FACTOR, PRESENT_NODES, PRESENT_TWINS, estimate, with_estimate  # noqa: E402
 from mearung.spec import load_spec  # noqa: E402
@@ -21,6 +21,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 POWER_CORNER, POWER_SCALE = "ff_cold", 1.15      # upper end of the bias spread
 OUTPUT_CORNER = "ss_hot"
 JOBS_AT_ONCE = 2
+OFFSET_PARTS = 2                # runs side by side in each offset task
 FOLDER = ROOT / "build" / "studies" / "candidate_figures"
 
 
@@ -76,8 +77,9 @@ def outputs(record, netlist, folder):
     return candidate.measure_outputs(record, netlist, load_kit(KIT), OUTPUT_CORNER, folder)
 
 
-def offsets(record, netlist, corner, folder, count):
-    sigma, found = candidate.measure_offset_sigma(record, netlist, load_kit(KIT), corner, folder, count=count)
+def offsets(record, netlist, corner, folder, count, read_delay_s):
+    sigma, found = candidate.measure_offset_sigma(record, netlist, load_kit(KIT), corner, folder, count=count,
+                                                  parts=OFFSET_PARTS, read_delay_s=read_delay_s)
     return {"sigma_v": sigma, "mean_v": float(found.thresholds.mean()),
             "hysteresis_v": float(abs(found.hysteresis).max())}
 
@@ -89,6 +91,8 @@ def main(argv=None):
     parser.add_argument("--nodes", help="JSON node map: nodes {node: key} and twins [[first, second, key]]")
     parser.add_argument("--factor", type=float, default=FACTOR, help="wiring factor")
     parser.add_argument("--count", type=int, default=candidate.OFFSET_COUNT, help="mismatch samples a corner")
+    parser.add_argument("--read-delay", type=float, default=offset.READ_DELAY_S,
+                        help="time after the falling edge at which the offset bench reads q, in s")
     arguments = parser.parse_args(argv)
     try:
         record, netlist = load(arguments)
@@ -99,7 +103,8 @@ def main(argv=None):
     lsb = load_spec().lsb_v(KIT)
 
     # Offsets first, as they take minutes each
-    tasks = {f"offset {corner}": (offsets, record, netlist, corner, folder / f"offset_{corner}", arguments.count)
+    tasks = {f"offset {corner}": (offsets, record, netlist, corner, folder / f"offset_{corner}", arguments.count,
+                                         arguments.read_delay)
              for corner in CORNERS}
     tasks["power"] = (power, record, netlist, folder / "power")
     tasks.update({f"kick {corner}": (kicks, record, netlist, corner, folder / f"kick_{corner}") for corner in CORNERS})

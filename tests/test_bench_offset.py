@@ -189,3 +189,15 @@ def test_parts_split_the_count(count, parts, expected):
 def test_parts_that_cannot_be_filled_fail(count, parts):
     with pytest.raises(MearungError, match="cannot be split"):
         part_counts(count, parts)
+
+
+@pytest.mark.parametrize("delay, passes", [(4.94e-9, True), (4.96e-9, False), (0.0, False)])
+def test_read_delay_lies_inside_the_low_phase(kit, tmp_path, delay, passes):
+    record = built_record(KIT)
+    netlist = extracted_netlist(record["cell"])
+    if passes:
+        job = offset_job(record, netlist, kit, "tt", tmp_path, count=1, read_delay_s=delay)
+        assert job.deck
+    else:
+        with pytest.raises(MearungError, match="inside the low phase"):
+            offset_job(record, netlist, kit, "tt", tmp_path, count=1, read_delay_s=delay)

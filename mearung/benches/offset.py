@@ -42,7 +42,8 @@ class Offsets:
 
 
 def offset_job(record, netlist, kit, corner, folder, count=COUNT, seed=DEFAULT_SEED, window_v=None, steps=STEPS,
-               warm_up=WARM_UP_CYCLES, max_step_s=MAX_STEP_S, spec=None, name=None, mismatch=True):
+               warm_up=WARM_UP_CYCLES, max_step_s=MAX_STEP_S, spec=None, name=None, mismatch=True,
+               read_delay_s=READ_DELAY_S):
     """Deck that bisects the rising and falling thresholds of count comparators with mismatch in one transient.
 
     A comparator whose threshold depends on its previous decision has two thresholds: the rising one
@@ -62,7 +63,11 @@ def offset_job(record, netlist, kit, corner, folder, count=COUNT, seed=DEFAULT_S
 
     period = 1 / spec.sample_rate_hz
     high = spec.clock_duty * period
-    first_read = high + EDGE_S / 2 + warm_up * period + READ_DELAY_S
+    if not 0 < read_delay_s < period - high - EDGE_S:
+        raise MearungError(f"offset bench of {cell}: q must be read inside the low phase, "
+                           f"{(period - high - EDGE_S) * 1e9:.3g} ns after the falling edge at the latest, "
+                           f"not {read_delay_s * 1e9:.3g} ns")
+    first_read = high + EDGE_S / 2 + warm_up * period + read_delay_s
     # A bracket done before the other costs at most one flip for each step the other still takes
     events = WINDOW_CYCLES + 3 * steps + 2
 
