@@ -1,0 +1,223 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES, KIT
+from mearung import MearungError, read_json
+from mearung.benches import built_netlist, built_record
+from mearung.benches.sine import PHASE_RAD, Sine, read_codes, sine_job, subcircuit_ports
+from mearung.ngspice import NgspiceError, Run, run
+from mearung.spectrum import ideal_codes
+
+CELL = "sine_stand_in"
+LOAD_OHM = 18e3                 # the stand-in's load on avdd
+VDD = 1.8
+
+
+def stand_in():
+    record = dict(read_json(CASES / "sizing_record.json", "sizing record"), cell=CELL)
+    netlist = (CASES / "comparator_stand_in.spice").read_text() + (CASES / f"{CELL}.spice").read_text()
+    return record, netlist
+
+
+def stand_in_job(kit, folder, cycles=3, samples=128, **options):
+    record, netlist = stand_in()
+    return sine_job(record, netlist, kit, "tt", folder, cycles, samples=samples, **options)
+
+
+def logged(lines, folder):
+    job = Run("sine_logged", "* logged\n.end\n", folder)
+    job.log = "\n".join(lines) + "\n"
+    return job
+
+
+def good_lines(levels=((1.79, 0.01, 0.02), (1.78, 1.77, 0.03))):
+    lines = [f"comparators = {len(levels[0])}", f"samples = {len(levels)}", "cycles = 1",
+             "phase = 0.25", "supply = 1.8",
+             "avdd_current        =  1.950000e-03 from=  2.502500e-08 to=  4.502500e-08"]
+    for n, row in enumerate(levels):
+        lines += [f"q{k}_{n}              =  {value:.6e}" for k, value in enumerate(row, 1)]
+    return lines
+
+
+# DECK
+
+def test_taps_and_inputs_of_comparator_5_are_the_hand_values(kit, tmp_path):
+    lines = stand_in_job(kit, tmp_path).deck.splitlines()
+    # pair P on tap 27 at cm - 0.25 + 27 * 0.5 / 32 V, pair N on tap 5 at cm - 0.25 + 5 * 0.5 / 32 V
+    assert f"xc5 inp inn t27 t5 clk vbn q5 qb5 cavdd avss {CELL}" in lines
+    assert "vt27 t27 cm dc 0.171875" in lines
+    assert "vt5 t5 cm dc -0.171875" in lines
+    assert "vt16 t16 cm dc 0" in lines
+    assert f"xc16 inp inn t16 t16 clk vbn q16 qb16 cavdd avss {CELL}" in lines
+    assert sum(line.startswith("xc") for line in lines) == 31
+    assert sum(line.startswith("vt") for line in lines) == 31
+
+    # 0.25 V times 10^(-0.2/20) a side, 3/128 of 100 MHz, and 0.9375 degrees at the first record edge,
+    # 25.025 ns in: 0.9375 - 360 * 2.34375 MHz * 25.025 ns = -20.17734375 degrees at t = 0
+    source = re.compile(r"^vin([pn]) in\1 cm sin\(0 (\S+) (\S+) 0 0 (\S+)\)$")
+    found = {match.group(1): match.groups()[1:] for match in map(source.match, lines) if match}
+    assert float(found["p"][0]) == pytest.approx(0.2443093, abs=1e-7)
+    assert float(found["n"][0]) == pytest.approx(-0.2443093, abs=1e-7)
+    for side in "pn":
+        assert float(found[side][1]) == 2343750
+        assert float(found[side][2]) == pytest.approx(-20.17734375, abs=1e-8)
+
+
+def test_latches_start_as_their_first_decision_sets_them(kit, tmp_path):
+    # At the first falling edge, 5.025 ns, the input is 15.635 LSB * sin(-15.9375 degrees) = -4.29 LSB,
+    # above the thresholds of comparators 21 to 31, (16 - k) LSB
+    lines = stand_in_job(kit, tmp_path).deck.splitlines()
+    assert ".ic v(q20)=0 v(qb20)=1.8" in lines
+    assert ".ic v(q21)=1.8 v(qb21)=0" in lines
+    assert sum(line.startswith(".ic") and "v(qb" in line and line.endswith("=0") for line in lines) == 11
+
+
+def test_record_reads_and_current_window(kit, tmp_path):
+    deck = stand_in_job(kit, tmp_path, cycles=61).deck
+    assert "meas tran avdd_current avg i(vmeter) from=2.5025e-08 to=1.305025e-06" in deck
+    assert "meas tran q31_0 find v(q31) at=2.7525e-08" in deck
+    assert "meas tran q1_127 find v(q1) at=1.297525e-06" in deck
+    assert "q1_128" not in deck
+    assert "vmeter avdd cavdd 0" in deck
+
+
+@pytest.mark.parametrize("cycles, samples", [(4, 128), (64, 128), (65, 128), (0, 128)])
+def test_incoherent_record_is_refused(kit, tmp_path, cycles, samples):
+    with pytest.raises(MearungError, match=f"sine bench of {CELL}"):
+        stand_in_job(kit, tmp_path, cycles=cycles, samples=samples)
+
+
+def test_tail_scale_reaches_the_bias_reference(kit, tmp_path):
+    record, _ = stand_in()
+    job = stand_in_job(kit, tmp_path, tail_scale=0.85)
+    assert job.name == f"sine_{CELL}_tt_3of128_tail0p85"
+    assert f"ibias avdd vbn {record['bias']['tail_current_a'] * 0.85:.5g}" in job.deck.splitlines()
+
+
+@pytest.mark.parametrize("options, message", [({"warm_up": -1}, "warm-up"), ({"warm_up": 1.5}, "warm-up"),
+                                              ({"phase_rad": float("nan")}, "phase")])
+def test_unusable_option_is_refused(kit, tmp_path, options, message):
+    with pytest.raises(MearungError, match=message):
+        stand_in_job(kit, tmp_path, **options)
+
+
+def test_comparator_with_other_ports_is_refused(kit, tmp_path):
+    record, netlist = stand_in()
+    swapped = netlist.replace(f".subckt {CELL} vinp vinn vtop vbot", f".subckt {CELL} vinp vinn vbot vtop")
+    with pytest.raises(MearungError, match="ports are vinp vinn vbot vtop"):
+        sine_job(record, swapped, kit, "tt", tmp_path, 3)
+    with pytest.raises(MearungError, match="holds no subcircuit other_cell"):
+        sine_job(record, netlist, kit, "tt", tmp_path, 3, cell="other_cell")
+
+
+def test_ports_are_read_across_continuation_lines():
+    netlist = ".subckt cell vinp vinn vtop\n+ vbot clk vbn q qb avdd avss width=2\nr1 a b 1\n.ends cell\n"
+    assert subcircuit_ports(netlist, "cell") == ("vinp", "vinn", "vtop", "vbot", "clk", "vbn", "q", "qb",
+                                                 "avdd", "avss")
+
+
+# READING
+
+def test_codes_count_the_comparators_above_half_the_supply(tmp_path):
+    sine = read_codes(logged(good_lines(), tmp_path))
+    assert list(sine.codes) == [1, 2]
+    assert sine.avdd_current_a == pytest.approx(1.95e-3)
+    assert (sine.comparators, sine.cycles, sine.phase_rad, sine.unsettled) == (3, 1, 0.25, 0)
+
+
+@pytest.mark.parametrize("level, code, unsettled", [(0.91, 2, 1), (0.89, 1, 1), (0.17, 1, 0), (0.19, 1, 1),
+                                                    (1.63, 2, 0), (1.61, 2, 1)],
+                         ids=["just high", "just low", "settled low", "unsettled low", "settled high",
+                              "unsettled high"])
+def test_reading_just_either_side_of_each_limit(tmp_path, level, code, unsettled):
+    sine = read_codes(logged(good_lines(((1.79, level, 0.02), (1.78, 1.77, 0.03))), tmp_path))
+    assert sine.codes[0] == code and sine.unsettled == unsettled
+
+
+@pytest.mark.parametrize("name", ["comparators", "samples", "cycles", "phase", "supply", "avdd_current",
+                                  "q2_0", "q3_1"])
+def test_missing_figure_names_the_deck(tmp_path, name):
+    lines = [line for line in good_lines() if not re.match(rf"{name}\s", line)]
+    with pytest.raises(NgspiceError, match=rf"sine_logged\.sp: no figure '{name}'"):
+        read_codes(logged(lines, tmp_path))
+
+
+@pytest.mark.parametrize("old, new", [("1.770000e+00", "1.77OOOOe+00"), ("1.770000e+00", ""),
+                                      ("1.770000e+00", "nan"), ("samples = 2", "samples = 2.5"),
+                                      ("comparators = 3", "comparators = 0")])
+def test_garbled_figure_fails(tmp_path, old, new):
+    lines = [line.replace(old, new) for line in good_lines()]
+    with pytest.raises(NgspiceError, match=r"sine_logged\.sp"):
+        read_codes(logged(lines, tmp_path))
+
+
+def test_repeated_figure_fails(tmp_path):
+    lines = good_lines()
+    with pytest.raises(NgspiceError, match="printed twice"):
+        read_codes(logged(lines + lines[-1:], tmp_path))
+
+
+def test_failed_measure_is_not_read_as_a_code(tmp_path):
+    lines = good_lines() + [" meas tran q3_1 find v(q3) at=4.2525e-08 failed!"]
+    with pytest.raises(NgspiceError, match="the measure q3_1 failed"):
+        read_codes(logged(lines, tmp_path))
+
+
+@pytest.mark.parametrize("value", ["0.000000e+00", "-1.200000e-03"])
+def test_current_into_avdd_fails(tmp_path, value):
+    lines = [line.replace("1.950000e-03", value) for line in good_lines()]
+    with pytest.raises(NgspiceError, match="not a current from avdd"):
+        read_codes(logged(lines, tmp_path))
+
+
+def test_unrun_job_fails(kit, tmp_path):
+    with pytest.raises(NgspiceError, match="no figure 'comparators'"):
+        read_codes(stand_in_job(kit, tmp_path))
+
+
+# STAND-IN WITH A KNOWN ANSWER
+
+def test_stand_in_gives_the_ideal_codes_and_its_load_current(kit, tmp_path):
+    sine = read_codes(run(stand_in_job(kit, tmp_path, cycles=61)))
+    assert np.array_equal(sine.codes, ideal_codes(128, 61, PHASE_RAD, -0.2))
+    assert sine.avdd_current_a == pytest.approx(31 * VDD / LOAD_OHM, rel=1e-4)
+    assert sine.unsettled == 0
+    assert sine.spectrum().sndr_db == pytest.approx(32.20, abs=0.01)
+
+
+def test_swapped_inputs_are_caught_by_the_spectrum(kit, tmp_path):
+    job = stand_in_job(kit, tmp_path, cycles=3, samples=8)
+    job.deck = re.sub(r"(?m)^xc(\d+) inp inn ", r"xc\1 inn inp ", job.deck)
+    sine = read_codes(run(job))
+    assert np.array_equal(sine.codes, 31 - ideal_codes(8, 3, PHASE_RAD, -0.2))
+    with pytest.raises(MearungError, match="sign is swapped"):
+        sine.spectrum()
+
+
+# BUILT COMPARATOR
+
+def test_built_comparator_codes_follow_the_input(kit, tmp_path):
+    record = built_record(KIT)
+    job = sine_job(record, built_netlist(record, KIT), kit, "tt", tmp_path, 3, samples=8, max_step_s=200e-12)
+    sine = read_codes(run(job))
+
+    # The preamps lag the input, so the codes are those of an ideal quantiser a little earlier.
+    lag = -sine.spectrum().phase_error_rad
+    delay = lag / (2 * math.pi * 3 / 8 * 100e6)
+    assert 0.5e-9 < delay < 3e-9
+    follows = ideal_codes(8, 3, PHASE_RAD - lag, -0.2)
+    assert np.max(np.abs(sine.codes - follows)) <= 1
+    steps = np.diff(follows)
+    large = np.abs(steps) >= 3
+    assert np.all(np.sign(np.diff(sine.codes))[large] == np.sign(steps)[large])
+    assert sine.unsettled == 0
+
+
+def test_sine_record_without_a_job_names_itself():
+    sine = Sine(codes=np.zeros(8, dtype=int), comparators=31, cycles=3, phase_rad=0.0, avdd_current_a=1e-3,
+                unsettled=0)
+    with pytest.raises(MearungError, match="sine record: the record holds no fundamental"):
+        sine.spectrum()
