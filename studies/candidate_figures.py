@@ -77,9 +77,11 @@ def outputs(record, netlist, folder):
     return candidate.measure_outputs(record, netlist, load_kit(KIT), OUTPUT_CORNER, folder)
 
 
-def offsets(record, netlist, corner, folder, count, read_delay_s):
+def offsets(record, netlist, corner, folder, count, read_delay_s, window_lsb, steps):
+    lsb = load_spec().lsb_v(KIT)
     sigma, found = candidate.measure_offset_sigma(record, netlist, load_kit(KIT), corner, folder, count=count,
-                                                  parts=OFFSET_PARTS, read_delay_s=read_delay_s)
+                                                  parts=OFFSET_PARTS, read_delay_s=read_delay_s,
+                                                  window_v=window_lsb * lsb, steps=steps)
     return {"sigma_v": sigma, "mean_v": float(found.thresholds.mean()),
             "hysteresis_v": float(abs(found.hysteresis).max())}
 
@@ -93,6 +95,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=candidate.OFFSET_COUNT, help="mismatch samples a corner")
     parser.add_argument("--read-delay", type=float, default=offset.READ_DELAY_S,
                         help="time after the falling edge at which the offset bench reads q, in s")
+    parser.add_argument("--window", type=float, default=1.0, help="offset bench window, in LSB either side")
+    parser.add_argument("--steps", type=int, default=offset.STEPS, help="halvings of each offset bracket")
     arguments = parser.parse_args(argv)
     try:
         record, netlist = load(arguments)
@@ -104,42 +108,52 @@ def main(argv=None):
 
     # Offsets first, as they take minutes each
     tasks = {f"offset {corner}": (offsets, record, netlist, corner, folder / f"offset_{corner}", arguments.count,
-                                         arguments.read_delay)
+                                         arguments.read_delay, arguments.window, arguments.steps)
              for corner in CORNERS}
     tasks["power"] = (power, record, netlist, folder / "power")
     tasks.update({f"kick {corner}": (kicks, record, netlist, corner, folder / f"kick_{corner}") for corner in CORNERS})
     tasks["output"] = (outputs, record, netlist, folder / "output")
     with ProcessPoolExecutor(max_workers=JOBS_AT_ONCE) as pool:
         futures = {name: pool.submit(timed, *task) for name, task in tasks.items()}
-        try:
-            results = {name: future.result() for name, future in futures.items()}
-        except MearungError as error:
-            raise SystemExit(f"error: {error}") from None
+        results, failed = {}, {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except MearungError as error:
+                failed[name] = str(error)
 
+    # A task that failed is printed as failed, and the run ends with an error after the rest
     print(f"{cell}, schematic plus wiring estimate at factor {arguments.factor:g}")
-    found, _, _ = results["power"]
-    print(f"power of 31 at {POWER_CORNER}, tails at {POWER_SCALE:g}: {found['power_w'] * 1e3:.3f} mW "
-          f"(charge {found['charge_c'] * 1e15:.1f} fC a cycle at {found['vdd']:g} V, static current in reset "
-          f"{found['static_current_a'] * 1e6:.2f} uA a comparator, reference {found['reference_a'] * 1e6:.2f} uA)")
+    if "power" in results:
+        found, _, _ = results["power"]
+        print(f"power of 31 at {POWER_CORNER}, tails at {POWER_SCALE:g}: {found['power_w'] * 1e3:.3f} mW "
+              f"(charge {found['charge_c'] * 1e15:.1f} fC a cycle at {found['vdd']:g} V, static current in reset "
+              f"{found['static_current_a'] * 1e6:.2f} uA a comparator, reference {found['reference_a'] * 1e6:.2f} uA)")
     print("kick per edge, mean of a high and a low decision, fC:")
     for corner in CORNERS:
-        found, _, _ = results[f"kick {corner}"]
-        print(f"  {corner:<8} vtop fall {found[('top', 'fall')] * 1e15:+.4f}, rise {found[('top', 'rise')] * 1e15:+.4f}"
-              f"   vinp fall {found[('inp', 'fall')] * 1e15:+.4f}, rise {found[('inp', 'rise')] * 1e15:+.4f}")
-    rows, _, _ = results["output"]
-    print(f"clock to output at {OUTPUT_CORNER}: " + ", ".join(
-        f"{row['offset_lsb']:+g} LSB {row['clock_to_output_s'] * 1e12:.1f} ps" for row in rows))
-    print(f"offset sigma from {arguments.count} samples:")
+        if f"kick {corner}" in results:
+            found, _, _ = results[f"kick {corner}"]
+            print(f"  {corner:<8} vtop fall {found[('top', 'fall')] * 1e15:+.4f}, "
+                  f"rise {found[('top', 'rise')] * 1e15:+.4f}   vinp fall {found[('inp', 'fall')] * 1e15:+.4f}, "
+                  f"rise {found[('inp', 'rise')] * 1e15:+.4f}")
+    if "output" in results:
+        rows, _, _ = results["output"]
+        print(f"clock to output at {OUTPUT_CORNER}: " + ", ".join(
+            f"{row['offset_lsb']:+g} LSB {row['clock_to_output_s'] * 1e12:.1f} ps" for row in rows))
+    print(f"offset sigma from {arguments.count} samples, window {arguments.window:g} LSB:")
     for corner in CORNERS:
-        found, _, _ = results[f"offset {corner}"]
-        print(f"  {corner:<8} {found['sigma_v'] * 1e3:.3f} mV = {found['sigma_v'] / lsb:.4f} LSB, "
-              f"mean {found['mean_v'] * 1e3:+.3f} mV, largest hysteresis {found['hysteresis_v'] * 1e3:.3f} mV")
+        if f"offset {corner}" in results:
+            found, _, _ = results[f"offset {corner}"]
+            print(f"  {corner:<8} {found['sigma_v'] * 1e3:.3f} mV = {found['sigma_v'] / lsb:.4f} LSB, "
+                  f"mean {found['mean_v'] * 1e3:+.3f} mV, largest hysteresis {found['hysteresis_v'] * 1e3:.3f} mV")
     print()
     for name, (_, cpu, wall) in results.items():
         print(f"{name}: {cpu:.1f} s CPU, {wall:.1f} s wall")
     (folder / "figures.json").write_text(json.dumps(
         {name: {"cpu_s": cpu, "wall_s": wall} for name, (_, cpu, wall) in results.items()}, indent=1))
-    return 0
+    for name, error in failed.items():
+        print(f"failed: {name}: {error}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

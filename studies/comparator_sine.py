@@ -1,4 +1,8 @@
-"""SNDR and SFDR of 31 extracted comparators on an ideal ladder, for a coherent sine at 3 and 61 cycles."""
+"""SNDR and SFDR of 31 comparators on an ideal ladder, for a coherent sine at 3 and 61 cycles.
+
+The extracted present comparator by default; with --study, a candidate on its schematic plus the wiring
+estimate, as candidate_figures.py loads it.
+"""
 import argparse
 import math
 import resource
@@ -13,7 +17,10 @@ from mearung.benches import built_record, extracted_netlist  # noqa: E402
 from mearung.benches.sine import AMPLITUDE_DBFS, PHASE_RAD, SAMPLES, WARM_UP_CYCLES, read_codes, sine_job  # noqa: E402
 from mearung.kits import load_kit  # noqa: E402
 from mearung.ngspice import run  # noqa: E402
+from mearung.parasitics import FACTOR  # noqa: E402
 from mearung.spectrum import analyse, ideal_codes  # noqa: E402
+
+from candidate_figures import load  # noqa: E402
 
 KIT = "sky130"
 CYCLES = (3, 61)
@@ -21,11 +28,14 @@ FOLDER = ROOT / "build" / "studies" / "comparator_sine"
 JOBS_AT_ONCE = 2
 
 
-def simulate(corner, cycles):
+def simulate(corner, cycles, record=None, netlist=None):
     """One record in its own process, so the CPU time of its ngspice run is its own."""
     kit = load_kit(KIT)
-    record = built_record(KIT)
-    job = sine_job(record, extracted_netlist(record["cell"]), kit, corner, FOLDER, cycles)
+    if record is None:
+        record = built_record(KIT)
+        netlist = extracted_netlist(record["cell"])
+    folder = FOLDER / ("extracted" if netlist is None else f"{record['cell']}_study")
+    job = sine_job(record, netlist, kit, corner, folder, cycles)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(job, timeout_s=4 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -37,10 +47,20 @@ def simulate(corner, cycles):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["tt"])
-    corners = parser.parse_args(argv).corners
+    parser.add_argument("--study", action="store_true",
+                        help="schematic plus wiring estimate, of the present comparator unless --record is given")
+    parser.add_argument("--record", help="sizing record of the candidate")
+    parser.add_argument("--netlist", help="schematic netlist of the candidate")
+    parser.add_argument("--nodes", help="JSON node map of the candidate")
+    parser.add_argument("--factor", type=float, default=FACTOR, help="wiring factor")
+    parser.add_argument("--jobs", type=int, default=JOBS_AT_ONCE, help="records simulated at once")
+    arguments = parser.parse_args(argv)
+    corners = arguments.corners
+    study = load(arguments) if arguments.study else (None, None)
 
-    record = built_record(KIT)
-    static = 31 * (2 * record["bias"]["tail_current_a"] + record["bias"]["second_tail_current_a"])
+    record = study[0] or built_record(KIT)
+    bias = record["bias"]
+    static = 31 * (2 * bias.get("tail_current_a", 0.0) + bias.get("second_tail_current_a", 0.0))
     ideal = {cycles: analyse(ideal_codes(SAMPLES, cycles, PHASE_RAD, AMPLITUDE_DBFS), SAMPLES, cycles,
                              PHASE_RAD).sndr_db for cycles in CYCLES}
     print(f"ideal 5-bit quantiser: SNDR {ideal[3]:.2f} dB at 3 cycles, {ideal[61]:.2f} dB at 61 cycles")
@@ -49,8 +69,9 @@ def main(argv=None):
           "avdd_ma  unsettled  cpu_s  cpu_s_per_cycle")
 
     cases = [(corner, cycles) for corner in corners for cycles in CYCLES]
-    with ProcessPoolExecutor(max_workers=JOBS_AT_ONCE) as pool:
-        futures = [pool.submit(simulate, corner, cycles) for corner, cycles in cases]
+    print(f"{record['cell']}, {'schematic plus wiring estimate' if arguments.study else 'extracted'}")
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = [pool.submit(simulate, corner, cycles, *study) for corner, cycles in cases]
         for future in futures:
             corner, cycles, sine, cpu = future.result()
             found = sine.spectrum()

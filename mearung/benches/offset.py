@@ -162,8 +162,9 @@ def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, parts=PAR
     """Thresholds of count mismatched comparators, split over parts runs side by side.
 
     Each run takes its own fixed seed, seed plus its index, so the samples differ between runs.
+    Fewer comparators than parts take one run each.
     """
-    counts = part_counts(count, parts)
+    counts = part_counts(count, min(parts, count))
     jobs = [offset_job(record, netlist, kit, corner, folder, count=part_count, seed=seed + part,
                        name=f"offset_{record['cell']}_{corner}_{part + 1}", **options)
             for part, part_count in enumerate(counts)]
