@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mearung import ROOT  # noqa: E402
+from mearung import ROOT, MearungError  # noqa: E402
 from mearung.benches import built_record, extracted_netlist  # noqa: E402
 from mearung.benches.sine import AMPLITUDE_DBFS, PHASE_RAD, SAMPLES, WARM_UP_CYCLES, read_codes, sine_job  # noqa: E402
 from mearung.kits import load_kit  # noqa: E402
@@ -70,11 +70,18 @@ def main(argv=None):
 
     cases = [(corner, cycles) for corner in corners for cycles in CYCLES]
     print(f"{record['cell']}, {'schematic plus wiring estimate' if arguments.study else 'extracted'}")
+    failed = False
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = [pool.submit(simulate, corner, cycles, *study) for corner, cycles in cases]
         for future in futures:
             corner, cycles, sine, cpu = future.result()
-            found = sine.spectrum()
+            try:
+                found = sine.spectrum()
+            except MearungError as error:
+                print(f"{corner:7s} {cycles:6d}  failed: {error}", flush=True)
+                print(f"        codes: {' '.join(str(code) for code in sine.codes)}", flush=True)
+                failed = True
+                continue
             frequency = cycles / SAMPLES * 100e6
             delay = -found.phase_error_rad / (2 * math.pi * frequency)
             print(f"{corner:7s} {cycles:6d}  {found.sndr_db:7.2f}  {ideal[cycles] - found.sndr_db:7.2f}  "
@@ -82,7 +89,8 @@ def main(argv=None):
                   f"{delay * 1e9:8.2f}  {sine.avdd_current_a * 1e3:7.3f}  {sine.unsettled:9d}  {cpu:5.0f}  "
                   f"{cpu / (SAMPLES + WARM_UP_CYCLES):15.2f}", flush=True)
             print(f"        codes: {' '.join(str(code) for code in sine.codes)}", flush=True)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

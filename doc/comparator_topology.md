@@ -1,0 +1,122 @@
+# Comparator topology on SKY130
+
+We keep the present comparator, the two-stage continuous-time preamp with its
+StrongARM latch as repaired by the sizing review, and we carry on from it. No
+candidate meets all four bars of the study. The present comparator is the
+better one on SNDR, power, kick and decision time, and it meets the offset
+bar. It is short on SNDR at 61 cycles at ss_hot and ff_cold and far short on
+power, so the next step is to cut its power, not to change its topology to
+the double-tail comparator as sized here.
+
+## Bars
+
+| Bar | Limit |
+|---|---|
+| SNDR at 61 cycles in 128 samples, ideal ladder, tt, ss_hot and ff_cold | at least 30 dB |
+| Offset sigma of one comparator | at most 0.06 LSB (1.875 mV) |
+| Power of 31 comparators at ff_cold, bias at 1.15 times design | at most 2.5 mW |
+| Tap decoupling that holds the kick within 0.125 LSB | least wins |
+
+## Candidates
+
+- (a) The present comparator, sized by `python -m mearung.sizing sky130`.
+  Two NMOS input pairs with cross-coupled drains and resistor loads, a second
+  gain stage, a StrongARM latch and a NAND set-reset latch.
+- (b) A clocked double-tail comparator, sized by
+  `python -m mearung.double_tail sky130`. Its first stage integrates with the
+  same two input pairs from drains precharged to avdd. It has dummy devices
+  for kickback neutralisation at its inputs, no static current, and the same
+  set-reset latch.
+- (c) One continuous-time stage ahead of a clocked stage. See the last
+  section.
+
+Each candidate was simulated on its schematic netlist plus the wiring
+estimate of `mearung.parasitics`. The estimate was fitted once on the present
+comparator, where it matches the extracted netlist within 5% on clock to
+split and on avdd charge at tt, ss_hot and ff_cold, with a factor of 1.32. It
+does not reproduce the extracted kick, so the kick of (a) below is from the
+extracted netlist. The extracted figures of (a) are given as well.
+
+## Figures
+
+| Figure | (a) schematic + estimate | (a) extracted | (b) schematic + estimate |
+|---|---|---|---|
+| SNDR / SFDR at 61 cycles, tt | 29.74 / 35.77 dB | 30.39 / 36.83 dB | 4.63 / 5.96 dB, 628 readings unsettled |
+| SNDR / SFDR at 61 cycles, ss_hot | 29.94 / 37.10 dB | 28.87 / 33.11 dB | not analysed, fundamental 134.5 degrees late |
+| SNDR / SFDR at 61 cycles, ff_cold | 30.29 / 36.37 dB | 29.60 / 34.62 dB | 29.68 / 39.78 dB, 129 unsettled |
+| SNDR / SFDR at 3 cycles, tt | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 32.17 / 40.60 dB |
+| SNDR / SFDR at 3 cycles, ss_hot | 32.18 / 42.12 dB | 32.12 / 41.82 dB | 32.04 / 41.05 dB |
+| SNDR / SFDR at 3 cycles, ff_cold | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 31.31 / 40.49 dB, 91 unsettled |
+| Offset sigma, 60 samples, tt | 1.592 mV | | 2.300 mV |
+| Offset sigma, 60 samples, ss_hot | 1.631 mV | | 11.56 mV, hysteresis up to 120 mV |
+| Offset sigma, 60 samples, ff_cold | 1.577 mV | | bench did not finish its bisection |
+| Power of 31 comparators at ff_cold, 1.15 x bias | 6.74 mW | 6.52 mW | 7.15 mW |
+| Kick per clock edge into vtop, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.6 / 65.5 fC |
+| Kick per clock edge into vinp, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.7 / 65.5 fC |
+| Tap decoupling for 0.125 LSB | | 0.53 pF | 34 pF |
+| Clock to q at 1/16 LSB, ss_hot | 1.04 ns high, 1.39 ns low | | no decision within the low phase |
+
+The ideal 5-bit quantiser of the same sine gives 32.20 dB at 3 and at 61
+cycles. A reading is unsettled when q lies between 10% and 90% of the supply
+when it is read, 2.5 ns after the falling edge. The tap decoupling is
+2 Q / (0.125 LSB), because each tap feeds two comparators and the kick of
+every comparator arrives at once, with Q the larger kick of the worst corner
+the column gives. The offset bench read (b) at 4.5 ns after the falling edge
+and over a window of 4 LSB, because (b) does not decide within the 2.5 ns that
+the bench allows (a).
+
+### Runs
+- SNDR of (a) extracted: `python studies/comparator_sine.py tt`, then
+  `ss_hot ff_cold`, 1196 s and 2508 s CPU, 4.3 to 5.5 s CPU per clock cycle
+  of 31 comparators.
+- SNDR of (a) on schematic plus estimate: `python studies/comparator_sine.py
+  tt ss_hot ff_cold --study`, 13 min 46 s wall, 25 min 54 s CPU, 1.8 to 2.3 s
+  CPU per clock cycle.
+- SNDR of (b): `python studies/comparator_sine.py tt ss_hot ff_cold --study
+  --record build/dt/double_tail_sky130.sizing.json --netlist
+  build/dt/netlist/double_tail_sky130.spice --nodes
+  studies/topology/double_tail_nodes.json`, 31 min CPU, and ff_cold again
+  after the ss_hot record stopped the script, 12 min 48 s CPU; 2.3 to 3.1 s
+  CPU per clock cycle.
+- Offset, power, kick and clock to q of (a): `python
+  studies/candidate_figures.py`, 726 s CPU. The extracted power and kick come
+  from `python studies/parasitic_calibration.py`, 35 s CPU.
+- The same of (b): `python studies/candidate_figures.py` with the record,
+  netlist and node map of (b) and `--read-delay 4.5e-9 --window 4 --steps
+  11`, 10 min 4 s CPU.
+
+## What is short
+
+(a) misses SNDR at 61 cycles by 1.13 dB at ss_hot and by 0.40 dB at ff_cold
+on its extracted netlist, and meets it at tt by 0.39 dB. On schematic plus
+estimate it misses by 0.26 dB at tt and by 0.06 dB at ss_hot and meets it at
+ff_cold, so the estimate understates the aperture error at ss_hot by about
+1 dB. Its 31 comparators draw 6.74 mW at
+ff_cold against 2.5 mW, 4.24 mW over (6.52 mW extracted). Its offset meets
+the bar at every corner, with 60 samples (about 9% statistical error). Its
+kick needs about 0.53 pF on each tap.
+
+(b) misses every bar. Its first stage, with input devices of 20.7 um by
+1.0 um that the offset budget needs, integrates with a tail of 0.42 um, so
+the decision at 1/16 LSB takes 2.4 to 3.6 ns and q is not settled when it is
+read. At tt the 61-cycle record loses 628 of 3968 readings to this, and at
+ss_hot the decisions come so late that the fundamental lags the stimulus by
+more than a quarter turn, which the analysis refuses as a swapped sign.
+Precharging those input drains and forming their channels every cycle costs
+1165 fC a cycle, more than the present comparator's whole charge, and pushes
+45 to 65 fC into each tap and input per edge. That would need about 34 pF on
+each tap. Its offset is 2.30 mV at tt, and at ss_hot its thresholds depend on
+the previous decision by up to 120 mV.
+
+## Candidate (c)
+
+(c) was assessed by hand only and has not been sized or simulated. Its first
+stage settles the same load as the present first stage, so its tail current
+is C_out1 * drop / tau. With the present first stage's 110 fF, 0.39 V of drop
+and tau of 1.67 ns, less the second-stage input of about 25 fF, that is about
+20 uA a tail. Two tails at 1.15 times that current at 1.98 V give 2.8 mW for
+31 comparators before any latch charge, which is already over the 2.5 mW bar.
+Its latch offset is referred through the first-stage gain alone (about 3 at
+ss_hot instead of about 14), so the latch grows and its charge with it. (c)
+comes within the power bar only with a slower first stage, which costs SNDR
+at 61 cycles, where (a) is already short.
