@@ -56,6 +56,8 @@ signoff/pending, which .ci/run prints at its end.
 | layout | `python -m mearung.layout RECORD` | build/sky130/gds/comparator_sky130.gds, with the Tcl script in build/sky130/magic |
 | sizing report | `python -m mearung.report RECORD OUT` | build/sky130/sizing-sky130.md, copied to doc/ by `make views` |
 | extraction | `make extract` (`signoff extract`) | build/extracted/comparator_sky130.spice, which the benches simulate |
+| double-tail candidate | `python -m mearung.double_tail sky130 --out build/dt` | its sizing record and schematic netlist, for the topology study |
+| topology study | `python studies/comparator_sine.py CORNERS [--study ...]`, `python studies/candidate_figures.py [...]` | SNDR and SFDR of 31 comparators on an ideal ladder; offset, power, kick and clock to q of a candidate (doc/comparator_topology.md) |
 
 When sizing meets every check but power, it still writes the record, with the failed power checks
 under `open` and printed as `open:` lines, so that the cell and its benches can run; the miss stands in
@@ -69,7 +71,7 @@ an ngspice run of the extracted comparator:
 |---|---|---|
 | preamp gain at tt and ss_hot | mearung/benches/gain.py, operating points at plus and minus 1 mV | 30% |
 | clock to a half-supply split at 0.5 LSB | mearung/benches/decision.py, one transient | 30% |
-| offset sigma | mearung/benches/offset.py, 200 comparators with mismatch, thresholds by bisection inside one transient | 35% |
+| offset sigma | mearung/benches/offset.py, 200 comparators with mismatch in four runs of 50 side by side, thresholds by bisection inside each transient | 35% |
 
 ngspice runs use one thread each and a fixed seed. They run side by side on
 every core, or on as many as `MEARUNG_JOBS` gives.
