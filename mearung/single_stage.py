@@ -7,7 +7,9 @@ from mearung import ROOT, MearungError
 from mearung import latch_timing, predict
 from mearung.kits import load_kit
 from mearung.latch_timing import _Latch
+from mearung.benches import supplies
 from mearung.netlist import render
+from mearung.ngspice import Run, run
 from mearung.predict import _bias, _device, _point, _tail, load_resistance, pair_sigma, resistor_sigma
 from mearung.sizing import (CHECK_CORNERS, COMPARATORS, DROP_MAX_V, LATCH_OVERDRIVE_V, OFFSET_ITERATIONS,
                             OFFSET_TARGET, POWER_CORNERS, SATURATION_MARGIN_V, TAIL_LENGTH_UM, ComparatorSizing,
@@ -424,6 +426,32 @@ class SingleStageSizing(ComparatorSizing):
                                               "total")},
             "latch_charge_c": {name: _round(value) for name, value in self.latch_energy("tt").items()},
         }
+
+
+# FIRST STAGE GAIN IN NGSPICE
+GAIN_STEP_V = 1e-3
+
+
+def gain_job(record, netlist_text, kit, corner, folder, step=GAIN_STEP_V):
+    deck = render("spice/bench_single_stage_gain.sp.j2", cell=record["cell"], corner=corner,
+                  header=kit.header(corner), netlist=netlist_text, supplies=supplies(record, kit, corner),
+                  vdd=kit.corner(corner).vdd, step=step)
+    return Run(f"single_stage_gain_{corner}", deck, folder)
+
+
+def read_gain(job):
+    """First stage gain and output common mode, both present and finite."""
+    found = {}
+    for name in ("gain_first", "out1"):
+        value = (job.figures or {}).get(name)
+        if value is None or not math.isfinite(value):
+            raise MearungError(f"{Path(job.folder) / job.name}.sp: no usable figure '{name}' in the output")
+        found[name] = value
+    return {"A1": found["gain_first"], "out1": found["out1"]}
+
+
+def measure_gain(record, netlist_text, kit, corner, folder):
+    return read_gain(run(gain_job(record, netlist_text, kit, corner, folder)))
 
 
 def size_single_stage(kit_name, spec=None, char_folder=None, options=LATCH_OPTIONS):

@@ -15,9 +15,11 @@ from mearung.kits import load_kit
 from mearung.latch_timing import WIRING_NODES
 from mearung.predict import latch_sigma, pair_sigma
 from mearung.resistor import ResistorTable
+from mearung.ngspice import Run
+from mearung.predict import agreement
 from mearung.single_stage import (COMPARATOR_POWER_W, LATCH_OPTIONS, SingleStageSizing, clock_to_split,
-                                  first_stage_power, latch_view, main, netlist, referred, size_single_stage,
-                                  stage_gain, stage_point, switched_power)
+                                  first_stage_power, latch_view, main, measure_gain, netlist, read_gain, referred,
+                                  size_single_stage, stage_gain, stage_point, switched_power)
 from mearung.sizing import CHECK_CORNERS, Record, Tables, load_mismatch
 from mearung.spec import load_spec
 
@@ -346,6 +348,22 @@ def _schematic_split(record, tables, kit):
     """Predicted clock to split without the kit's wiring, as the schematic has none."""
     return clock_to_split(record, tables, ResistorTable.load(KIT), kit, "tt", 1.8, 0.5 * LSB,
                           wiring={node: 0.0 for node in WIRING_NODES})["total"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_first_stage_gain_against_the_schematic(record, tmp_path, corner):
+    simulated = measure_gain(record, netlist(record), load_kit(KIT), corner, tmp_path)
+    predicted = record["predictions"]["gain"][corner]
+    assert agreement(predicted["A1"], simulated["A1"], TOLERANCE)
+    assert predicted["out1"] == pytest.approx(simulated["out1"], abs=0.03)
+
+
+@pytest.mark.parametrize("figures", [{"out1": 1.4}, {"gain_first": float("nan"), "out1": 1.4}, None])
+def test_gain_bench_refuses_a_missing_or_garbled_figure(figures):
+    job = Run("single_stage_gain_tt", "* deck\n", CASES)
+    job.figures = figures
+    with pytest.raises(MearungError, match="single_stage_gain_tt.sp: no usable figure 'gain_first'"):
+        read_gain(job)
 
 
 def test_decisions_at_half_an_lsb(decisions):
