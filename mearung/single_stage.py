@@ -5,7 +5,6 @@ from pathlib import Path
 
 from mearung import ROOT, MearungError
 from mearung import latch_timing, predict
-from mearung.kits import load_kit
 from mearung.latch_timing import _Latch
 from mearung.benches import supplies
 from mearung.netlist import render
