@@ -1,12 +1,15 @@
 # Comparator topology on SKY130
 
-We keep the present comparator, the two-stage continuous-time preamp with its
-StrongARM latch as repaired by the sizing review, and we carry on from it. No
-candidate meets all four bars of the study. The present comparator is the
-better one on SNDR, power, kick and decision time, and it meets the offset
-bar. It is short on SNDR at 61 cycles at ss_hot and ff_cold and far short on
-power, so the next step is to cut its power, not to change its topology to
-the double-tail comparator as sized here.
+We choose candidate (c), one continuous-time preamp stage driving the
+StrongARM latch directly, with the NAND set-reset latch behind it. No
+candidate meets all four bars of the study, so the choice is made on SNDR and
+power first. On the same footing (schematic plus the wiring estimate), (c)
+is the only candidate that holds SNDR above 30 dB at 61 cycles at tt, ss_hot
+and ff_cold, and it draws the least power of the three. It meets the offset
+bar. It is short on power by 3.7 mW, its kick needs about 1.4 pF on each tap
+(against 0.53 pF for the present comparator), and at ss_hot it takes 2.8 ns
+to decide at -1/16 LSB, past the 2 ns regeneration budget. These three go
+with it into the next issue, which draws it.
 
 ## Bars
 
@@ -27,8 +30,11 @@ the double-tail comparator as sized here.
   same two input pairs from drains precharged to avdd. It has dummy devices
   for kickback neutralisation at its inputs, no static current, and the same
   set-reset latch.
-- (c) One continuous-time stage ahead of a clocked stage. See the last
-  section.
+- (c) One continuous-time stage ahead of a clocked stage, sized by
+  `python -m mearung.single_stage sky130`. The present first stage (the same
+  two input pairs, resistor loads and tails from vbn) drives the StrongARM
+  latch, whose offset is now referred through the first-stage gain alone, so
+  the tool picks a larger latch (input pair 8/0.5 um, cross pairs 4/0.5 um).
 
 Each candidate was simulated on its schematic netlist plus the wiring
 estimate of `mearung.parasitics`. The estimate was fitted once on the present
@@ -39,31 +45,33 @@ extracted netlist. The extracted figures of (a) are given as well.
 
 ## Figures
 
-| Figure | (a) schematic + estimate | (a) extracted | (b) schematic + estimate |
-|---|---|---|---|
-| SNDR / SFDR at 61 cycles, tt | 29.74 / 35.77 dB | 30.39 / 36.83 dB | 4.63 / 5.96 dB, 628 readings unsettled |
-| SNDR / SFDR at 61 cycles, ss_hot | 29.94 / 37.10 dB | 28.87 / 33.11 dB | not analysed, fundamental 134.5 degrees late |
-| SNDR / SFDR at 61 cycles, ff_cold | 30.29 / 36.37 dB | 29.60 / 34.62 dB | 29.68 / 39.78 dB, 129 unsettled |
-| SNDR / SFDR at 3 cycles, tt | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 32.17 / 40.60 dB |
-| SNDR / SFDR at 3 cycles, ss_hot | 32.18 / 42.12 dB | 32.12 / 41.82 dB | 32.04 / 41.05 dB |
-| SNDR / SFDR at 3 cycles, ff_cold | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 31.31 / 40.49 dB, 91 unsettled |
-| Offset sigma, 60 samples, tt | 1.592 mV | | 2.300 mV |
-| Offset sigma, 60 samples, ss_hot | 1.631 mV | | 11.56 mV, hysteresis up to 120 mV |
-| Offset sigma, 60 samples, ff_cold | 1.577 mV | | bench did not finish its bisection |
-| Power of 31 comparators at ff_cold, 1.15 x bias | 6.74 mW | 6.52 mW | 7.15 mW |
-| Kick per clock edge into vtop, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.6 / 65.5 fC |
-| Kick per clock edge into vinp, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.7 / 65.5 fC |
-| Tap decoupling for 0.125 LSB | | 0.53 pF | 34 pF |
-| Clock to q at 1/16 LSB, ss_hot | 1.04 ns high, 1.39 ns low | | no decision within the low phase |
+| Figure | (a) schematic + estimate | (a) extracted | (b) schematic + estimate | (c) schematic + estimate |
+|---|---|---|---|---|
+| SNDR / SFDR at 61 cycles, tt | 29.74 / 35.77 dB | 30.39 / 36.83 dB | 4.63 / 5.96 dB, 628 readings unsettled | 30.72 / 39.84 dB |
+| SNDR / SFDR at 61 cycles, ss_hot | 29.94 / 37.10 dB | 28.87 / 33.11 dB | not analysed, fundamental 134.5 degrees late | 31.45 / 41.48 dB, 6 unsettled |
+| SNDR / SFDR at 61 cycles, ff_cold | 30.29 / 36.37 dB | 29.60 / 34.62 dB | 29.68 / 39.78 dB, 129 unsettled | 30.98 / 39.84 dB |
+| SNDR / SFDR at 3 cycles, tt | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 32.17 / 40.60 dB | 32.16 / 41.38 dB, 1 unsettled |
+| SNDR / SFDR at 3 cycles, ss_hot | 32.18 / 42.12 dB | 32.12 / 41.82 dB | 32.04 / 41.05 dB | 32.17 / 40.60 dB, 2 unsettled |
+| SNDR / SFDR at 3 cycles, ff_cold | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 31.31 / 40.49 dB, 91 unsettled | 32.17 / 40.60 dB |
+| Offset sigma, 60 samples, tt | 1.592 mV | | 2.300 mV | 1.576 mV |
+| Offset sigma, 60 samples, ss_hot | 1.631 mV | | 11.56 mV, hysteresis up to 120 mV | 1.533 mV |
+| Offset sigma, 60 samples, ff_cold | 1.577 mV | | bench did not finish its bisection | 1.706 mV |
+| Power of 31 comparators at ff_cold, 1.15 x bias | 6.74 mW | 6.52 mW | 7.15 mW | 6.21 mW |
+| Kick per clock edge into vtop, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.6 / 65.5 fC | 1.3 to 2.7 fC, 2.69 fC worst (ff_cold) |
+| Kick per clock edge into vinp, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.7 / 65.5 fC | 1.3 to 2.7 fC, 2.69 fC worst (ff_cold) |
+| Tap decoupling for 0.125 LSB | | 0.53 pF | 34 pF | 1.38 pF |
+| Clock to q at 1/16 LSB, ss_hot | 1.04 ns high, 1.39 ns low | | no decision within the low phase | 1.70 ns high, 2.80 ns low |
 
 The ideal 5-bit quantiser of the same sine gives 32.20 dB at 3 and at 61
 cycles. A reading is unsettled when q lies between 10% and 90% of the supply
 when it is read, 2.5 ns after the falling edge. The tap decoupling is
 2 Q / (0.125 LSB), because each tap feeds two comparators and the kick of
 every comparator arrives at once, with Q the larger kick of the worst corner
-the column gives. The offset bench read (b) at 4.5 ns after the falling edge
-and over a window of 4 LSB, because (b) does not decide within the 2.5 ns that
-the bench allows (a).
+the column gives. The tap figure is the tap's whole capacitance,
+of which the gates of its two comparators give part (about 0.5 pF for (c)).
+The offset bench read (b) and (c) at 4.5 ns after the falling edge, because
+neither decides every sample within the 2.5 ns that the bench allows (a), and
+read (b) over a window of 4 LSB.
 
 ### Runs
 - SNDR of (a) extracted: `python studies/comparator_sine.py tt`, then
@@ -84,17 +92,37 @@ the bench allows (a).
 - The same of (b): `python studies/candidate_figures.py` with the record,
   netlist and node map of (b) and `--read-delay 4.5e-9 --window 4 --steps
   11`, 10 min 4 s CPU.
+- SNDR of (c): `python studies/comparator_sine.py tt ss_hot ff_cold --study`
+  with the record, netlist and node map (studies/topology/single_stage_nodes.json)
+  of (c), 1361 s CPU, 1.6 to 1.9 s CPU per clock cycle. Its SFDR and unsettled
+  counts were read again from that run's ngspice output by `read_codes`.
+- Offset, power, kick and clock to q of (c): `python
+  studies/candidate_figures.py` with its record, netlist and node map and
+  `--read-delay 4.5e-9`, 397 s CPU.
 
 ## What is short
+
+(c) meets SNDR at 61 cycles at every corner, by 0.72 dB at tt, 1.45 dB at
+ss_hot and 0.98 dB at ff_cold, and the offset bar at every corner with 60
+samples (about 9% statistical error). Its 31 comparators draw 6.21 mW at
+ff_cold against 2.5 mW, 3.71 mW over. The tool predicts 5.48 mW, of which
+3.35 mW is the first stage at 1.15 times its 23.7 uA tail and 2.13 mW the
+latch (347 fC a cycle at ff_cold, clkb and the outputs about 95 fC each). The
+latch alone is close to the bar, so reaching it needs both a smaller latch
+and clock load and a first stage with a longer tau or less output
+capacitance. Its decision at -1/16 LSB at ss_hot takes 2.80 ns against the
+2 ns budget, and the tool's latch timing model predicts 0.44 of the
+simulated split time for this latch, so that check passes in the sizing
+only on paper. Its thresholds move by 3.2 to 6.5 mV with the previous
+decision.
 
 (a) misses SNDR at 61 cycles by 1.13 dB at ss_hot and by 0.40 dB at ff_cold
 on its extracted netlist, and meets it at tt by 0.39 dB. On schematic plus
 estimate it misses by 0.26 dB at tt and by 0.06 dB at ss_hot and meets it at
 ff_cold, so the estimate understates the aperture error at ss_hot by about
-1 dB. Its 31 comparators draw 6.74 mW at
-ff_cold against 2.5 mW, 4.24 mW over (6.52 mW extracted). Its offset meets
-the bar at every corner, with 60 samples (about 9% statistical error). Its
-kick needs about 0.53 pF on each tap.
+1 dB. Its 31 comparators draw 6.74 mW at ff_cold against 2.5 mW, 4.24 mW over
+(6.52 mW extracted). Its offset meets the bar at every corner. Its kick needs
+about 0.53 pF on each tap.
 
 (b) misses every bar. Its first stage, with input devices of 20.7 um by
 1.0 um that the offset budget needs, integrates with a tail of 0.42 um, so
@@ -107,16 +135,3 @@ Precharging those input drains and forming their channels every cycle costs
 45 to 65 fC into each tap and input per edge. That would need about 34 pF on
 each tap. Its offset is 2.30 mV at tt, and at ss_hot its thresholds depend on
 the previous decision by up to 120 mV.
-
-## Candidate (c)
-
-(c) was assessed by hand only and has not been sized or simulated. Its first
-stage settles the same load as the present first stage, so its tail current
-is C_out1 * drop / tau. With the present first stage's 110 fF, 0.39 V of drop
-and tau of 1.67 ns, less the second-stage input of about 25 fF, that is about
-20 uA a tail. Two tails at 1.15 times that current at 1.98 V give 2.8 mW for
-31 comparators before any latch charge, which is already over the 2.5 mW bar.
-Its latch offset is referred through the first-stage gain alone (about 3 at
-ss_hot instead of about 14), so the latch grows and its charge with it. (c)
-comes within the power bar only with a slower first stage, which costs SNDR
-at 61 cycles, where (a) is already short.
