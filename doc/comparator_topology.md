@@ -7,7 +7,7 @@ power first. On the same footing (schematic plus the wiring estimate), (c)
 is the only candidate that holds SNDR above 30 dB at 61 cycles at tt, ss_hot
 and ff_cold, and it draws the least power of the three. It meets the offset
 bar. It is short on power by 3.7 mW, its kick needs about 1.4 pF on each tap
-(against 0.53 pF for the present comparator), and at ss_hot it takes 2.8 ns
+(against 0.62 pF for the present comparator), and at ss_hot it takes 2.8 ns
 to decide at -1/16 LSB, past the 2 ns regeneration budget. These three go
 with it into the next issue, which draws it.
 
@@ -57,9 +57,9 @@ extracted netlist. The extracted figures of (a) are given as well.
 | Offset sigma, 60 samples, ss_hot | 1.631 mV | | 11.56 mV, hysteresis up to 120 mV | 1.533 mV |
 | Offset sigma, 60 samples, ff_cold | 1.577 mV | | bench did not finish its bisection | 1.706 mV |
 | Power of 31 comparators at ff_cold, 1.15 x bias | 6.74 mW | 6.52 mW | 7.15 mW | 6.21 mW |
-| Kick per clock edge into vtop, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.6 / 65.5 fC | 1.3 to 2.7 fC, 2.69 fC worst (ff_cold) |
-| Kick per clock edge into vinp, tt / ss_hot / ff_cold | not estimated | 1.04 fC at tt | 45.1 / 23.7 / 65.5 fC | 1.3 to 2.7 fC, 2.69 fC worst (ff_cold) |
-| Tap decoupling for 0.125 LSB | | 0.53 pF | 34 pF | 1.38 pF |
+| Kick per clock edge into vtop, falling / rising, tt; ss_hot; ff_cold | not estimated | 0.72 / -1.04; 0.64 / -0.84; 0.79 / -1.21 fC | -45.0 / 45.1; -23.5 / 23.6; -65.4 / 65.5 fC | -1.74 / 2.04; -1.30 / 1.46; -2.34 / 2.69 fC |
+| Kick per clock edge into vinp, falling / rising, tt; ss_hot; ff_cold | not estimated | 0.69 / -1.04; 0.63 / -0.84; 0.76 / -1.22 fC | -45.0 / 45.1; -23.7 / 23.7; -65.4 / 65.5 fC | -1.75 / 2.04; -1.31 / 1.46; -2.34 / 2.69 fC |
+| Tap capacitance for 0.125 LSB | | 0.62 pF | 34 pF | 1.38 pF |
 | Clock to q at 1/16 LSB, ss_hot | 1.04 ns high, 1.39 ns low | | no decision within the low phase | 1.70 ns high, 2.80 ns low |
 
 The ideal 5-bit quantiser of the same sine gives 32.20 dB at 3 and at 61
@@ -67,7 +67,10 @@ cycles. A reading is unsettled when q lies between 10% and 90% of the supply
 when it is read, 2.5 ns after the falling edge. The tap decoupling is
 2 Q / (0.125 LSB), because each tap feeds two comparators and the kick of
 every comparator arrives at once, with Q the larger kick of the worst corner
-the column gives. The tap figure is the tap's whole capacitance,
+the column gives. The kick of (c) is on schematic plus estimate, which on (a) gives only a
+small part of the extracted kick, because the extracted kick comes from
+clkb coupling to the tail nodes in the layout, so the figure of (c) is a
+lower bound until it is drawn. The tap figure is the tap's whole capacitance,
 of which the gates of its two comparators give part (about 0.5 pF for (c)).
 The offset bench read (b) and (c) at 4.5 ns after the falling edge, because
 neither decides every sample within the 2.5 ns that the bench allows (a), and
@@ -87,8 +90,10 @@ read (b) over a window of 4 LSB.
   after the ss_hot record stopped the script, 12 min 48 s CPU; 2.3 to 3.1 s
   CPU per clock cycle.
 - Offset, power, kick and clock to q of (a): `python
-  studies/candidate_figures.py`, 726 s CPU. The extracted power and kick come
-  from `python studies/parasitic_calibration.py`, 35 s CPU.
+  studies/candidate_figures.py`, 726 s CPU. The extracted power comes from
+  `python studies/parasitic_calibration.py`, 35 s CPU, and the extracted kick
+  from the kick bench (`mearung.benches.kick.measure_kicks`) on the extracted
+  netlist at each corner, about 2 s CPU a corner.
 - The same of (b): `python studies/candidate_figures.py` with the record,
   netlist and node map of (b) and `--read-delay 4.5e-9 --window 4 --steps
   11`, 10 min 4 s CPU.
@@ -122,7 +127,7 @@ estimate it misses by 0.26 dB at tt and by 0.06 dB at ss_hot and meets it at
 ff_cold, so the estimate understates the aperture error at ss_hot by about
 1 dB. Its 31 comparators draw 6.74 mW at ff_cold against 2.5 mW, 4.24 mW over
 (6.52 mW extracted). Its offset meets the bar at every corner. Its kick needs
-about 0.53 pF on each tap.
+about 0.62 pF on each tap.
 
 (b) misses every bar. Its first stage, with input devices of 20.7 um by
 1.0 um that the offset budget needs, integrates with a tail of 0.42 um, so
