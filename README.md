@@ -85,16 +85,17 @@ signoff/pending. It assumes the 8-core CI machine and must finish within
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| pytest (209 tests), most of it the offset prediction test of 200 comparators | 19 min 57 s | not timed apart |
-| signoff run, of which the two faults | 18 min 34 s for the faults | not timed apart |
-| whole .ci/run on a clean clone | 40 min 28 s | 40 min 51 s user, 43 s system |
+| pytest (650 tests and 8 listed misses), the offset prediction test of 200 comparators in four runs of 50 the longest | 9 min 16 s | not timed apart |
+| signoff run, of which the two faults | 292 s for the faults | not timed apart |
+| whole .ci/run on a clean clone | 17 min 59 s | 48 min 15 s user, 1 min 2 s system |
 
-The figures come from one `.ci/run` on a clean clone of main on the 8-core machine,
-with other simulations sharing its cores. The gm/ID interpolation fault runs the
-prediction tests once on a clean copy and once on the patched one, so the offset
-bench of 200 comparators runs twice in CI. Characterisation, sizing and layout were
-not timed apart in this run. The statics, dynamic, kickback and rom benches of the
-converter are not built yet.
+The figures come from one `.ci/run` on a clean clone of main at ab9cf66 on the 8-core
+machine. The gm/ID interpolation fault runs the prediction tests once on a clean copy and
+once on the patched one, so the offset bench runs twice in CI. Characterisation, sizing and
+layout were not timed apart in this run. The statics, dynamic, kickback and rom benches of
+the converter are not built yet. The topology study found a clock cycle of 31 extracted
+comparators to cost 4.3 to 5.5 s of CPU, and of 31 schematic comparators with the wiring
+estimate 1.6 to 3.1 s, which those benches' CI budget has to allow for.
 
 ## Repository
 
