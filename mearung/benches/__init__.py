@@ -3,6 +3,7 @@ from pathlib import Path
 
 from mearung import ROOT, MearungError, read_json
 from mearung.netlist import render
+from mearung.ngspice import NgspiceError
 
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build"
@@ -95,3 +96,30 @@ def supplies(record, kit, corner_name, tail_scale=1.0):
         values.update(current=current * tail_scale, model=tail["model"], w=record["bias"]["reference_width_um"],
                       l=tail["l"])
     return render("spice/bench_supplies.sp.j2", **values)
+
+
+def measured_figures(job, figure, failed):
+    """Every figure a deck's measures printed, by the pattern figure.
+
+    A measure that failed (the pattern failed), a garbled, infinite or repeated figure is an error.
+    """
+    deck = f"{Path(job.folder) / job.name}.sp"
+    found = failed.search(job.log or "")
+    if found:
+        raise NgspiceError(f"{deck}: the measure {found.group(1)} failed")
+    figures = {}
+    for line in (job.log or "").splitlines():
+        match = figure.match(line)
+        if match is None:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise NgspiceError(f"{deck}: garbled figure '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"{deck}: figure '{name}' is not finite")
+        if name in figures:
+            raise NgspiceError(f"{deck}: figure '{name}' is printed twice")
+        figures[name] = value
+    return figures

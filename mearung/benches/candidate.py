@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from mearung import MearungError
-from mearung.benches import bias_current, supplies
+from mearung.benches import bias_current, measured_figures, supplies
 from mearung.benches import decision, offset
 from mearung.benches.decision import Case, case_voltages
 from mearung.netlist import render
@@ -37,25 +37,7 @@ def _deck(job):
 
 def _figures(job, pattern):
     """Every figure the deck printed; a failed, garbled, infinite or repeated one is an error."""
-    failed = FAILED.search(job.log or "")
-    if failed:
-        raise NgspiceError(f"{_deck(job)}: the measure {failed.group(1)} failed")
-    figures = {}
-    for line in (job.log or "").splitlines():
-        match = pattern.match(line)
-        if match is None:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise NgspiceError(f"{_deck(job)}: garbled figure '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is not finite")
-        if name in figures:
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is printed twice")
-        figures[name] = value
-    return figures
+    return measured_figures(job, pattern, FAILED)
 
 
 def _take(job, figures, name):

@@ -1,11 +1,11 @@
-import math
 import re
 from pathlib import Path
 
 from mearung import MearungError
 from mearung.benches.decision import Case, _cases, case_voltages
+from mearung.benches import measured_figures
 from mearung.netlist import render
-from mearung.ngspice import NgspiceError, Run, run
+from mearung.ngspice import Run, run
 from mearung.spec import load_spec
 
 FIRST_S = 1e-9                 # first falling edge; the second one is measured
@@ -58,25 +58,7 @@ def _deck(job):
 
 def bench_figures(job):
     """Every figure the deck printed; a failed measure, or a garbled or repeated figure, is an error."""
-    failed = FAILED.search(job.log or "")
-    if failed:
-        raise NgspiceError(f"{_deck(job)}: the measure {failed.group(1)} failed")
-    figures = {}
-    for line in (job.log or "").splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise MearungError(f"{_deck(job)}: garbled figure '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise MearungError(f"{_deck(job)}: figure '{name}' is not finite")
-        if name in figures:
-            raise MearungError(f"{_deck(job)}: figure '{name}' is printed twice")
-        figures[name] = value
-    return figures
+    return measured_figures(job, FIGURE, FAILED)
 
 
 def _figure(job, figures, name):

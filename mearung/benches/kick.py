@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mearung import MearungError
-from mearung.benches import supplies
+from mearung.benches import measured_figures, supplies
 from mearung.benches.decision import Case, case_voltages
 from mearung.netlist import render
 from mearung.ngspice import NgspiceError, Run, run
@@ -60,25 +60,7 @@ def _deck(job):
 
 def kick_figures(job):
     """Every measure the deck printed; a failed, garbled or repeated one is an error."""
-    failed = FAILED.search(job.log or "")
-    if failed:
-        raise NgspiceError(f"{_deck(job)}: the measure {failed.group(1)} failed")
-    figures = {}
-    for line in (job.log or "").splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise NgspiceError(f"{_deck(job)}: garbled figure '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is not finite")
-        if name in figures:
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is printed twice")
-        figures[name] = value
-    return figures
+    return measured_figures(job, FIGURE, FAILED)
 
 
 def read_kicks(job):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from mearung import MearungError
-from mearung.benches import supplies
+from mearung.benches import measured_figures, supplies
 from mearung.netlist import render
 from mearung.ngspice import NgspiceError, Run, run
 from mearung.spec import load_spec
@@ -126,25 +126,7 @@ def _deck(job):
 
 def sine_figures(job):
     """Every figure the deck printed; a failed, garbled or repeated one is an error."""
-    failed = FAILED.search(job.log or "")
-    if failed:
-        raise NgspiceError(f"{_deck(job)}: the measure {failed.group(1)} failed")
-    figures = {}
-    for line in (job.log or "").splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise NgspiceError(f"{_deck(job)}: garbled figure '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is not finite")
-        if name in figures:
-            raise NgspiceError(f"{_deck(job)}: figure '{name}' is printed twice")
-        figures[name] = value
-    return figures
+    return measured_figures(job, FIGURE, FAILED)
 
 
 def _figure(job, figures, name):
