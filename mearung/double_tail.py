@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 from mearung import ROOT, MearungError
 from mearung.characterise import DIFFUSION_UM
 from mearung.kits import load_kit
-from mearung.latch_timing import _Latch
+from mearung.latch_timing import LatchDevices
 from mearung.netlist import render
 from mearung.predict import LATCH_GMID, pair_sigma
 from mearung.sizing import (CHECK_CORNERS, CHECKED_COMPARATORS, COMPARATORS, POWER_CORNERS, Record, Tables,
@@ -103,7 +103,7 @@ class Model:
         wiring = kit.wiring if wiring is None else wiring
         self.wiring = {node: float(wiring.get(node, 0.0)) for node in WIRED_NODES}
         self.tables = tables
-        self.lookup = _Latch(devices, tables, CHECK_CORNERS[corner_name], kit)
+        self.lookup = LatchDevices(devices, tables, CHECK_CORNERS[corner_name], kit)
         self._second = None
         self._first = {}
 

@@ -61,7 +61,7 @@ def read_extracted_wiring(path, cell):
         raise MearungError(f"{path}: {error}") from None
 
 
-class _Latch:
+class LatchDevices:
     """Table lookups of the drawn latch devices at one corner."""
 
     def __init__(self, devices, tables, corner, kit):
@@ -174,7 +174,7 @@ def clock_to_split(devices, tables, corner_name, vdd, latch_common_mode, latch_d
     missing = [node for node in WIRING_NODES if node not in wiring]
     if missing:
         raise MearungError(f"{kit.path}: [wiring] has no {', '.join(missing)}")
-    latch = _Latch(devices, tables, corner_name, kit)
+    latch = LatchDevices(devices, tables, corner_name, kit)
     half = vdd / 2
     terms = {}
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from mearung import ROOT, MearungError
 from mearung import latch_timing, predict
-from mearung.latch_timing import _Latch
+from mearung.latch_timing import LatchDevices
 from mearung.benches import supplies
 from mearung.netlist import render
 from mearung.ngspice import Run, run
@@ -68,7 +68,7 @@ def latch_view(record, tables, kit, corner, vdd, wiring=None):
     devices = dict(record["devices"])
     devices["sin_p"] = _device(record, "pin_p")
     devices["sload_p"] = _device(record, "pload_p")
-    drain = _Latch(devices, tables, CHECK_CORNERS[corner], kit).switched("pin_p", vdd / 2)
+    drain = LatchDevices(devices, tables, CHECK_CORNERS[corner], kit).switched("pin_p", vdd / 2)
     wiring["o2p"] = wiring["o1p"] + drain["cdd"] + drain["cgd"]
     wiring["o2p_o2n"] = wiring["o1p_o1n"]
     return devices, wiring

@@ -7,7 +7,7 @@ from conftest import KIT
 from mearung import MearungError
 from mearung.benches import EXTRACTED, built_record
 from mearung.kits import load_kit
-from mearung.latch_timing import (WEAK_SPAN_V, WIRING_NODES, _Latch, clock_to_split, extracted_wiring,
+from mearung.latch_timing import (WEAK_SPAN_V, WIRING_NODES, LatchDevices, clock_to_split, extracted_wiring,
                                   read_extracted_wiring)
 from mearung import predict
 from mearung.resistor import ResistorTable
@@ -126,13 +126,13 @@ GRID_VDS = 0.45
 @pytest.fixture(scope="module")
 def weak(design):
     devices = dict(design["record"]["devices"], grid=GRID_DEVICE)
-    latch = _Latch(devices, design["tables"], "ss_cold", design["kit"])
+    latch = LatchDevices(devices, design["tables"], "ss_cold", design["kit"])
     return latch, latch.weak_edge("grid", GRID_VDS)
 
 
 def test_cross_pmos_at_ss_cold_is_read_below_its_range(design):
     vdd = design["kit"].corner("ss_cold").vdd
-    latch = _Latch(design["record"]["devices"], design["tables"], "ss_cold", design["kit"])
+    latch = LatchDevices(design["record"]["devices"], design["tables"], "ss_cold", design["kit"])
     edge_vgs, _, _ = latch.weak_edge("lxp_p", vdd / 2)
     assert vdd / 2 < edge_vgs
     terms = predict.clock_to_split(design["record"], design["tables"], design["resistor"], "ss_cold", vdd,

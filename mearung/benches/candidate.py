@@ -128,7 +128,7 @@ def bank_power(charge_c, vdd, sample_rate_hz, reference_a, comparators=COMPARATO
 def output_job(record, netlist, kit, corner, folder, cases=OUTPUT_CASES, tail_scale=1.0, spec=None):
     """The decision bench's cases and clock, timed from the falling clock edge to q crossing half the supply."""
     spec = spec or load_spec()
-    cases = decision._cases(cases)
+    cases = decision.checked_cases(cases)
     lsb = spec.lsb_v(kit.name)
     low = spec.half_period_s
     read = decision.EDGE_S + decision.SLEW_S + low + decision.HOLD_S
@@ -144,7 +144,7 @@ def output_job(record, netlist, kit, corner, folder, cases=OUTPUT_CASES, tail_sc
 
 def read_outputs(job, cases=OUTPUT_CASES):
     """Clock to output of every case; a wrong decision or a q that never crosses is an error naming the case."""
-    cases = decision._cases(cases)
+    cases = decision.checked_cases(cases)
     deck = job.deck or ""
     instances = len(re.findall(r"(?m)^xc\d+ ", deck))
     if instances != len(cases):

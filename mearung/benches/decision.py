@@ -32,7 +32,7 @@ class Case:
         return f"comparator {self.k}, {self.offset_lsb:+g} LSB"
 
 
-def _cases(cases):
+def checked_cases(cases):
     checked = []
     for case in cases:
         case = case if isinstance(case, Case) else Case(*case)
@@ -65,7 +65,7 @@ def case_voltages(case, lsb, levels):
 def decision_job(record, netlist, kit, corner, cases, folder, tail_scale=1.0, spec=None):
     """One deck holding one comparator instance a case, all sharing supplies, bias and clock."""
     spec = spec or load_spec()
-    cases = _cases(cases)
+    cases = checked_cases(cases)
     lsb = spec.lsb_v(kit.name)
     low = spec.half_period_s
     read = EDGE_S + SLEW_S + low + HOLD_S
@@ -98,7 +98,7 @@ def _failed(job, cases):
 
 def run_decisions(job, cases, timeout_s=1800):
     """Run a decision deck and read it, naming the case when one of its measures fails."""
-    cases = _cases(cases)
+    cases = checked_cases(cases)
     try:
         run(job, timeout_s)
     except NgspiceError:
@@ -136,7 +136,7 @@ def _figure(job, figures, name, case):
 
 def read_decisions(job, cases):
     """Decision and clock-to-split time of every case, in the order the deck holds them."""
-    cases = _cases(cases)
+    cases = checked_cases(cases)
     deck = job.deck or ""
     instances = len(re.findall(r"(?m)^xc\d+ ", deck))
     if instances != len(cases):

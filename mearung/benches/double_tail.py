@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 from mearung import MearungError
-from mearung.benches.decision import Case, _cases, case_voltages
+from mearung.benches.decision import Case, case_voltages, checked_cases
 from mearung.benches import measured_figures
 from mearung.netlist import render
 from mearung.ngspice import Run, run
@@ -27,7 +27,7 @@ def bench_job(record, netlist, kit, corner, cases, folder, spec=None):
     input sources higher than a real reset does, so every figure is read at the second edge.
     """
     spec = spec or load_spec()
-    cases = _cases(cases)
+    cases = checked_cases(cases)
     try:
         common_mode = float(record["bias"]["common_mode_v"])
         cell = record["cell"]
@@ -78,7 +78,7 @@ def _level(q, qb, vdd):
 
 def read_bench(job, cases):
     """Decision and clock-to-split time of every case at the second edge, and the charge per cycle."""
-    cases = _cases(cases)
+    cases = checked_cases(cases)
     figures = bench_figures(job)
     vdd = _figure(job, figures, "supply")
     if not vdd > 0:
