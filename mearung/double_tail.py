@@ -12,7 +12,7 @@ from mearung.latch_timing import LatchDevices
 from mearung.netlist import render
 from mearung.predict import LATCH_GMID, pair_sigma
 from mearung.sizing import (CHECK_CORNERS, CHECKED_COMPARATORS, COMPARATORS, POWER_CORNERS, Record, Tables,
-                            _fingers, _round, _snap, load_mismatch, write_record)
+                            finger_split, rounded, on_grid, load_mismatch, write_record)
 from mearung.spec import load_spec
 
 SATURATION_MARGIN_V = 0.05
@@ -441,7 +441,7 @@ class DoubleTailSizing:
 
     def place_inputs(self, area):
         kit, length = self.kit, self.length
-        nf, w = _fingers(area / length)
+        nf, w = finger_split(area / length)
         reason = f"input pair, W*L = {w * length:.3g} um2 for the input offset share"
         for name in ("pin_p", "pref_p", "pin_n", "pref_n"):
             self._device(name, kit.nmos, w, length, reason, nf=nf)
@@ -451,7 +451,7 @@ class DoubleTailSizing:
         current = table.lookup("id_w", self.gmid, length, self.kit.corner("tt").vdd / 2, w / nf) * w
         self.input_current = current
         self.tail(2 * current)
-        nf_dummy, w_dummy = _fingers(w / 2)
+        nf_dummy, w_dummy = finger_split(w / 2)
         for name in ("kn_inp", "kn_ref_p", "kn_inn", "kn_ref_n"):
             self._device(name, kit.nmos, w_dummy, kit.lmin_um,
                          "kickback dummy, gate on one input and both diffusions on the opposite drain; its two "
@@ -540,8 +540,8 @@ class DoubleTailSizing:
     def _device(self, name, model, w, l, reason, nf=None):
         self._models = {}
         if nf is None:
-            nf, w = _fingers(w)
-        self.record.devices[name] = {"model": model, "w": _snap(w), "l": _snap(l), "nf": nf, "reason": reason}
+            nf, w = finger_split(w)
+        self.record.devices[name] = {"model": model, "w": on_grid(w), "l": on_grid(l), "nf": nf, "reason": reason}
 
     def model(self, corner_name, wiring=None):
         key = (corner_name, None if wiring is None else tuple(sorted(wiring.items())))
@@ -605,7 +605,7 @@ class DoubleTailSizing:
         self.power()
         self.predict()
         self.record.bias = {"common_mode_v": self.common_mode,
-                            "input_current_a": _round(self.input_current),
+                            "input_current_a": rounded(self.input_current),
                             "note": "vbn is not used; both stages draw charge from avdd each cycle and no static "
                                     "current"}
         return self.record
@@ -720,10 +720,10 @@ class DoubleTailSizing:
                 split[part] = allocation[part] = spec.power_share[part] * limit
             total = sum(split.values())
             record.power[corner_name] = {
-                "split_w": {part: _round(value) for part, value in split.items()},
-                "allocation_w": {part: _round(value) for part, value in allocation.items()},
-                "charge_c": {part: _round(value) for part, value in charge.items()},
-                "total_w": _round(total), "limit_w": limit,
+                "split_w": {part: rounded(value) for part, value in split.items()},
+                "allocation_w": {part: rounded(value) for part, value in allocation.items()},
+                "charge_c": {part: rounded(value) for part, value in charge.items()},
+                "total_w": rounded(total), "limit_w": limit,
                 "estimated": ["comparators"], "allocated": ["ladder", "clock", "digital"],
             }
             record.check(corner_name, POWER_ITEMS[0], comparators, COMPARATOR_POWER_W, "max", "W")
@@ -736,9 +736,9 @@ class DoubleTailSizing:
         split = model.clock_to_split(16, 0.5 * self.lsb)
         offset = model.offset(16, self.mismatch)
         self.record.predictions = {
-            "clock_to_split_s": {name: _round(value) for name, value in split.items()},
-            "offset_sigma_v": {name: _round(value) for name, value in offset.items()},
-            "charge_c": {name: _round(value) for name, value in model.charge().items()},
+            "clock_to_split_s": {name: rounded(value) for name, value in split.items()},
+            "offset_sigma_v": {name: rounded(value) for name, value in offset.items()},
+            "charge_c": {name: rounded(value) for name, value in model.charge().items()},
         }
 
 

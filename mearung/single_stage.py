@@ -12,7 +12,7 @@ from mearung.ngspice import Run, run
 from mearung.predict import _bias, _device, _point, _tail, load_resistance, pair_sigma, resistor_sigma
 from mearung.sizing import (CHECK_CORNERS, COMPARATORS, DROP_MAX_V, LATCH_OVERDRIVE_V, OFFSET_ITERATIONS,
                             OFFSET_TARGET, POWER_CORNERS, SATURATION_MARGIN_V, TAIL_LENGTH_UM, ComparatorSizing,
-                            Record, Tables, _round, _snap, least_power, write_record)
+                            Record, Tables, rounded, on_grid, least_power, write_record)
 from mearung.spec import load_spec
 
 COMPARATOR_POWER_W = 2.5e-3    # 31 comparators at ff_cold, the topology study's bar
@@ -205,14 +205,14 @@ class SingleStageSizing(ComparatorSizing):
             vbn = table.lookup("vgs", 10.0, TAIL_LENGTH_UM, vbn, w_ref)
         w_ref = first["tail"] / table.lookup("id_w", 10.0, TAIL_LENGTH_UM, vbn, w_ref)
         self.record.bias = {
-            "vbn_tt_v": _round(vbn),
+            "vbn_tt_v": rounded(vbn),
             "common_mode_v": self.common_mode,
-            "latch_common_mode_v": _round(self.kit.corner("tt").vdd - self.drop),
-            "tail_current_a": _round(first["tail"]),
+            "latch_common_mode_v": rounded(self.kit.corner("tt").vdd - self.drop),
+            "tail_current_a": rounded(first["tail"]),
             "spread": self.spread,
             "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
                     f"+-{self.spread * 100:.0f}% of the design value over the corners",
-            "reference_width_um": _snap(w_ref),
+            "reference_width_um": on_grid(w_ref),
         }
         reason = f"tail for {first['tail'] * 1e6:.3g} uA from vbn at its own drain level, L = 1 um for output " \
                  "resistance"
@@ -390,13 +390,13 @@ class SingleStageSizing(ComparatorSizing):
             total = sum(split.values())
             comparators = split["preamp"] + split["latch"]
             record.power[corner_name] = {
-                "split_w": {part: _round(value) for part, value in split.items()},
-                "allocation_w": {part: _round(spec.power_share[part] * limit) for part in spec.power_share},
-                "total_w": _round(total),
+                "split_w": {part: rounded(value) for part, value in split.items()},
+                "allocation_w": {part: rounded(spec.power_share[part] * limit) for part in spec.power_share},
+                "total_w": rounded(total),
                 "limit_w": limit,
-                "comparators_w": _round(comparators),
-                "first_stage_fraction": _round(split["preamp"] / comparators),
-                "latch_charge_c": _round(charge),
+                "comparators_w": rounded(comparators),
+                "first_stage_fraction": rounded(split["preamp"] / comparators),
+                "latch_charge_c": rounded(charge),
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
             }
@@ -413,17 +413,17 @@ class SingleStageSizing(ComparatorSizing):
         gains = {}
         for corner_name in ("tt", "ss_hot"):
             point = stage_point(drawn, self.tables, self.resistor, corner_name, kit.corner(corner_name).vdd)
-            gains[corner_name] = {"A1": _round(point["A1"]), "A": _round(point["A1"]), "out1": _round(point["out1"])}
+            gains[corner_name] = {"A1": rounded(point["A1"]), "A": rounded(point["A1"]), "out1": rounded(point["out1"])}
         offset = offset_sigma(drawn, self.tables, self.resistor, kit, self.mismatch, "tt", kit.corner("tt").vdd,
                               1.0, self.lsb / 16)
         split = self.clock_to_split("tt", 0.5 * self.lsb)
         record.predictions = {
             "gain": gains,
-            "offset_sigma_v": {name: _round(value) for name, value in offset.items()},
-            "clock_to_split_s": {name: _round(split[name])
+            "offset_sigma_v": {name: rounded(value) for name, value in offset.items()},
+            "clock_to_split_s": {name: rounded(split[name])
                                  for name in ("t_clock", "t_discharge_x", "t_discharge_out", "t_regeneration",
                                               "total")},
-            "latch_charge_c": {name: _round(value) for name, value in self.latch_energy("tt").items()},
+            "latch_charge_c": {name: rounded(value) for name, value in self.latch_energy("tt").items()},
         }
 
 

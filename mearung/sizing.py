@@ -73,14 +73,14 @@ class Record:
     open: list = field(default_factory=list)
 
     def step(self, quantity, equation, inputs, result, unit, reason):
-        self.steps.append(Step(quantity, equation, {k: _round(v) for k, v in inputs.items()},
-                               _round(result), unit, reason))
+        self.steps.append(Step(quantity, equation, {k: rounded(v) for k, v in inputs.items()},
+                               rounded(result), unit, reason))
         return result
 
     def check(self, corner, item, value, limit, sense, unit):
         passed = bool(value >= limit if sense == "min" else value <= limit)
-        self.checks.append({"corner": corner, "item": item, "value": _round(value),
-                            "limit": _round(limit), "sense": sense, "unit": unit, "passed": passed})
+        self.checks.append({"corner": corner, "item": item, "value": rounded(value),
+                            "limit": rounded(limit), "sense": sense, "unit": unit, "passed": passed})
         return passed
 
     def to_json(self):
@@ -89,13 +89,13 @@ class Record:
         return data
 
 
-def _round(value):
+def rounded(value):
     if isinstance(value, float):
         return float(f"{value:.5g}")
     return value
 
 
-def _snap(value):
+def on_grid(value):
     return round(round(value / DEVICE_GRID_UM) * DEVICE_GRID_UM, 6)
 
 
@@ -148,9 +148,9 @@ class Tables:
                 "cdd": values["cdd_w"] * w, "ft": values["ft"]}
 
 
-def _fingers(w):
+def finger_split(w):
     nf = max(1, math.ceil(w / FINGER_MAX_UM - 1e-9))
-    return nf, _snap(w / nf) * nf
+    return nf, on_grid(w / nf) * nf
 
 
 def load_mismatch(kit_name, folder=None):
@@ -306,7 +306,7 @@ class ComparatorSizing:
         """gm/ID, width and fingers of an input device at length l holding the input offset share."""
         gmid = 20.0
         for _ in range(8):
-            nf, w = _fingers(self._pair_area(self.allowance["input"] / math.sqrt(2), gmid) / l)
+            nf, w = finger_split(self._pair_area(self.allowance["input"] / math.sqrt(2), gmid) / l)
             gmid = self.tables.gmid_for_density("nmos", corner, current / nf, w / nf, l, self.vds_input)
         return gmid, w, nf
 
@@ -325,7 +325,7 @@ class ComparatorSizing:
                 gmid = 20.0
                 try:
                     for _ in range(6):
-                        nf, w = _fingers(max(self._pair_area(sigma_allowed, gmid) / l, self.kit.wmin_um))
+                        nf, w = finger_split(max(self._pair_area(sigma_allowed, gmid) / l, self.kit.wmin_um))
                         gmid = self.tables.gmid_for_density("nmos", corner, tail / 2 / nf, w / nf, l, 0.45)
                     point = self.tables.operating_point("nmos", corner, tail / 2, w, nf, l, 0.45)
                 except MearungError:
@@ -387,11 +387,11 @@ class ComparatorSizing:
 
     def _device(self, name, model, w, l, reason, nf=None):
         if nf is None:
-            nf, w = _fingers(w)
-        self.record.devices[name] = {"model": model, "w": _snap(w), "l": _snap(l), "nf": nf, "reason": reason}
+            nf, w = finger_split(w)
+        self.record.devices[name] = {"model": model, "w": on_grid(w), "l": on_grid(l), "nf": nf, "reason": reason}
 
     def _resistor(self, name, strips, length, resistance, reason):
-        self.record.devices[name] = {"model": self.kit.resistor, "w": self.kit.resistor_width_um, "l": _snap(length),
+        self.record.devices[name] = {"model": self.kit.resistor, "w": self.kit.resistor_width_um, "l": on_grid(length),
                                      "nf": strips, "reason": f"{reason}, {resistance / 1e3:.3g} kohm in {strips} "
                                                              f"parallel strip{'s' if strips > 1 else ''}"}
 
@@ -418,15 +418,15 @@ class ComparatorSizing:
             self._device(name, kit.nmos, max(w_ref * current / first["tail"], kit.wmin_um), TAIL_LENGTH_UM,
                          reasons[name])
         self.record.bias = {
-            "vbn_tt_v": _round(vbn),
+            "vbn_tt_v": rounded(vbn),
             "common_mode_v": self.common_mode,
-            "latch_common_mode_v": _round(self.kit.corner("tt").vdd - self.drop),
-            "tail_current_a": _round(first["tail"]),
-            "second_tail_current_a": _round(second["tail"]),
+            "latch_common_mode_v": rounded(self.kit.corner("tt").vdd - self.drop),
+            "tail_current_a": rounded(first["tail"]),
+            "second_tail_current_a": rounded(second["tail"]),
             "spread": self.spread,
             "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
                     f"+-{self.spread * 100:.0f}% of the design value over the corners",
-            "reference_width_um": _snap(w_ref),
+            "reference_width_um": on_grid(w_ref),
         }
         point = predict.stage_gains(self.drawn(), self.tables, self.resistor, "tt", self.kit.corner("tt").vdd,
                                     mirror=False)
@@ -441,7 +441,7 @@ class ComparatorSizing:
         table = self.tables.table("nmos", "tt")
         w = FINGER_MAX_UM / 2
         for _ in range(predict.OPERATING_ITERATIONS):
-            nf, _ = _fingers(w)
+            nf, _ = finger_split(w)
             gmid = self.tables.gmid_for_vgs("nmos", "tt", vbn, w / nf, TAIL_LENGTH_UM, predict.table_vds(vds))
             w = current / table.lookup("id_w", gmid, TAIL_LENGTH_UM, predict.table_vds(vds), w / nf)
         return w
@@ -729,9 +729,9 @@ class ComparatorSizing:
                 split[part] = spec.power_share[part] * limit
             total = sum(split.values())
             record.power[corner_name] = {
-                "split_w": {part: _round(value) for part, value in split.items()},
-                "allocation_w": {part: _round(spec.power_share[part] * limit) for part in spec.power_share},
-                "total_w": _round(total),
+                "split_w": {part: rounded(value) for part, value in split.items()},
+                "allocation_w": {part: rounded(spec.power_share[part] * limit) for part in spec.power_share},
+                "total_w": rounded(total),
                 "limit_w": limit,
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
@@ -751,18 +751,18 @@ class ComparatorSizing:
         gains = {}
         for corner_name in ("tt", "ss_hot"):
             stages = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, kit.corner(corner_name).vdd)
-            gains[corner_name] = {name: _round(stages[name]) for name in ("A1", "A2", "A", "out1", "out2")}
+            gains[corner_name] = {name: rounded(stages[name]) for name in ("A1", "A2", "A", "out1", "out2")}
         offset = predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, "tt", kit.corner("tt").vdd,
                                       1.0, self.lsb / 16)
         split = self.clock_to_split("tt", 0.5 * self.lsb)
         charge = self.latch_energy("tt")
         record.predictions = {
             "gain": gains,
-            "offset_sigma_v": {name: _round(value) for name, value in offset.items()},
-            "clock_to_split_s": {name: _round(split[name])
+            "offset_sigma_v": {name: rounded(value) for name, value in offset.items()},
+            "clock_to_split_s": {name: rounded(split[name])
                                  for name in ("t_clock", "t_discharge_x", "t_discharge_out", "t_regeneration",
                                               "total")},
-            "latch_charge_c": {name: _round(value) for name, value in charge.items()},
+            "latch_charge_c": {name: rounded(value) for name, value in charge.items()},
         }
 
     def stop_on_failed(self, what):
