@@ -12,7 +12,8 @@ from mearung.latch_timing import LatchDevices
 from mearung.netlist import render
 from mearung.predict import LATCH_GMID, pair_sigma
 from mearung.sizing import (CHECK_CORNERS, CHECKED_COMPARATORS, COMPARATORS, POWER_CORNERS, Record, Tables,
-                            finger_split, rounded, on_grid, load_mismatch, write_record)
+                            finger_split, load_mismatch, offset_shares, on_grid, print_open, rounded,
+                            write_record)
 from mearung.spec import load_spec
 
 SATURATION_MARGIN_V = 0.05
@@ -403,16 +404,7 @@ class DoubleTailSizing:
     # OFFSET BUDGET
     def offset_budget(self):
         record, spec = self.record, self.spec
-        sigma = record.step("sigma_os", "offset_sigma_lsb * LSB",
-                            {"offset_sigma_lsb": spec.budget["offset_sigma_lsb"], "LSB": self.lsb},
-                            spec.budget["offset_sigma_lsb"] * self.lsb, "V",
-                            "input-referred offset sigma of one comparator")
-        self.share = {}
-        for part, fraction in spec.offset_share.items():
-            self.share[part] = record.step(f"sigma_{part}", "sigma_os * sqrt(share)",
-                                           {"sigma_os": sigma, "share": fraction},
-                                           sigma * math.sqrt(fraction), "V",
-                                           f"offset allowed to the {part}, its share of the variance")
+        sigma, self.share = offset_shares(record, spec, self.lsb)
         self.sigma_os = sigma
         self.own = math.sqrt(sigma ** 2 - self.share["ladder"] ** 2)
         self.pairs_allowance = record.step(
@@ -836,10 +828,7 @@ def main(argv=None):
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for check in record.open:
-        bound = "at least" if check["sense"] == "min" else "at most"
-        print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, {bound} "
-              f"{check['limit']:.4g}", file=sys.stderr)
+    print_open(record)
     print(path)
     return 0
 

@@ -12,7 +12,7 @@ from mearung.ngspice import Run, run
 from mearung.predict import _bias, _device, _point, _tail, load_resistance, pair_sigma, resistor_sigma
 from mearung.sizing import (CHECK_CORNERS, COMPARATORS, DROP_MAX_V, LATCH_OVERDRIVE_V, OFFSET_ITERATIONS,
                             OFFSET_TARGET, POWER_CORNERS, SATURATION_MARGIN_V, TAIL_LENGTH_UM, ComparatorSizing,
-                            Record, Tables, rounded, on_grid, least_power, write_record)
+                            Record, Tables, least_power, on_grid, print_open, rounded, write_record)
 from mearung.spec import load_spec
 
 COMPARATOR_POWER_W = 2.5e-3    # 31 comparators at ff_cold, the topology study's bar
@@ -241,15 +241,9 @@ class SingleStageSizing(ComparatorSizing):
         return math.ceil(common_mode * 100 - 1e-9) / 100, min(drop, DROP_MAX_V)
 
     # OFFSET CLOSURE
-    def offsets(self):
-        drawn, ladder = self.drawn(), self.share["ladder"]
-        result = {}
-        for corner_name in CHECK_CORNERS:
-            terms = offset_sigma(drawn, self.tables, self.resistor, self.kit, self.mismatch, corner_name,
-                                 self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
-            terms["with_ladder"] = math.hypot(terms["total"], ladder)
-            result[corner_name] = terms
-        return result
+    def offset_terms(self, drawn, corner_name):
+        return offset_sigma(drawn, self.tables, self.resistor, self.kit, self.mismatch, corner_name,
+                            self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
 
     def size(self):
         spec, record = self.spec, self.record
@@ -512,10 +506,7 @@ def main(argv=None):
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for check in record.open:
-        sense = "at least" if check["sense"] == "min" else "at most"
-        print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, {sense} "
-              f"{check['limit']:.4g}", file=sys.stderr)
+    print_open(record)
     power = record.power["ff_cold"]
     print(f"31 comparators at ff_cold: {power['comparators_w'] * 1e3:.3f} mW, first stage "
           f"{power['first_stage_fraction'] * 100:.0f}%")

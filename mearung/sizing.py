@@ -153,6 +153,28 @@ def finger_split(w):
     return nf, on_grid(w / nf) * nf
 
 
+def offset_shares(record, spec, lsb):
+    """Input-referred offset sigma of one comparator and the part of it each share of the variance allows."""
+    sigma = record.step("sigma_os", "offset_sigma_lsb * LSB",
+                        {"offset_sigma_lsb": spec.budget["offset_sigma_lsb"], "LSB": lsb},
+                        spec.budget["offset_sigma_lsb"] * lsb, "V",
+                        "input-referred offset sigma of one comparator")
+    share = {}
+    for part, fraction in spec.offset_share.items():
+        share[part] = record.step(f"sigma_{part}", "sigma_os * sqrt(share)", {"sigma_os": sigma, "share": fraction},
+                                  sigma * math.sqrt(fraction), "V",
+                                  f"offset allowed to the {part}, its share of the variance")
+    return sigma, share
+
+
+def print_open(record):
+    """One line on stderr for each check the record leaves open."""
+    for check in record.open:
+        bound = "at least" if check["sense"] == "min" else "at most"
+        print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, {bound} "
+              f"{check['limit']:.4g}", file=sys.stderr)
+
+
 def load_mismatch(kit_name, folder=None):
     path = Path(folder or ROOT / "build" / "char" / kit_name) / "pelgrom.json"
     data = read_json(path, "Pelgrom fits")
@@ -185,18 +207,7 @@ class ComparatorSizing:
 
     # OFFSET BUDGET
     def offset_budget(self):
-        record, spec = self.record, self.spec
-        sigma = record.step("sigma_os", "offset_sigma_lsb * LSB",
-                            {"offset_sigma_lsb": spec.budget["offset_sigma_lsb"], "LSB": self.lsb},
-                            spec.budget["offset_sigma_lsb"] * self.lsb, "V",
-                            "input-referred offset sigma of one comparator")
-        self.share = {}
-        for part, fraction in spec.offset_share.items():
-            self.share[part] = record.step(f"sigma_{part}", "sigma_os * sqrt(share)",
-                                           {"sigma_os": sigma, "share": fraction},
-                                           sigma * math.sqrt(fraction), "V",
-                                           f"offset allowed to the {part}, its share of the variance")
-        self.sigma_os = sigma
+        self.sigma_os, self.share = offset_shares(self.record, self.spec, self.lsb)
         self.allowance = dict(self.share)
 
     # SWING
@@ -553,11 +564,15 @@ class ComparatorSizing:
         drawn, ladder = self.drawn(), self.share["ladder"]
         result = {}
         for corner_name in CHECK_CORNERS:
-            terms = predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, corner_name,
-                                         self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
+            terms = self.offset_terms(drawn, corner_name)
             terms["with_ladder"] = math.hypot(terms["total"], ladder)
             result[corner_name] = terms
         return result
+
+    def offset_terms(self, drawn, corner_name):
+        """Offset sigma of the comparator alone at one check corner, the tails at 1 - spread."""
+        return predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, corner_name,
+                                    self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
 
     def size(self):
         spec, record = self.spec, self.record
@@ -828,9 +843,7 @@ def main(argv=None):
     except MearungError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for check in record.open:
-        print(f"open: {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, at most "
-              f"{check['limit']:.4g}", file=sys.stderr)
+    print_open(record)
     print(write_record(record, folder))
     return 0
 

@@ -144,14 +144,7 @@ def output_job(record, netlist, kit, corner, folder, cases=OUTPUT_CASES, tail_sc
 
 def read_outputs(job, cases=OUTPUT_CASES):
     """Clock to output of every case; a wrong decision or a q that never crosses is an error naming the case."""
-    cases = decision.checked_cases(cases)
-    deck = job.deck or ""
-    instances = len(re.findall(r"(?m)^xc\d+ ", deck))
-    if instances != len(cases):
-        raise MearungError(f"{_deck(job)}: holds {instances} comparator instances, {len(cases)} cases given")
-    for index, case in enumerate(cases, 1):
-        if f"* case {index}: comparator {case.k}, {case.offset_lsb:+g} LSB" not in deck:
-            raise MearungError(f"{_deck(job)}: case {index} is not {case.describe()}")
+    cases = decision.deck_cases(job, cases)
     failed = FAILED.search(job.log or "")
     if failed and failed.group(1).startswith("output_"):
         index = int(failed.group(1).rsplit("_", 1)[1])

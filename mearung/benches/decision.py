@@ -134,8 +134,8 @@ def _figure(job, figures, name, case):
     return value
 
 
-def read_decisions(job, cases):
-    """Decision and clock-to-split time of every case, in the order the deck holds them."""
+def deck_cases(job, cases):
+    """The checked cases, each of which the job's deck must hold as one comparator instance in that order."""
     cases = checked_cases(cases)
     deck = job.deck or ""
     instances = len(re.findall(r"(?m)^xc\d+ ", deck))
@@ -144,6 +144,12 @@ def read_decisions(job, cases):
     for index, case in enumerate(cases, 1):
         if f"* case {index}: comparator {case.k}, {case.offset_lsb:+g} LSB" not in deck:
             raise MearungError(f"{_deck(job)}: case {index} is not {case.describe()}")
+    return cases
+
+
+def read_decisions(job, cases):
+    """Decision and clock-to-split time of every case, in the order the deck holds them."""
+    cases = deck_cases(job, cases)
     _failed(job, cases)
     figures = decision_figures(job)
     if "supply" not in figures or not figures["supply"] > 0:
