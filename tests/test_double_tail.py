@@ -411,30 +411,30 @@ def test_offset_weights_against_a_shifted_gate(record, tables, tmp_path, device,
 
 # LISTED MISSES
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 31 double-tail comparators estimate 5.9 mW at ff_cold against "
-                                       "the study's 2.5 mW bar; drains, input channels and the second stage's tail "
-                                       "current each take about a quarter of the charge per cycle")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: 31 double-tail comparators estimate 5.9 "
+                   "mW at ff_cold against the study's 2.5 mW bar; drains, input channels and the second stage's tail "
+                   "current each take about a quarter of the charge per cycle")
 def test_power_closes_at_ff_cold(record):
     assert record["power"]["ff_cold"]["split_w"]["comparators"] <= COMPARATOR_POWER_W
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: comparator 1's pairs, 0.23 V apart, and the cross PMOS pair "
-                                       "referred through the release and integration gains leave the offset 3 to "
-                                       "36% over 1.875 mV at every check corner")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: comparator 1's pairs, 0.23 V apart, and "
+                   "the cross PMOS pair referred through the release and integration gains leave the offset 3 to 36% "
+                   "over 1.875 mV at every check corner")
 def test_offset_closes_at_every_check_corner(record):
     checks = [c for c in record["checks"] if c["item"].startswith("offset sigma")]
     assert all(check["passed"] for check in checks)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the decision at 1/16 LSB takes 2.4 to 3.6 ns at tt, ss_hot, "
-                                       "ss_cold and tt_min")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the decision at 1/16 LSB takes 2.4 to 3.6 "
+                   "ns at tt, ss_hot, ss_cold and tt_min")
 def test_decision_within_2_ns_at_every_check_corner(record):
     checks = [c for c in record["checks"] if c["item"].startswith("clock to split")]
     assert all(check["passed"] for check in checks)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss_hot and tt_min the pair on the highest tap leaves "
-                                       "saturation before the second stage releases")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: at ss_hot and tt_min the pair on the "
+                   "highest tap leaves saturation before the second stage releases")
 def test_pairs_saturated_at_the_release(record):
     checks = [c for c in record["checks"] if "saturated at the release" in c["item"]]
     assert all(check["passed"] for check in checks)

@@ -371,9 +371,9 @@ def test_decisions_at_half_an_lsb(decisions):
     assert all(row["correct"] for row in decisions)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the schematic splits in 757 ps at 0.5 LSB at tt, and the "
-                                       "latch timing model predicts 336 ps (ratio 0.44); the outputs sit near "
-                                       "0.8 V for about 0.4 ns with cross pairs of 0.5 um length")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the schematic splits in 757 ps at 0.5 LSB "
+                   "at tt, and the latch timing model predicts 336 ps (ratio 0.44); the outputs sit near 0.8 V for "
+                   "about 0.4 ns with cross pairs of 0.5 um length")
 def test_clock_to_split_against_the_schematic(decisions, record, tables, kit):
     simulated = np.mean([row["clock_to_split_s"] for row in decisions])
     ratio = _schematic_split(record, tables, kit) / simulated
@@ -381,7 +381,7 @@ def test_clock_to_split_against_the_schematic(decisions, record, tables, kit):
     assert abs(ratio - 1) <= TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 31 single-stage comparators estimate 5.5 mW at ff_cold with "
-                                       "the tail at 1.15, 61% of it the first stage, against the 2.5 mW bar")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: 31 single-stage comparators estimate 5.5 "
+                   "mW at ff_cold with the tail at 1.15, 61% of it the first stage, against the 2.5 mW bar")
 def test_power_within_the_bar_at_ff_cold(record):
     assert record["power"]["ff_cold"]["comparators_w"] <= COMPARATOR_POWER_W

@@ -95,8 +95,8 @@ def test_preamp_power_against_hand_calculation(record):
         assert power["total_w"] == pytest.approx(sum(power["split_w"].values()), rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 31 comparators of the present topology estimate 7.19 mW at "
-                                       "ff_cold against the 5 mW limit; the topology study decides the change")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: 31 comparators of the present topology "
+                   "estimate 7.19 mW at ff_cold against the 5 mW limit; the topology study decides the change")
 def test_power_closes_at_ff_cold(record):
     assert record.power["ff_cold"]["total_w"] <= 5e-3
 
