@@ -4,9 +4,10 @@ import pytest
 from conftest import CASES, KIT
 from mearung import MearungError, read_json
 from mearung.benches import built_record, extracted_netlist
-from mearung.benches.offset import (Offsets, offset_job, offset_sigma, part_counts, read_offsets, read_thresholds,
-                                    worst_threshold_lsb)
+from mearung.benches.offset import (CENTRING_LSB, Offsets, offset_job, offset_sigma, part_counts, read_offsets,
+                                    read_thresholds, worst_threshold_lsb)
 from mearung.ngspice import NgspiceError, Run, run
+from mearung.spec import load_spec
 
 WINDOW = 31.25e-3           # one LSB on SKY130
 STEPS = 9
@@ -148,14 +149,17 @@ def test_offset_sigma_is_the_sample_deviation():
 
 
 # CENTRING
-LSB = 2 * WINDOW
+LSB = load_spec().lsb_v(KIT)
 
 
-@pytest.mark.parametrize("hysteresis_lsb, passes", [(0.096, True), (0.104, False)],
-                         ids=["just inside", "just past"])
-def test_centring_just_either_side_of_the_limit(tmp_path, kit, hysteresis_lsb, passes):
-    job = run(stand_in_job(tmp_path, kit, [(0.0, hysteresis_lsb * LSB)], mismatch=False))
-    assert (worst_threshold_lsb(read_offsets(job, 1), LSB) <= 0.05) is passes
+# The bar is 0.05 x 31.25 mV = 1.5625 mV. The bisection reads 1.50 mV as 1.526 mV and 1.62 mV as 1.648 mV,
+# either sign.
+@pytest.mark.parametrize("threshold, hysteresis, passes", [
+    (1.50e-3, 0.0, True), (1.62e-3, 0.0, False), (-1.62e-3, 0.0, False), (0.0, 3.00e-3, True), (0.0, 3.24e-3, False),
+], ids=["just inside", "just past", "just past below", "hysteresis just inside", "hysteresis just past"])
+def test_centring_just_either_side_of_the_limit(tmp_path, kit, threshold, hysteresis, passes):
+    job = run(stand_in_job(tmp_path, kit, [(threshold, hysteresis)], mismatch=False))
+    assert (worst_threshold_lsb(read_offsets(job, 1), LSB) <= CENTRING_LSB) is passes
 
 
 @pytest.mark.parametrize("rising, falling", [(0.06, -0.01), (0.01, -0.06)], ids=["rising", "falling"])
@@ -169,6 +173,12 @@ def test_centring_refuses_missing_thresholds():
         worst_threshold_lsb(Offsets(rising=np.array([float("nan")]), falling=np.array([0.0])), LSB)
     with pytest.raises(MearungError, match="at least one"):
         worst_threshold_lsb(Offsets(rising=np.array([]), falling=np.array([])), LSB)
+
+
+@pytest.mark.parametrize("lsb", [0.0, -31.25e-3, float("nan")])
+def test_centring_refuses_a_missing_lsb(lsb):
+    with pytest.raises(MearungError, match="an LSB must be above 0 V"):
+        worst_threshold_lsb(Offsets(rising=np.array([1e-3]), falling=np.array([-1e-3])), lsb)
 
 
 # EXTRACTED CELL

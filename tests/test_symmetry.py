@@ -3,11 +3,9 @@ import pytest
 from conftest import KIT
 from mearung.benches import built_record, extracted_netlist
 from mearung.benches.kick import BALANCE_LIMIT, balance, kick_job, read_kicks
-from mearung.benches.offset import offset_job, read_offsets, worst_threshold_lsb
+from mearung.benches.offset import CENTRING_LSB, offset_job, read_offsets, worst_threshold_lsb
 from mearung.ngspice import run
 from mearung.spec import load_spec
-
-CENTRING_LSB = 0.05
 
 
 @pytest.fixture(scope="module")

@@ -175,6 +175,10 @@ def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, parts=PAR
                    falling=np.concatenate([result.falling for result in results]), job=done[0])
 
 
+# CENTRING
+CENTRING_LSB = 0.05         # farthest nominal rising or falling threshold from zero
+
+
 def worst_threshold_lsb(offsets, lsb):
     """Largest distance of any rising or falling threshold from zero, in LSB."""
     values = np.concatenate([np.asarray(offsets.rising, dtype=float), np.asarray(offsets.falling, dtype=float)])
