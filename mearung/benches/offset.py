@@ -187,3 +187,31 @@ def worst_threshold_lsb(offsets, lsb):
     if not lsb > 0:
         raise MearungError(f"an LSB must be above 0 V, not {lsb}")
     return float(np.max(np.abs(values)) / lsb)
+
+
+# ONE MISMATCH SAMPLE
+# One normal sample lies beyond 3 sigma with a chance of 0.3%, so a seed that fails it points at the bench or the
+# prediction rather than at bad luck.
+SAMPLE_SIGMAS = 3.0         # threshold from zero, in sigmas the sizing predicted
+
+
+def predicted_sigma(record):
+    """Offset sigma the sizing predicted for the comparator alone, in volts."""
+    try:
+        value = record["predictions"]["offset_sigma_v"]["total"]
+    except (KeyError, TypeError):
+        value = None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MearungError(f"sizing record of {record.get('cell', '?')}: missing or garbled key "
+                           f"'predictions.offset_sigma_v.total' ({value!r})")
+    return float(value)
+
+
+def worst_threshold_sigmas(offsets, sigma):
+    """Largest distance of any comparator's threshold from zero, in sigmas."""
+    values = np.asarray(offsets.thresholds, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MearungError("thresholds must be finite and at least one")
+    if not sigma > 0:
+        raise MearungError(f"a sigma must be above 0 V, not {sigma}")
+    return float(np.max(np.abs(values)) / sigma)
