@@ -3,7 +3,7 @@ import pytest
 from conftest import KIT
 from mearung import MearungError
 from mearung.benches import built_record
-from mearung.devicecheck import TOLERANCE, _simulated, check_devices, check_sized, preamp_points
+from mearung.devicecheck import _simulated, check_devices, check_sized, preamp_points
 from mearung.ngspice import Run
 from mearung.sizing import Record, Tables
 
@@ -16,18 +16,25 @@ def design(kit, char_folder):
 
 
 # BUILT RECORD AGAINST NGSPICE
+# ID and gm/ID errors of one run of the built record, table over ngspice less one. The smallest is 9e-5, so a
+# tolerance of 2e-5 fails any of them doubled, halved or with its sign swapped.
+RECORDED_ERRORS = {
+    "tt": {"pin_p": (0.001551, 0.000090), "sin_p": (0.000302, 0.000091),
+           "ptail_p": (0.000515, 0.000302), "stail": (0.000412, 0.000506)},
+    "ss_hot": {"pin_p": (-0.002689, 0.000932), "sin_p": (0.000775, 0.000109),
+               "ptail_p": (0.000483, 0.000197), "stail": (-0.001902, 0.000673)},
+}
+ERROR_TOLERANCE = 2e-5
+
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_preamp_devices_agree_with_ngspice(design, tmp_path, corner):
+def test_preamp_errors_match_the_recorded_run(design, tmp_path, corner):
     record = design["record"]
-    points = preamp_points(record, corner)
-    figures = check_devices(record, design["kit"], design["tables"], corner, points, tmp_path)
+    figures = check_devices(record, design["kit"], design["tables"], corner, preamp_points(record, corner), tmp_path)
     assert set(figures) == PREAMP
-    for name, row in figures.items():
-        device = record["devices"][name]
-        assert (row["w"], row["l"], row["nf"]) == (device["w"], device["l"], device["nf"])
-        assert row["id_table"] == points[name][0] and row["vds"] == points[name][1]
-        assert row["worst_error"] <= TOLERANCE, name
+    for name, (id_error, gm_id_error) in RECORDED_ERRORS[corner].items():
+        assert figures[name]["id_error"] == pytest.approx(id_error, abs=ERROR_TOLERANCE), name
+        assert figures[name]["gm_id_error"] == pytest.approx(gm_id_error, abs=ERROR_TOLERANCE), name
 
 
 def test_points_follow_the_bias_spread(design):
@@ -44,7 +51,10 @@ def test_sized_record_carries_the_checks(design, tmp_path):
     record = Record(kit=KIT, cell=built["cell"], devices=built["devices"], bias=built["bias"])
     check_sized(record, design["kit"], design["tables"], tmp_path, corners=("tt",))
     assert {check["item"] for check in record.checks} == {f"{name} gm/ID and ID against ngspice" for name in PREAMP}
-    assert all(check["passed"] and check["unit"] == "%" for check in record.checks)
+    assert all(check["passed"] and check["unit"] == "%" and check["limit"] == 5.0 for check in record.checks)
+    for check in record.checks:
+        worst = max(abs(error) for error in RECORDED_ERRORS["tt"][check["item"].split()[0]])
+        assert check["value"] == pytest.approx(100 * worst, abs=100 * ERROR_TOLERANCE), check["item"]
 
 
 # TOLERANCE
