@@ -20,12 +20,14 @@ from mearung.predict import agreement
 from mearung.single_stage import (COMPARATOR_POWER_W, LATCH_OPTIONS, SingleStageSizing, clock_to_split,
                                   first_stage_power, latch_view, main, measure_gain, netlist, read_gain, referred,
                                   size_single_stage, stage_gain, stage_point, switched_power)
-from mearung.sizing import CHECK_CORNERS, Record, Tables, load_mismatch
+from mearung.sizing import CHECK_CORNERS, Record, Tables
 from mearung.spec import load_spec
 
 # The option python -m mearung.single_stage sky130 keeps
 LATCH = ((8.0, 0.5), (4.0, 0.5))
 TOLERANCE = 0.30
+ESTIMATE = 0.30        # a hand estimate
+EXACT = 1e-3           # arithmetic of literals, against a record rounded to five digits
 LSB = 1.0 / 32
 CASES_16 = [(16, 0.5), (16, -0.5)]
 NODE_MAP = ROOT / "studies" / "topology" / "single_stage_nodes.json"
@@ -53,6 +55,10 @@ def record(sizing):
 
 def _step(record, quantity):
     return next(step for step in record["steps"] if step["quantity"] == quantity)
+
+
+def _near(value, fraction):
+    return pytest.approx(value, abs=fraction * abs(value))
 
 
 def _probe(sizing):
@@ -99,53 +105,115 @@ def test_latch_view_puts_the_first_stage_on_the_latch_input(record, tables, kit)
     assert devices["sin_p"] == record["devices"]["pin_p"]
     assert devices["sload_p"] == record["devices"]["pload_p"]
     assert wiring["o2p_o2n"] == 5e-15
-    # The second drain on o1p: a few fF for a 23 um input device of 2 um length
-    assert 1e-15 < wiring["o2p"] - 20e-15 < 40e-15
+
+    # The second drain on o1p, pin_p 23.19/2.0 um in 3 fingers of 7.73 um with 0.29 um drains, at 0.9 V.
+    # The kit's nfet_01v8 at tt has CJ 1.35 fF/um2 (MJ 0.44, PB 0.729), CJSWG 0.238 fF/um (MJSWG 0.8,
+    # PBSWG 0.956), CJSW 0.0367 fF/um and CGDO 0.245 fF/um, the overlap counting in Cdd and again in Cgd:
+    #   bottom      1.35 * 0.29 * (1 + 0.9 / 0.729) ** -0.44     0.275 fF/um
+    #   gate edge   0.238 * (1 + 0.9 / 0.956) ** -0.8            0.140 fF/um
+    #   field edge  0.0367 * (7.73 + 0.58) / 7.73                0.039 fF/um
+    #   overlap     2 * 0.245                                    0.490 fF/um
+    # A hand estimate of 0.944 fF/um * 23.19 um = 21.9 fF
+    assert wiring["o2p"] - 20e-15 == _near(21.9e-15, ESTIMATE)
     with pytest.raises(MearungError, match=r"\[wiring\] has no o1p_o1n"):
         latch_view(record, tables, kit, "tt", 1.8, wiring={"o1p": 20e-15})
 
 
 def test_offset_budget_in_the_record(record):
-    assert _step(record, "sigma_os")["result"] == pytest.approx(1.875e-3)
-    assert _step(record, "sigma_latch")["result"] == pytest.approx(1.875e-3 * math.sqrt(0.2), rel=1e-4)
-    area = _step(record, "WL_in")
-    inputs = area["inputs"]
-    hand = 2 * (inputs["A_VT"] ** 2 + (inputs["A_beta"] / inputs["gm_ID"]) ** 2) / inputs["sigma_input"] ** 2
+    # 0.06 LSB of 1.0 V / 32, its variance shared 50, 20, 20 and 10 %
+    for quantity, sigma in (("sigma_os", 1.875e-3), ("sigma_input", 1.875e-3 * math.sqrt(0.5)),
+                            ("sigma_load", 1.875e-3 * math.sqrt(0.2)), ("sigma_latch", 1.875e-3 * math.sqrt(0.2)),
+                            ("sigma_ladder", 1.875e-3 * math.sqrt(0.1))):
+        assert _step(record, quantity)["result"] == _near(sigma, EXACT), quantity
+
+    # Input area from the recorded Pelgrom fit of the kit's NMOS (A_VT 5.0447 mV um, A_beta 0.13235 % um), the
+    # recorded gm/ID of 17.541 /V and the input share shrunk by the recorded allowance scale of 0.7904,
+    # 2 * (5.0447^2 + (1.3235 / 17.541)^2) / (0.7904 * 1.3258)^2 = 46.36 um2, drawn as pin_p 23.19/2.0 um
+    area = 2 * (5.0447e-3 ** 2 + (1.3235e-3 / 17.541) ** 2) / (0.7904 * 1.3258e-3) ** 2
+    assert _step(record, "WL_in")["result"] == _near(area, EXACT)
     pin = record["devices"]["pin_p"]
-    assert pin["w"] * pin["l"] == pytest.approx(hand, rel=0.03)
+    assert pin["w"] * pin["l"] == _near(area, 0.01)
 
-
-def test_record_steps_agree_with_their_inputs(record, char_folder):
-    load = _step(record, "R_load1")
-    assert load["result"] == pytest.approx(load["inputs"]["tau"] / load["inputs"]["C_out1"], rel=1e-3)
-    tail = _step(record, "I_tail1")["inputs"]
-    assert _step(record, "I_tail1")["result"] == pytest.approx(tail["C_out1"] * tail["drop"] / tail["tau"], rel=1e-3)
-    gain = _step(record, "A1")["inputs"]
-    assert _step(record, "A1")["result"] == pytest.approx(
-        gain["gm_in"] / (1 / gain["R_load1"] + 2 * gain["gds_in"]), rel=1e-3)
-    latch = _step(record, "sigma_latch_referred")
-    inputs = latch["inputs"]
-    assert latch["result"] == pytest.approx(inputs["sigma_latch_own"] / inputs["A1"], rel=1e-3)
-    own = latch_sigma(record, load_mismatch(KIT, char_folder), inputs["integration_gain"])
-    assert inputs["sigma_latch_own"] == pytest.approx(own, rel=1e-3)
+    # Both pairs of 23.19/2.0 um at every corner, sqrt(2) * 5.0447 mV um / sqrt(46.38 um2) = 1.0476 mV. A_beta adds
+    # under 0.1 % at any gm/ID above 10 /V.
     for corner in CHECK_CORNERS:
-        terms = _step(record, f"sigma_os_{corner}")
-        hand = math.sqrt(sum(terms["inputs"][name] ** 2 for name in ("input", "load", "latch")) + 0.00059293 ** 2)
-        assert terms["result"] == pytest.approx(hand, rel=1e-3)
+        assert _step(record, f"sigma_os_{corner}")["inputs"]["input"] == _near(1.0476e-3, EXACT), corner
+
+    # The latch at its own input from the recorded Pelgrom fits (PMOS A_VT 7.9848 mV um, A_beta 0.20645 % um). At
+    # gm/ID 10 /V, A_beta / gm_ID is 0.13235 and 0.20645 mV um, and the cross pairs count over the recorded
+    # integration gain of 3.1267 at tt:
+    #   lin_p 8.0/0.5 um    hypot(5.0447, 0.13235) / sqrt(4.0)              2.5232 mV
+    #   lxn_p 4.0/0.5 um    hypot(5.0447, 0.13235) / sqrt(2.0) / 3.1267     1.1413 mV
+    #   lxp_p 4.0/0.5 um    hypot(7.9848, 0.20645) / sqrt(2.0) / 3.1267     1.8064 mV
+    # together 3.3064 mV. A hand estimate of A1 with the tails at 1 - spread is gm/ID * 0.85 * drop / 2, with the
+    # drop of 0.38203 V recorded, 17.541 * 0.85 * 0.38203 / 2 = 2.848, so the latch takes 3.3064 / 2.848 = 1.1609 mV.
+    latch = _step(record, "sigma_latch_referred")
+    assert latch["inputs"]["sigma_latch_own"] == _near(3.3064e-3, EXACT)
+    assert latch["inputs"]["A1"] == _near(2.848, ESTIMATE)
+    assert latch["result"] == _near(1.1609e-3, ESTIMATE)
+
+    # Loads of 3 strips 0.35/47.55 um by the recorded resistor fit (994.85 ohm/um, heads 966.65 ohm, A_R 2.9593 % um,
+    # B_R 113.96 ohm): hypot(0.029593 * 47305 / sqrt(0.35 * 47.55), 113.96) / 48272 ohm / sqrt(3) = 0.4325 %.
+    # Through A1 = gm/ID * drop / 2 the drop cancels, 2 * 0.4325 % / 17.541 = 0.4931 mV, and at tt the whole is a
+    # hand estimate of sqrt(1.0476^2 + 0.4931^2 + 1.1609^2 + 0.5929^2) = 1.7435 mV. Every corner lies within the
+    # 1.875 mV budget and above the input and ladder alone, hypot(1.0476, 0.5929) = 1.2037 mV.
+    assert _step(record, "sigma_os_tt")["inputs"]["load"] == _near(0.4931e-3, ESTIMATE)
+    assert _step(record, "sigma_os_tt")["result"] == _near(1.7435e-3, ESTIMATE)
+    for corner in CHECK_CORNERS:
+        assert 1.2037e-3 <= _step(record, f"sigma_os_{corner}")["result"] <= 1.875e-3, corner
+
+
+def test_record_steps_against_hand_values(record):
+    # tau is 0.3333 of the 5 ns half period, at most a third of it
+    assert _step(record, "tau")["result"] == _near(0.3333 * 5e-9, EXACT)
+    assert _step(record, "tau")["result"] <= 5e-9 / 3
+
+    # A hand estimate of the load on o1p, with Cox 8.32 fF/um2 for a 4.148 nm oxide:
+    #   input drains, two of 23.19/2.0 um at 0.944 fF/um as in the latch view   2 * 21.9 = 43.8 fF
+    #   latch gate, lin_p 8.0/0.5 um saturated            2/3 * 8.32 * 4.0 + 2 * 0.245 * 8.0 = 26.1 fF
+    #   load strips, 3 of 47.55 um at the kit's 0.08 fF/um, half at each end   3 * 47.55 * 0.08 / 2 = 5.7 fF
+    #   the kit's wiring of o1p and once more its coupling to o1n              22.6 + 4.9 = 27.5 fF
+    # together 103.1 fF
+    load = _step(record, "C_out1")
+    assert load["inputs"]["C_gg_latch"] == _near(26.1e-15, ESTIMATE)
+    assert load["result"] == _near(103.1e-15, ESTIMATE)
+
+    # With the drop of 0.38203 V recorded from one run of the sizing:
+    #   R_load1   1.6665 ns / 103.1 fF = 16.16 kohm
+    #   I_tail1   103.1 fF * 0.38203 V / 1.6665 ns = 23.64 uA
+    #   A1        gm/ID * I / 2 * R = gm/ID * drop / 2, the output conductance left out, and with the recorded
+    #             gm/ID of 17.541 /V, 17.541 * 0.38203 / 2 = 3.351
+    assert _step(record, "R_load1")["result"] == _near(16.16e3, ESTIMATE)
+    assert _step(record, "I_tail1")["result"] == _near(23.64e-6, ESTIMATE)
+    assert _step(record, "A1")["result"] == _near(3.351, ESTIMATE)
 
 
 def test_power_split_and_first_stage_part(record):
-    for corner, vdd in (("ss_hot", 1.62), ("ff_cold", 1.98)):
+    # Recorded from one run of the sizing: the tail of 23.722 uA, and the latch charge of 280.84 fC at ss_hot and of
+    # 347.17 fC at ff_cold. Both tails of 31 comparators at 1.15 times that current, one latch charge each 10 ns,
+    # and the ladder, clock and digital allocations of 10, 3 and 5 % of 5 mW:
+    #   ss_hot    31 * 2 * 23.722 uA * 1.15 * 1.62 V = 2.7400 mW    31 * 280.84 fC * 1.62 V * 100 MHz = 1.4104 mW
+    #   ff_cold   31 * 2 * 23.722 uA * 1.15 * 1.98 V = 3.3489 mW    31 * 347.17 fC * 1.98 V * 100 MHz = 2.1309 mW
+    # The first stage takes 2.7400 / 4.1504 = 0.6602 and 3.3489 / 5.4798 = 0.6111 of the comparators' power.
+    assert record["bias"]["tail_current_a"] == _near(23.722e-6, EXACT)
+    for corner, charge, preamp, latch, fraction in (("ss_hot", 280.84e-15, 2.7400e-3, 1.4104e-3, 0.6602),
+                                                    ("ff_cold", 347.17e-15, 3.3489e-3, 2.1309e-3, 0.6111)):
         power = record["power"][corner]
-        split = power["split_w"]
-        assert split["preamp"] == pytest.approx(31 * 2 * record["bias"]["tail_current_a"] * 1.15 * vdd, rel=1e-3)
-        assert split["latch"] == pytest.approx(31 * power["latch_charge_c"] * vdd * 100e6, rel=1e-3)
-        assert power["comparators_w"] == pytest.approx(split["preamp"] + split["latch"], rel=1e-3)
-        assert power["first_stage_fraction"] == pytest.approx(split["preamp"] / power["comparators_w"], rel=1e-3)
-        assert power["total_w"] == pytest.approx(sum(split.values()), rel=1e-3)
+        assert power["latch_charge_c"] == _near(charge, EXACT), corner
+        assert power["split_w"]["preamp"] == _near(preamp, EXACT), corner
+        assert power["split_w"]["latch"] == _near(latch, EXACT), corner
+        assert power["comparators_w"] == _near(preamp + latch, EXACT), corner
+        assert power["first_stage_fraction"] == _near(fraction, EXACT), corner
+        assert power["total_w"] == _near(preamp + latch + 0.9e-3, EXACT), corner
+
+    # Latch charge at tt, each part recorded from one run, 57.305 + 94.714 + 29.617 + 95.271 + 38.964 = 315.87 fC
+    parts = {"lx_ly": 57.305e-15, "outputs": 94.714e-15, "lf": 29.617e-15, "clkb": 95.271e-15,
+             "set_reset": 38.964e-15}
     charge = record["predictions"]["latch_charge_c"]
-    assert charge["total"] == pytest.approx(sum(value for name, value in charge.items() if name != "total"),
-                                            rel=1e-3, abs=0)
+    assert set(charge) == set(parts) | {"total"}
+    for name, value in parts.items():
+        assert charge[name] == _near(value, EXACT), name
+    assert charge["total"] == _near(315.87e-15, EXACT)
 
 
 # LIMITS
