@@ -597,6 +597,7 @@ class DoubleTailSizing:
         self.power()
         self.predict()
         self.record.bias = {"common_mode_v": self.common_mode,
+                            "tail_current_a": 0.0,
                             "input_current_a": rounded(self.input_current),
                             "note": "vbn is not used; both stages draw charge from avdd each cycle and no static "
                                     "current"}

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CASES, KIT
 from mearung import MearungError
+from mearung.benches import bias_current
 from mearung.benches.double_tail import (bench_figures, measure, measure_threshold, read_bench, read_threshold,
                                          shifted_netlist)
 from mearung.double_tail import (COMPARATOR_POWER_W, LATCH_OPTIONS, POWER_ITEMS, DoubleTailSizing, Model, best,
@@ -353,6 +354,10 @@ def test_record_holds_every_part(record):
     assert set(record["power"]) == {"ss_hot", "ff_cold"}
     assert record["bias"]["common_mode_v"] > 0
     assert set(record["predictions"]) == {"clock_to_split_s", "offset_sigma_v", "charge_c"}
+
+
+def test_record_states_a_zero_bias_current_and_has_no_tail_on_vbn(record):
+    assert bias_current(record, "double-tail sizing record") == 0.0
 
 
 def test_netlist_ports_fingers_and_no_multiplier(record):
