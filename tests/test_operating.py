@@ -2,7 +2,7 @@ import pytest
 
 from conftest import KIT
 from mearung import MearungError
-from mearung.benches import built_netlist, built_record
+from mearung.benches import VBN_TAILS, built_netlist, built_record
 from mearung.benches.operating import DEVICES, NODES, measure_operating, operating_job, read_operating, threshold_case
 from mearung.kits import load_kit
 from mearung.ngspice import NgspiceError, Run
@@ -93,13 +93,21 @@ def test_mixed_preamp_models_are_refused(design, tmp_path):
 
 
 @pytest.mark.parametrize("bias, message", [
-    ({"common_mode_v": 1.27}, "holds no tail current"),
+    ({"common_mode_v": 1.27}, "missing key 'bias.tail_current_a'"),
+    ({"common_mode_v": 1.27, "tail_current_a": 0.0}, "'bias.tail_current_a' is zero, but 'devices.ptail_p'"),
     ({"common_mode_v": 1.27, "tail_current_a": "25 uA"}, "garbled key 'bias.tail_current_a'"),
     (None, "missing or garbled key 'bias'"),
 ])
 def test_record_without_a_usable_tail_current_is_refused(design, tmp_path, bias, message):
     record = dict(design["record"], bias=bias)
     with pytest.raises(MearungError, match=message):
+        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+
+
+def test_record_without_tails_on_vbn_has_no_preamp_to_read(design, tmp_path):
+    devices = {name: device for name, device in design["record"]["devices"].items() if name not in VBN_TAILS}
+    record = dict(design["record"], devices=devices, bias={"common_mode_v": 1.27, "tail_current_a": 0.0})
+    with pytest.raises(MearungError, match="holds no tail current"):
         operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
 
 

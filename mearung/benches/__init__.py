@@ -7,6 +7,7 @@ from mearung.ngspice import NgspiceError
 
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build"
+VBN_TAILS = ("ptail_p", "ptail_n", "stail")      # devices whose gate the comparator ties to vbn
 
 
 def _number(value):
@@ -14,7 +15,7 @@ def _number(value):
 
 
 def bias_current(record, source=None):
-    """Design tail current of a record, zero for a cell that draws no bias current.
+    """Design tail current of a record, zero for a cell that states it draws no bias current.
 
     A record whose bias holds a current must also name the reference width and the tail
     device the reference copies; a missing or garbled key is an error that names it.
@@ -27,16 +28,27 @@ def bias_current(record, source=None):
         raise MearungError(f"{source}: missing or garbled key 'bias'")
     if not _number(bias.get("common_mode_v")):
         raise MearungError(f"{source}: missing or garbled key 'bias.common_mode_v'")
-    current = bias.get("tail_current_a", 0.0)
+    if "tail_current_a" not in bias:
+        raise MearungError(f"{source}: missing key 'bias.tail_current_a'")
+    current = bias["tail_current_a"]
     if not _number(current) or current < 0:
         raise MearungError(f"{source}: garbled key 'bias.tail_current_a' ({current!r})")
+    devices = record.get("devices", {})
+    if not isinstance(devices, dict):
+        raise MearungError(f"{source}: garbled key 'devices'")
+
+    # A zero ties vbn to avss, which would simulate every tail on vbn switched off
     if current == 0:
+        for name in VBN_TAILS:
+            if name in devices:
+                raise MearungError(f"{source}: 'bias.tail_current_a' is zero, but 'devices.{name}' is a tail fed "
+                                   "from vbn")
         return 0.0
+
     width = bias.get("reference_width_um")
     if not _number(width) or width <= 0:
         raise MearungError(f"{source}: missing or garbled key 'bias.reference_width_um'")
-    devices = record.get("devices")
-    tail = devices.get("ptail_p") if isinstance(devices, dict) else None
+    tail = devices.get("ptail_p")
     if not isinstance(tail, dict):
         raise MearungError(f"{source}: missing key 'devices.ptail_p'")
     for key in ("model", "l"):
@@ -85,8 +97,9 @@ def supplies(record, kit, corner_name, tail_scale=1.0):
     vbn comes from the bias reference, a diode-connected device of the record's reference
     width and the tails' length fed with the design current, as the bias generator is
     required to hold it; each tail is sized to carry its design current from that vbn at
-    its own drain level at tt. A cell that draws no bias current gets vbn tied to avss
-    through a 0 V source instead, so that the port never floats.
+    its own drain level at tt. A record that states a zero current, which it may only do
+    when no tail is fed from vbn, gets vbn tied to avss through a 0 V source instead, so
+    that the port never floats.
     """
     corner = kit.corner(corner_name)
     current = bias_current(record)
