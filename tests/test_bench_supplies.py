@@ -158,5 +158,5 @@ def test_built_record_with_garbled_bias_names_file_and_key(tmp_path):
     record["bias"]["tail_current_a"] = "twenty"
     path = tmp_path / f"comparator_{KIT}.sizing.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(MearungError, match=rf"{path}: garbled key 'bias.tail_current_a'"):
+    with pytest.raises(MearungError, match=rf"{re.escape(str(path))}: garbled key 'bias.tail_current_a'"):
         built_record(KIT, tmp_path)
