@@ -33,20 +33,88 @@ FIGURE = re.compile(r"^\s*(comparators|samples|cycles|phase|supply|avdd_current|
 FAILED = re.compile(r"(?im)^.*\bmeas\w*\s+\w+\s+(avdd_current|q\d+_\d+)\b.*\bfailed\b.*$")
 
 
+RULES = ("count", "and2")
+
+
+def _thermometer(thermometer, source):
+    try:
+        bits = np.asarray(thermometer)
+    except ValueError:
+        raise MearungError(f"{source}: the thermometer decisions are not one row per sample") from None
+    if bits.dtype.kind not in "biuf" or bits.ndim != 2:
+        raise MearungError(f"{source}: the thermometer decisions are not a table of 0 and 1, one row per sample")
+    if bits.size == 0:
+        raise MearungError(f"{source}: no thermometer decisions")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MearungError(f"{source}: a thermometer decision is neither 0 nor 1")
+    return bits.astype(bool)
+
+
+def count_codes(thermometer, source="thermometer record"):
+    """Code of every sample as the number of its high decisions."""
+    return np.count_nonzero(_thermometer(thermometer, source), axis=1)
+
+
+def bubble_count(thermometer, source="thermometer record"):
+    """Samples whose decisions are not a clean run of ones from t(1) up, so some t(j) = 0 lies below a t(j') = 1."""
+    bits = _thermometer(thermometer, source)
+    return int(np.count_nonzero(np.any(bits[:, 1:] & ~bits[:, :-1], axis=1)))
+
+
+def and2_codes(thermometer, source="thermometer record"):
+    """Code of every sample through the two-input encoder, the highest j whose one-hot line h(j) is high.
+
+    h(j) = t(j) and not t(j + 1), with t above the top taken as 0. A sample with no line high is code 0.
+    """
+    bits = _thermometer(thermometer, source)
+    above = np.zeros_like(bits)
+    above[:, :-1] = bits[:, 1:]
+    hot = bits & ~above
+    # The NOR ROM ORs the codes of every high row. That is not modelled here, the top row alone gives the code.
+    top = bits.shape[1] - np.argmax(hot[:, ::-1], axis=1)
+    return np.where(np.any(hot, axis=1), top, 0)
+
+
 @dataclass
 class Sine:
-    codes: np.ndarray
-    comparators: int
+    thermometer: np.ndarray     # t(1) to t(comparators) of every sample, thresholds rising with j
+    samples: int                # as the deck printed it
     cycles: int
     phase_rad: float
     avdd_current_a: float       # the comparators' own, averaged over the record
     unsettled: int              # readings of q away from both rails
     job: Run = field(default=None, repr=False)
 
-    def spectrum(self):
-        source = _deck(self.job) if self.job is not None else "sine record"
-        return analyse(self.codes, len(self.codes), self.cycles, self.phase_rad, levels=self.comparators + 1,
-                       source=source)
+    @property
+    def source(self):
+        return _deck(self.job) if self.job is not None else "sine record"
+
+    @property
+    def comparators(self):
+        return _thermometer(self.thermometer, self.source).shape[1]
+
+    @property
+    def codes(self):
+        return count_codes(self.thermometer, self.source)
+
+    @property
+    def bubbles(self):
+        return bubble_count(self.thermometer, self.source)
+
+    def and2_codes(self):
+        return and2_codes(self.thermometer, self.source)
+
+    def spectrum(self, rule="count"):
+        """Spectrum of the codes from the count of high decisions or through the and2 encoder."""
+        if rule not in RULES:
+            raise MearungError(f"{self.source}: no encoder rule {rule!r}, only {' or '.join(RULES)}")
+        if self.unsettled:
+            readings = self.samples * self.comparators
+            raise MearungError(f"{self.source}: {self.unsettled} of {readings} readings of q are unsettled, "
+                               f"so the record gives no SNDR")
+        codes = self.codes if rule == "count" else self.and2_codes()
+        return analyse(codes, self.samples, self.cycles, self.phase_rad, levels=self.comparators + 1,
+                       source=self.source)
 
 
 def subcircuit_ports(netlist, cell):
@@ -143,7 +211,7 @@ def _count(job, figures, name, least):
 
 
 def read_codes(job):
-    """Code of every sample, the number of comparators whose q is above half the supply, and the avdd current."""
+    """Decisions of every sample, q above half the supply, with the unsettled readings and the avdd current."""
     figures = sine_figures(job)
     comparators = _count(job, figures, "comparators", 1)
     samples = _count(job, figures, "samples", 1)
@@ -162,8 +230,10 @@ def read_codes(job):
             levels[n, k - 1] = _figure(job, figures, f"q{k}_{n}")
     margin = SETTLED_FRACTION * supply
     unsettled = int(np.count_nonzero((levels > margin) & (levels < supply - margin)))
-    codes = np.count_nonzero(levels > supply / 2, axis=1)
-    return Sine(codes=codes, comparators=comparators, cycles=cycles, phase_rad=phase, avdd_current_a=current,
+
+    # Columns reversed, so t(1) is the comparator of the lowest threshold
+    thermometer = levels[:, ::-1] > supply / 2
+    return Sine(thermometer=thermometer, samples=samples, cycles=cycles, phase_rad=phase, avdd_current_a=current,
                 unsettled=unsettled, job=job)
 
 
