@@ -23,6 +23,8 @@ RULES = ("count", "and2")
 TONE = ideal_codes(8, 3, PHASE_RAD, -0.2)
 TONE_SNDR_DB = analyse(TONE, 8, 3, PHASE_RAD).sndr_db
 IDEAL_SNDR_DB = 32.20           # ideal 5-bit quantiser, 128 samples at -0.2 dBFS
+# The 2 ns lag costs 0.03 dB, and one code 1 LSB off costs the ideal record 0.012 to 0.81 dB (median 0.43).
+SNDR_TOLERANCE_DB = 0.04
 
 
 def stand_in():
@@ -336,21 +338,18 @@ def test_swapped_inputs_are_caught_by_the_spectrum(kit, tmp_path):
 
 # BUILT COMPARATOR
 
-def test_built_comparator_codes_follow_the_input(kit, tmp_path):
+def test_built_comparator_gives_the_ideal_sndr(kit, tmp_path):
     record = built_record(KIT)
-    job = sine_job(record, built_netlist(record, KIT), kit, "tt", tmp_path, 3, samples=8, max_step_s=200e-12)
+    job = sine_job(record, built_netlist(record, KIT), kit, "tt", tmp_path, 3, max_step_s=200e-12)
     sine = read_codes(run(job))
+    assert (sine.samples, sine.unsettled, sine.bubbles) == (128, 0, 0)
 
-    # The preamps lag the input, so the codes are those of an ideal quantiser a little earlier.
-    lag = -sine.spectrum().phase_error_rad
-    delay = lag / (2 * math.pi * 3 / 8 * 100e6)
+    # The preamps lag the input, which moves the codes of an ideal quantiser a little.
+    count = sine.spectrum("count")
+    delay = -count.phase_error_rad / (2 * math.pi * 3 / 128 * 100e6)
     assert 0.5e-9 < delay < 3e-9
-    follows = ideal_codes(8, 3, PHASE_RAD - lag, -0.2)
-    assert np.max(np.abs(sine.codes - follows)) <= 1
-    steps = np.diff(follows)
-    large = np.abs(steps) >= 3
-    assert np.all(np.sign(np.diff(sine.codes))[large] == np.sign(steps)[large])
-    assert sine.unsettled == 0
+    assert count.sndr_db == pytest.approx(IDEAL_SNDR_DB, abs=SNDR_TOLERANCE_DB)
+    assert sine.spectrum("and2").sndr_db == pytest.approx(IDEAL_SNDR_DB, abs=SNDR_TOLERANCE_DB)
 
 
 def test_sine_record_without_a_job_names_itself():
