@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mearung import ROOT, MearungError, read_json  # noqa: E402
 from mearung.benches import built_record, extracted_netlist  # noqa: E402
-from mearung.benches.sine import AMPLITUDE_DBFS, PHASE_RAD, SAMPLES, WARM_UP_CYCLES, read_codes, sine_job  # noqa: E402
+from mearung.benches.sine import (AMPLITUDE_DBFS, PHASE_RAD, READ_DELAY_S, SAMPLES, WARM_UP_CYCLES,  # noqa: E402
+                                  read_codes, read_suffix, sine_job)
 from mearung.kits import load_kit  # noqa: E402
 from mearung.ngspice import Run, check_log, run  # noqa: E402
 from mearung.parasitics import FACTOR  # noqa: E402
@@ -35,14 +36,14 @@ def run_folder(cell, study):
     return FOLDER / (f"{cell}_study" if study else "extracted")
 
 
-def simulate(corner, cycles, record=None, netlist=None):
+def simulate(corner, cycles, record=None, netlist=None, read_delay_s=READ_DELAY_S):
     """One record in its own process, so the CPU time of its ngspice run is its own."""
     kit = load_kit(KIT)
     study = record is not None
     if not study:
         record = built_record(KIT)
         netlist = extracted_netlist(record["cell"])
-    job = sine_job(record, netlist, kit, corner, run_folder(record["cell"], study), cycles)
+    job = sine_job(record, netlist, kit, corner, run_folder(record["cell"], study), cycles, read_delay_s=read_delay_s)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(job, timeout_s=4 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -51,9 +52,9 @@ def simulate(corner, cycles, record=None, netlist=None):
     return corner, cycles, sine, cpu
 
 
-def reread(folder, cell, corner, cycles):
+def reread(folder, cell, corner, cycles, read_delay_s=READ_DELAY_S):
     """Record of an earlier run, from the ngspice log written beside its deck."""
-    name = f"sine_{cell}_{corner}_{cycles}of{SAMPLES}"
+    name = f"sine_{cell}_{corner}_{cycles}of{SAMPLES}{read_suffix(read_delay_s)}"
     path = Path(folder) / f"{name}.log"
     if not path.is_file():
         raise MearungError(f"{path}: sine log not found")
@@ -73,10 +74,11 @@ def records(arguments, cases, cell, study):
         folder = FOLDER / arguments.folder if arguments.folder else run_folder(cell, arguments.study)
         print(f"records read from {folder}")
         for corner, cycles in cases:
-            yield corner, cycles, functools.partial(reread, folder, cell, corner, cycles)
+            yield corner, cycles, functools.partial(reread, folder, cell, corner, cycles, arguments.read_delay)
         return
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [pool.submit(simulate, corner, cycles, *study) for corner, cycles in cases]
+        futures = [pool.submit(simulate, corner, cycles, *study, read_delay_s=arguments.read_delay)
+                   for corner, cycles in cases]
         for (corner, cycles), future in zip(cases, futures):
             yield corner, cycles, future.result
 
@@ -133,6 +135,8 @@ def main(argv=None):
     parser.add_argument("--nodes", help="JSON node map of the candidate")
     parser.add_argument("--factor", type=float, default=FACTOR, help="wiring factor")
     parser.add_argument("--jobs", type=int, default=JOBS_AT_ONCE, help="records simulated at once")
+    parser.add_argument("--read-delay", type=float, default=READ_DELAY_S,
+                        help="seconds from the falling edge to the reading of q, inside the low phase")
     parser.add_argument("--read-only", action="store_true",
                         help="read the records of an earlier run from the logs in its run folder")
     parser.add_argument("--folder", help="run folder under build/studies/comparator_sine to read with --read-only")
@@ -155,7 +159,8 @@ def main(argv=None):
           "avdd_ma  unsettled  cpu_s  cpu_s_per_cycle  bubbles  and2_sndr_db")
 
     cases = [(corner, cycles) for corner in corners for cycles in CYCLES]
-    print(f"{record['cell']}, {'schematic plus wiring estimate' if arguments.study else 'extracted'}")
+    print(f"{record['cell']}, {'schematic plus wiring estimate' if arguments.study else 'extracted'}, "
+          f"q read {arguments.read_delay * 1e9:g} ns after the falling edge")
     failed = False
     for corner, cycles, result in records(arguments, cases, record["cell"], study):
         try:

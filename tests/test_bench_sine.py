@@ -116,6 +116,25 @@ def test_record_reads_and_current_window(kit, tmp_path):
     assert "vmeter avdd cavdd 0" in deck
 
 
+def test_later_read_moves_every_reading_and_names_the_run(kit, tmp_path):
+    # 5 ns high, half a 50 ps edge and two warm-up cycles, then 4.5 ns: 29.525 ns, and 127 periods on
+    job = stand_in_job(kit, tmp_path, cycles=61, read_delay_s=4.5e-9)
+    assert "meas tran q31_0 find v(q31) at=2.9525e-08" in job.deck
+    assert "meas tran q1_127 find v(q1) at=1.299525e-06" in job.deck
+    assert job.name == f"sine_{CELL}_tt_61of128_read4p5ns"
+    assert stand_in_job(kit, tmp_path, cycles=61).name == f"sine_{CELL}_tt_61of128"
+
+
+@pytest.mark.parametrize("delay, passes", [(4.94e-9, True), (4.96e-9, False), (0.0, False), (-1e-9, False),
+                                           ("4.5e-9", False), (True, False)])
+def test_read_delay_just_either_side_of_the_low_phase(kit, tmp_path, delay, passes):
+    if passes:
+        assert "meas tran q31_0 find v(q31) at=2.9965e-08" in stand_in_job(kit, tmp_path, read_delay_s=delay).deck
+    else:
+        with pytest.raises(MearungError, match="q must be read inside the low phase"):
+            stand_in_job(kit, tmp_path, read_delay_s=delay)
+
+
 @pytest.mark.parametrize("cycles, samples", [(4, 128), (64, 128), (65, 128), (0, 128)])
 def test_incoherent_record_is_refused(kit, tmp_path, cycles, samples):
     with pytest.raises(MearungError, match=f"sine bench of {CELL}"):
@@ -401,6 +420,17 @@ def test_study_reads_the_folder_it_is_given(study_folder, capsys):
         study_log(study_folder / "comparator_sky130_study", cycles)
     assert comparator_sine.main(["tt", "--read-only", "--folder", "comparator_sky130_study"]) == 0
     assert set(study_rows(capsys.readouterr().out)) == {3, 61}
+
+
+def test_study_reads_the_records_of_a_later_read(study_folder, capsys):
+    for cycles in (3, 61):
+        study_log(study_folder / "extracted", cycles, name=f"sine_comparator_sky130_tt_{cycles}of128_read4p5ns")
+    assert comparator_sine.main(["tt", "--read-only", "--read-delay", "4.5e-9"]) == 0
+    output = capsys.readouterr().out
+    assert "q read 4.5 ns after the falling edge" in output
+    assert set(study_rows(output)) == {3, 61}
+    assert comparator_sine.main(["tt", "--read-only"]) == 1
+    assert "sine_comparator_sky130_tt_3of128.log: sine log not found" in capsys.readouterr().out
 
 
 def test_study_prints_void_for_an_unsettled_record_and_goes_on(study_folder, capsys):

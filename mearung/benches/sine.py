@@ -139,12 +139,13 @@ def tap_offsets(full_scale, levels):
 
 def sine_job(record, netlist, kit, corner, folder, cycles, samples=SAMPLES, tail_scale=1.0, phase_rad=PHASE_RAD,
              amplitude_dbfs=AMPLITUDE_DBFS, warm_up=WARM_UP_CYCLES, max_step_s=MAX_STEP_S, cell=None, spec=None,
-             name=None):
+             name=None, read_delay_s=READ_DELAY_S):
     """Deck of one comparator on every tap pair of an ideal ladder, sampling a coherent differential sine.
 
     The input at the n-th sampling edge of the record is the full-scale sine times
     10^(amplitude_dbfs/20) times sin(2 pi cycles n / samples + phase_rad). Bias and common
     mode come from the sizing record, the comparators from cell (the record's by default).
+    Every q is read read_delay_s after its sampling edge, inside the low phase.
     """
     spec = spec or load_spec()
     cell = cell or record["cell"]
@@ -166,7 +167,12 @@ def sine_job(record, netlist, kit, corner, folder, cycles, samples=SAMPLES, tail
     first = high + EDGE_S / 2 + warm_up * period
     frequency = cycles / samples * spec.sample_rate_hz
     start_phase = phase_rad - 2 * math.pi * frequency * first
-    reads = [first + index * period + READ_DELAY_S for index in range(samples)]
+    if isinstance(read_delay_s, bool) or not isinstance(read_delay_s, (int, float)) or \
+            not 0 < read_delay_s < period - high - EDGE_S:
+        raise MearungError(f"sine bench of {cell}: q must be read inside the low phase, "
+                           f"{(period - high - EDGE_S) * 1e9:.3g} ns after the falling edge at the latest, "
+                           f"not {read_delay_s!r} s")
+    reads = [first + index * period + read_delay_s for index in range(samples)]
 
     # COMPARATORS
     # The first decision is taken at the first falling edge, warm-up included.
@@ -185,7 +191,13 @@ def sine_job(record, netlist, kit, corner, folder, cycles, samples=SAMPLES, tail
                   comparators=comparators, time_step=TIME_STEP_S, max_step=max_step_s, first=first,
                   stop=first + samples * period, reads=reads)
     scale = f"_tail{tail_scale:g}".replace(".", "p") if tail_scale != 1.0 else ""
-    return Run(name or f"sine_{cell}_{corner}_{cycles}of{samples}{scale}", deck, Path(folder))
+    return Run(name or f"sine_{cell}_{corner}_{cycles}of{samples}{scale}{read_suffix(read_delay_s)}", deck,
+               Path(folder))
+
+
+def read_suffix(read_delay_s):
+    """Run name suffix of a read delay other than the bench's own."""
+    return "" if read_delay_s == READ_DELAY_S else f"_read{read_delay_s * 1e9:g}ns".replace(".", "p")
 
 
 def _deck(job):
