@@ -423,7 +423,8 @@ and 31 at their thresholds.
        topology study takes the change of design. A fourth, a slower preamp
        (the settling budget raised from a third to 0.55 and 0.6 of the half
        period), closes the estimate but drops the extracted SNDR at 61
-       cycles at ss_hot to 26.83 and 26.08 dB against 28 dB, and leaves up
+       cycles at ss_hot to 26.83 and 26.08 dB against 28 dB (from the count
+       of high outputs, not run again through the encoder), and leaves up
        to 10.5 mV of hysteresis (Comparator topology on SKY130, "A slower
        preamp"). A clock buffer shared along a bank row would take away
        only the local inverter's own drains, 1.4 fF of the 48.2 fF on clkb
@@ -480,3 +481,137 @@ and 31 at their thresholds.
        not added.
      - The row is dropped.
      - ``signoff run``, lock group.
+
+
+Review of the topology study's benches and tests
+------------------------------------------------
+
+A review read the sine bench, the coherent FFT analysis and the tests that
+came with the topology study, and ran the short ones, before the bias
+generator and the chosen comparator are built on them. Each case was mended
+at its cause. The test named in each row failed on the code before the mend,
+or, where the weakness was in a test itself, failed on a scratch copy of the
+product with the small error the old test let through (the copy was not
+committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 30 20
+
+   * - #
+     - Case
+     - What failed
+     - What the tool or test now does
+     - Test
+   * - 1
+     - Listed misses that pass on a crash
+     - Seven strict xfails (power, offset, decision time and saturation of
+       the candidates, power of the present comparator) named no exception,
+       so a KeyError or MearungError inside the test body was reported as
+       the expected miss.
+     - Each names ``raises=AssertionError``, as each compares a figure.
+     - ``test_listed_misses.py`` reads every test file and fails on an xfail
+       that is not strict or names no exception, with cases of each kind in
+       tests/cases/listed_misses.
+   * - 2
+     - Unsettled readings became codes
+     - A q reading between 10% and 90% of the supply was counted as
+       unsettled and still became a code. A record with one q at 0.19 V gave
+       43.22 dB.
+     - A record with an unsettled reading gives no SNDR. The error gives the
+       count and names the deck, and the study prints ``void`` and goes on.
+     - ``test_bench_sine.py``: one unsettled reading at either rail, the
+       just-settled levels, the count of two.
+   * - 3
+     - A record without bias current turned the tails off
+     - A record without ``bias.tail_current_a`` was read as a cell without
+       bias, so every bench tied vbn to avss and simulated the comparator
+       with its tails off.
+     - The key is required. A stated zero is accepted only when no tail
+       (ptail_p, ptail_n, stail) is fed from vbn, and the double-tail record
+       states its zero.
+     - ``test_bench_supplies.py``: absent key, stated zero with and without
+       a tail on vbn, the smallest positive current, garbled values;
+       ``test_double_tail.py``, ``test_operating.py``.
+   * - 4
+     - A short record analysed as coherent
+     - The analysis took the sample count from the number of codes, so 127
+       codes of a 128-sample deck gave 26.38 dB.
+     - The deck's sample count goes to the analysis, which refuses 127 or
+       129 codes.
+     - ``test_bench_sine.py``: record of another length than its deck.
+   * - 5
+     - Bubbles were hidden
+     - The code was the count of high outputs, so a bubble never showed,
+       while the two-input AND encoder turns one into a large code error.
+     - Each record keeps its thermometer decisions and reports its bubble
+       count (samples in which some t(j) = 0 lies below a t(j') = 1) and the
+       SNDR both from the count and through the and2 rule (the highest j
+       whose h(j) is high). The NOR ROM's OR of several high rows is left to
+       the rom bench.
+     - ``test_bench_sine.py``: codes and bubbles by hand, the top transition
+       taken whether the bubble lies above or below it, t(j) read from
+       comparator 32 - j, garbled decisions.
+   * - 6
+     - Offset centring in the wrong unit
+     - The centring test took the LSB as twice its search window, 62.5 mV,
+       so its 0.05 LSB bound was 3.1 mV instead of 1.56 mV.
+     - The bound is ``CENTRING_LSB`` beside ``worst_threshold_lsb``, used by
+       the symmetry test and the bench test, and the LSB comes from the
+       specification.
+     - ``test_bench_offset.py``: thresholds of 1.50 mV and 1.62 mV, either
+       side of 1.5625 mV, fail with the old LSB.
+   * - 7
+     - Assertions that could not fail
+     - The extracted threshold and hysteresis bounds repeated the bench's
+       own window check, ``assert job.deck`` was always true, and the device
+       check test compared the record's fields with themselves and its
+       tolerance after the check had raised.
+     - The extracted threshold is held within three predicted sigmas (0.91
+       sigma in the recorded run) and its hysteresis to the recorded
+       1.587 mV within 0.25 mV, above the 0.03 LSB bar, which the present
+       comparator does not meet. The read delay is held by its first read
+       time, and each device's ID and gm/ID error to its recorded value
+       within 2e-5.
+     - ``test_bench_offset.py``, ``test_devicecheck.py``. A threshold moved
+       by 4 mV, a gain error on the difference source, and the device check
+       reading the table's current as ngspice's each pass the old tests and
+       fail the new ones.
+   * - 8
+     - The built comparator's sine test was weak
+     - Eight samples, 1 LSB of slack against an ideal quantiser shifted by a
+       lag taken from the same record, and no SNDR.
+     - 128 samples at 3 cycles, no unsettled reading, no bubble, and the
+       SNDR from the count and through and2 within 0.04 dB of 32.20 dB
+       (32.169 dB). One code 1 LSB off costs the ideal record 0.012 to
+       0.81 dB, 0.43 dB at the median.
+     - ``test_bench_sine.py``. A tap moved by half an LSB passes the old
+       test and gives 31.585 dB in the new one.
+   * - 9
+     - FFT tests too loose
+     - The ideal record was held within 0.5 dB of the sine fit and 1 dB of
+       31.66 dB, so a 0.40 dB error in the noise power passed all 45 tests.
+     - The ideal record is held at 32.199 dB SNDR and 40.889 dB SFDR, and
+       each lossy record (one code off, 2 LSB every 8th sample, a -30 dBc
+       tone, the spur cases) at its literal figures, within 0.01 dB. A
+       direct DFT sum gives the same figures for the ideal record and the
+       three lossy kinds.
+     - ``test_spectrum.py``. The 0.40 dB noise error fails 14 of its tests.
+   * - 10
+     - Self-referential sizing tests
+     - The single-stage tests recomputed steps and the power split from the
+       record's own inputs with the code's own equations, and let the o2p
+       drain capacitance lie anywhere from 1 to 40 fF.
+     - Each figure is held to a literal with its arithmetic in the test:
+       hand estimates (C_out1, R_load1, I_tail1, A1, the offset terms, the
+       drain on o2p at 21.9 fF from the kit's junction and overlap
+       capacitance) within 30%, exact arithmetic on recorded currents and
+       charges within 0.1%.
+     - ``test_single_stage.py``. A factor of two in the drain term, the latch
+       charge, the load's offset term or the latch input each passes the old
+       tests and fails the new ones.
+
+The sine bench can now read q later in the low phase (``--read-delay`` of
+``studies/comparator_sine.py``), as the offset bench already did for the
+candidates, and the study's extracted runs go to their own folder instead of
+the folder of the present comparator's schematic study.

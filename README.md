@@ -58,7 +58,7 @@ signoff/pending, which .ci/run prints at its end.
 | extraction | `make extract` (`signoff extract`) | build/extracted/comparator_sky130.spice, which the benches simulate |
 | double-tail candidate | `python -m mearung.double_tail sky130 --out build/dt` | its sizing record and schematic netlist, for the topology study |
 | single-stage candidate | `python -m mearung.single_stage sky130 --out build/single` | its sizing record and schematic netlist, for the topology study |
-| topology study | `python studies/comparator_sine.py CORNERS [--study ...]`, `python studies/candidate_figures.py [...]` | SNDR and SFDR of 31 comparators on an ideal ladder; offset, power, kick and clock to q of a candidate (doc/comparator_topology.md) |
+| topology study | `python studies/comparator_sine.py CORNERS [--study ...] [--read-delay S] [--read-only]`, `python studies/candidate_figures.py [...]` | SNDR and SFDR of 31 comparators on an ideal ladder, from the count of high outputs and through the and2 encoder, with the unsettled readings and bubbles of each record; offset, power, kick and clock to q of a candidate (doc/comparator_topology.md) |
 
 When sizing meets every check but power, it still writes the record, with the failed power checks
 under `open` and printed as `open:` lines, so that the cell and its benches can run; the miss stands in

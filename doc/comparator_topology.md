@@ -47,12 +47,13 @@ extracted netlist. The extracted figures of (a) are given as well.
 
 | Figure | (a) schematic + estimate | (a) extracted | (b) schematic + estimate | (c) schematic + estimate |
 |---|---|---|---|---|
-| SNDR / SFDR at 61 cycles, tt | 29.74 / 35.77 dB | 30.39 / 36.83 dB | 4.63 / 5.96 dB, 628 readings unsettled | 30.72 / 39.84 dB |
-| SNDR / SFDR at 61 cycles, ss_hot | 29.94 / 37.10 dB | 28.87 / 33.11 dB | not analysed, fundamental 134.5 degrees late | 31.45 / 41.48 dB, 6 unsettled |
-| SNDR / SFDR at 61 cycles, ff_cold | 30.29 / 36.37 dB | 29.60 / 34.62 dB | 29.68 / 39.78 dB, 129 unsettled | 30.98 / 39.84 dB |
-| SNDR / SFDR at 3 cycles, tt | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 32.17 / 40.60 dB | 32.16 / 41.38 dB, 1 unsettled |
-| SNDR / SFDR at 3 cycles, ss_hot | 32.18 / 42.12 dB | 32.12 / 41.82 dB | 32.04 / 41.05 dB | 32.17 / 40.60 dB, 2 unsettled |
-| SNDR / SFDR at 3 cycles, ff_cold | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 31.31 / 40.49 dB, 91 unsettled | 32.17 / 40.60 dB |
+| SNDR / SFDR at 61 cycles, tt | 29.74 / 35.77 dB | 30.39 / 36.83 dB | void, 628 readings unsettled (4.63 / 5.96 dB from the count with them) | 30.72 / 39.84 dB |
+| SNDR / SFDR at 61 cycles, ss_hot | 29.94 / 37.10 dB | 28.87 / 33.11 dB | not analysed, fundamental 134.5 degrees late | void at 2.5 ns, 6 unsettled; 31.50 / 41.75 dB at 4.5 ns |
+| SNDR / SFDR at 61 cycles, ff_cold | 30.29 / 36.37 dB | 29.60 / 34.62 dB | void, 129 unsettled (29.68 / 39.78 dB with them) | 30.98 / 39.84 dB |
+| SNDR / SFDR at 3 cycles, tt | 32.18 / 41.36 dB | 32.18 / 41.36 dB | 32.17 / 40.60 dB | void at 2.5 ns, 1 unsettled; 32.17 / 40.60 dB at 4.5 ns |
+| SNDR / SFDR at 3 cycles, ss_hot | 32.18 / 42.12 dB | 32.12 / 41.82 dB | 32.04 / 41.05 dB | void at 2.5 ns, 2 unsettled; 32.17 / 40.60 dB at 4.5 ns |
+| SNDR / SFDR at 3 cycles, ff_cold | 32.18 / 41.36 dB | 32.18 / 41.36 dB | void, 91 unsettled (31.31 / 40.49 dB with them) | 32.17 / 40.60 dB |
+| Records with a bubble, of the 6 above | not read | none | not read | none, at either read |
 | Offset sigma, 60 samples, tt | 1.592 mV | | 2.300 mV | 1.576 mV |
 | Offset sigma, 60 samples, ss_hot | 1.631 mV | | 11.56 mV, hysteresis up to 120 mV | 1.533 mV |
 | Offset sigma, 60 samples, ff_cold | 1.577 mV | | bench did not finish its bisection | 1.706 mV |
@@ -64,7 +65,16 @@ extracted netlist. The extracted figures of (a) are given as well.
 
 The ideal 5-bit quantiser of the same sine gives 32.20 dB at 3 and at 61
 cycles. A reading is unsettled when q lies between 10% and 90% of the supply
-when it is read, 2.5 ns after the falling edge. The tap decoupling is
+when it is read, 2.5 ns after the falling edge unless the row says 4.5 ns,
+and a record with an unsettled reading gives no SNDR (void). Every SNDR in
+this note is taken from the count of high q outputs. The records of (a)
+extracted and (c) were run again and read also through the two-input AND
+encoder's one-hot rule, whose code is the highest j with h(j) high. None of
+them holds a bubble (a t(j) at 0 below a t(j') at 1), so the encoder gives
+the same figure as the count in each. The columns of (a) on schematic plus
+estimate and of (b) were not run again. (c) does not settle every reading
+within 2.5 ns at tt and ss_hot, so it was also read at 4.5 ns, as its offset
+bench was, where every record settles. The tap decoupling is
 2 Q / (0.125 LSB), because each tap feeds two comparators and the kick of
 every comparator arrives at once, with Q the larger kick of the worst corner
 the column gives. The kick of (c) is on schematic plus estimate, which on (a) gives only a
@@ -101,14 +111,22 @@ read (b) over a window of 4 LSB.
   with the record, netlist and node map (studies/topology/single_stage_nodes.json)
   of (c), 1361 s CPU, 1.6 to 1.9 s CPU per clock cycle. Its SFDR and unsettled
   counts were read again from that run's ngspice output by `read_codes`.
+- The records of (a) extracted and (c) run again with the bubble count and
+  the encoder's SNDR: `python studies/comparator_sine.py tt ss_hot ff_cold
+  --jobs 2` (53 min 57 s CPU, 4.0 to 4.4 s CPU per clock cycle, every figure
+  as in the first run), the command of (c) above with `--jobs 2` (23 min 35 s
+  CPU, every count figure as before) and again with `--read-delay 4.5e-9`
+  (21 min 29 s CPU, 1.5 to 1.8 s CPU per clock cycle). `--read-only` reads a
+  run's records back from its logs.
 - Offset, power, kick and clock to q of (c): `python
   studies/candidate_figures.py` with its record, netlist and node map and
   `--read-delay 4.5e-9`, 397 s CPU.
 
 ## What is short
 
-(c) meets SNDR at 61 cycles at every corner, by 0.72 dB at tt, 1.45 dB at
-ss_hot and 0.98 dB at ff_cold, and the offset bar at every corner with 60
+(c) meets SNDR at 61 cycles at every corner, by 0.72 dB at tt, 1.50 dB at
+ss_hot (read at 4.5 ns, its record at 2.5 ns being void) and 0.98 dB at
+ff_cold, and the offset bar at every corner with 60
 samples (about 9% statistical error). Its 31 comparators draw 6.21 mW at
 ff_cold against 2.5 mW, 3.71 mW over. The tool predicts 5.48 mW, of which
 3.35 mW is the first stage at 1.15 times its 23.7 uA tail and 2.13 mW the
@@ -158,11 +176,14 @@ above. Neither closes: the simulated power of 31 comparators must stay within
 | 1/3 | (a) extracted | 30.39 / 28.87 / 29.60 dB | 6.29 / 7.19 mW | 6.74 mW | 1.488 / 1.538 / 1.476 mV | 1.44 / 1.97 / 1.32 mV |
 | 0.55 | (a) extracted | 28.50 / 26.83 / 30.23 dB | 3.97 / 4.87 mW | 4.33 mW | 1.686 / 2.219 / 1.707 mV | 4.91 / 8.47 / 3.91 mV |
 | 0.6 | (a) extracted | 27.47 / 26.08 / 28.46 dB | 3.72 / 4.62 mW | 4.10 mW | 1.923 / 2.338 / 1.776 mV | 7.83 / 10.49 / 3.91 mV |
-| 1/3 | (c) schematic + estimate | 30.72 / 31.45 / 30.98 dB | 5.48 / 6.38 mW | 6.21 mW | 1.576 / 1.533 / 1.706 mV | 3.2 to 6.5 mV over the corners |
+| 1/3 | (c) schematic + estimate | 30.72 / void at 2.5 ns (31.50 at 4.5 ns) / 30.98 dB | 5.48 / 6.38 mW | 6.21 mW | 1.576 / 1.533 / 1.706 mV | 3.2 to 6.5 mV over the corners |
 | 0.5 | (c) schematic + estimate | 30.55 / 30.11 / 30.88 dB | 4.09 / 4.99 mW | 4.81 mW | 1.688 / 1.610 / 1.833 mV | 4.90 / 4.44 / 6.46 mV |
 | 0.6 | (c) schematic + estimate | 28.62 / 29.51 / 30.55 dB | 3.74 / 4.64 mW | 4.46 mW | 1.727 / 1.680 / 1.862 mV | 5.28 / 7.84 / 6.70 mV |
 
-The SNDR of (a) at a third is the extracted figure of the table above; the
+The SNDR of each point at a third is the figure of the table above. The SNDR
+of the points at 0.55, 0.5 and 0.6 is from the count of high outputs and was
+not run again, so any unsettled reading in those records was read as a code
+(this note does not give their unsettled counts). The
 offset, hysteresis and simulated power of every row come from
 `studies/candidate_figures.py` on schematic plus the wiring estimate, whose
 power includes the bias reference (15 to 30 uA). The hysteresis is the
