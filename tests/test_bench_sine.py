@@ -76,7 +76,7 @@ def thermometer_of(codes, comparators=31):
 
 # DECK
 
-def test_taps_and_inputs_of_comparator_5_are_the_hand_values(kit, tmp_path):
+def test_taps_and_inputs_of_every_comparator_are_the_hand_values(kit, tmp_path):
     lines = stand_in_job(kit, tmp_path).deck.splitlines()
     # pair P on tap 27 at cm - 0.25 + 27 * 0.5 / 32 V, pair N on tap 5 at cm - 0.25 + 5 * 0.5 / 32 V
     assert f"xc5 inp inn t27 t5 clk vbn q5 qb5 cavdd avss {CELL}" in lines
@@ -86,6 +86,9 @@ def test_taps_and_inputs_of_comparator_5_are_the_hand_values(kit, tmp_path):
     assert f"xc16 inp inn t16 t16 clk vbn q16 qb16 cavdd avss {CELL}" in lines
     assert sum(line.startswith("xc") for line in lines) == 31
     assert sum(line.startswith("vt") for line in lines) == 31
+    for j in range(1, 32):
+        assert f"vt{j} t{j} cm dc {-0.25 + j * 0.5 / 32:.8g}" in lines, j
+        assert f"xc{j} inp inn t{32 - j} t{j} clk vbn q{j} qb{j} cavdd avss {CELL}" in lines, j
 
     # 0.25 V times 10^(-0.2/20) a side, 3/128 of 100 MHz, and 0.9375 degrees at the first record edge,
     # 25.025 ns in: 0.9375 - 360 * 2.34375 MHz * 25.025 ns = -20.17734375 degrees at t = 0
