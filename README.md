@@ -80,18 +80,20 @@ every core, or on as many as `MEARUNG_JOBS` gives.
 ## CI
 
 CI runs `.ci/run`, which checks the tools, runs `make check` and prints
-signoff/pending. It assumes the 8-core CI machine and must finish within
-60 minutes there.
+signoff/pending. CI has 120 minutes a run on a machine that may have only
+2 cores, so all of CI is kept within about 200 CPU-minutes.
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| pytest (650 tests and 8 listed misses), the offset prediction test of 200 comparators in four runs of 50 the longest | 9 min 16 s | not timed apart |
-| signoff run, of which the two faults | 292 s for the faults | not timed apart |
-| whole .ci/run on a clean clone | 17 min 59 s | 48 min 15 s user, 1 min 2 s system |
+| pytest (821 tests and 8 listed misses), the offset prediction test of 200 comparators in four runs of 50 the longest | 10 min 49 s | not timed apart |
+| signoff run, of which the two faults | 303 s for the faults | not timed apart |
+| whole .ci/run on a clean clone | 19 min 17 s | 48 min 54 s user, 1 min 9 s system |
 
-The figures come from one `.ci/run` on a clean clone of main at ab9cf66 on the 8-core
-machine. The gm/ID interpolation fault runs the prediction tests once on a clean copy and
-once on the patched one, so the offset bench runs twice in CI. Characterisation, sizing and
+The figures come from one `.ci/run` on a clean clone of main at f6d0f33 on an 8-core
+machine. tests/test_bench_sine.py took 2 min 42 s of CPU in a run of its own, nearly all of
+it the sine record of 128 samples on 31 schematic copies of the built comparator. The gm/ID
+interpolation fault runs the prediction tests once on a clean copy and once on the patched
+one, so the offset bench runs twice in CI. Characterisation, sizing and
 layout were not timed apart in this run. The statics, dynamic, kickback and rom benches of
 the converter are not built yet. The topology study found a clock cycle of 31 extracted
 comparators to cost 4.3 to 5.5 s of CPU, and of 31 schematic comparators with the wiring
