@@ -91,6 +91,16 @@ def extracted_netlist(cell, folder=None):
     return text
 
 
+def check_read_delay(read_delay_s, period, high, edge, bench):
+    """A read of q after the falling edge that lies inside the low phase, or an error naming the bench."""
+    latest = period - high - edge
+    if not _number(read_delay_s) or not 0 < read_delay_s < latest:
+        shown = f"{read_delay_s * 1e9:.3g} ns" if _number(read_delay_s) else repr(read_delay_s)
+        raise MearungError(f"{bench}: q must be read inside the low phase, {latest * 1e9:.3g} ns after the "
+                           f"falling edge at the latest, not {shown}")
+    return float(read_delay_s)
+
+
 def supplies(record, kit, corner_name, tail_scale=1.0):
     """Supply, common mode and tail bias lines shared by the comparator benches.
 

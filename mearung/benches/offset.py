@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mearung import MearungError
-from mearung.benches import supplies
+from mearung.benches import check_read_delay, supplies
 from mearung.netlist import render
 from mearung.ngspice import DEFAULT_SEED, NgspiceError, Run, run, workers
 from mearung.spec import load_spec
@@ -63,10 +63,7 @@ def offset_job(record, netlist, kit, corner, folder, count=COUNT, seed=DEFAULT_S
 
     period = 1 / spec.sample_rate_hz
     high = spec.clock_duty * period
-    if not 0 < read_delay_s < period - high - EDGE_S:
-        raise MearungError(f"offset bench of {cell}: q must be read inside the low phase, "
-                           f"{(period - high - EDGE_S) * 1e9:.3g} ns after the falling edge at the latest, "
-                           f"not {read_delay_s * 1e9:.3g} ns")
+    check_read_delay(read_delay_s, period, high, EDGE_S, f"offset bench of {cell}")
     first_read = high + EDGE_S / 2 + warm_up * period + read_delay_s
     # A bracket done before the other costs at most one flip for each step the other still takes
     events = WINDOW_CYCLES + 3 * steps + 2
@@ -179,14 +176,19 @@ def measure_offsets(record, netlist, kit, corner, folder, count=COUNT, parts=PAR
 CENTRING_LSB = 0.05         # farthest nominal rising or falling threshold from zero
 
 
+def _farthest(values, unit, name):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MearungError("thresholds must be finite and at least one")
+    if not unit > 0:
+        raise MearungError(f"{name} must be above 0 V, not {unit}")
+    return float(np.max(np.abs(values)) / unit)
+
+
 def worst_threshold_lsb(offsets, lsb):
     """Largest distance of any rising or falling threshold from zero, in LSB."""
     values = np.concatenate([np.asarray(offsets.rising, dtype=float), np.asarray(offsets.falling, dtype=float)])
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MearungError("thresholds must be finite and at least one")
-    if not lsb > 0:
-        raise MearungError(f"an LSB must be above 0 V, not {lsb}")
-    return float(np.max(np.abs(values)) / lsb)
+    return _farthest(values, lsb, "an LSB")
 
 
 # ONE MISMATCH SAMPLE
@@ -209,9 +211,4 @@ def predicted_sigma(record):
 
 def worst_threshold_sigmas(offsets, sigma):
     """Largest distance of any comparator's threshold from zero, in sigmas."""
-    values = np.asarray(offsets.thresholds, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MearungError("thresholds must be finite and at least one")
-    if not sigma > 0:
-        raise MearungError(f"a sigma must be above 0 V, not {sigma}")
-    return float(np.max(np.abs(values)) / sigma)
+    return _farthest(offsets.thresholds, sigma, "a sigma")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from mearung import MearungError
-from mearung.benches import measured_figures, supplies
+from mearung.benches import check_read_delay, measured_figures, supplies
 from mearung.netlist import render
 from mearung.ngspice import NgspiceError, Run, run
 from mearung.spec import load_spec
@@ -167,11 +167,7 @@ def sine_job(record, netlist, kit, corner, folder, cycles, samples=SAMPLES, tail
     first = high + EDGE_S / 2 + warm_up * period
     frequency = cycles / samples * spec.sample_rate_hz
     start_phase = phase_rad - 2 * math.pi * frequency * first
-    if isinstance(read_delay_s, bool) or not isinstance(read_delay_s, (int, float)) or \
-            not 0 < read_delay_s < period - high - EDGE_S:
-        raise MearungError(f"sine bench of {cell}: q must be read inside the low phase, "
-                           f"{(period - high - EDGE_S) * 1e9:.3g} ns after the falling edge at the latest, "
-                           f"not {read_delay_s!r} s")
+    check_read_delay(read_delay_s, period, high, EDGE_S, f"sine bench of {cell}")
     reads = [first + index * period + read_delay_s for index in range(samples)]
 
     # COMPARATORS
