@@ -7,7 +7,7 @@ from mearung import MearungError
 
 KIT_DIR = Path(__file__).resolve().parent / "kits"
 SIGNED_CORNERS = ("tt", "ss_hot", "ff_cold")
-TABLE_CORNERS = SIGNED_CORNERS + ("ss_cold",)    # slow and cold bounds the headroom
+TABLE_CORNERS = SIGNED_CORNERS + ("ss_cold", "ff_hot")    # slow and cold bounds the headroom, fast and hot the bias
 
 
 @dataclass(frozen=True)

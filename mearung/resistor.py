@@ -8,7 +8,7 @@ from mearung.netlist import render
 from mearung.ngspice import Run, run_many
 
 LENGTHS_UM = (5.0, 20.0, 60.0)
-CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "tt_min")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "tt_min")
 
 
 def characterise(kit, folder):
