@@ -22,9 +22,9 @@ x{{ name }}{% if dev.nf > 1 %}_{{ strip }}{% endif %} {{ a }} {{ b }} avss {{ de
 {{ fet('out_p', 'iout', 'vp', 'avdd', 'avdd') }}
 {{ fet('out_n', 'vbn', 'vbn', 'avss', 'avss') }}
 
-* START-UP, SX STAYS HIGH UNTIL THE CORE CARRIES CURRENT
+* START-UP, SX STAYS HIGH UNTIL VBN IS UP
 {{ fet('start_pa', 'su', 'avss', 'avdd', 'avdd') }}
 {{ fet('start_pb', 'sx', 'avss', 'su', 'avdd') }}
-{{ fet('start_sense', 'sx', 'vn', 'avss', 'avss') }}
+{{ fet('start_sense', 'sx', 'vbn', 'avss', 'avss') }}
 {{ fet('start_kick', 'vp', 'sx', 'avss', 'avss') }}
 .ends {{ cell }}
