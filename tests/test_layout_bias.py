@@ -105,7 +105,9 @@ def test_core_nmos_share_one_centroid_between_dummies(provisional):
     centroids = {}
     for name, _, x, _, _ in units:
         centroids.setdefault(name.rsplit("_u", 1)[0], []).append(x)
-    assert sum(centroids["core_n1"]) / 1 == pytest.approx(sum(centroids["core_n2"]) / 4, abs=0.005)
+    means = {name: sum(xs) / len(xs) for name, xs in centroids.items()}
+    assert len(centroids["core_n1"]) == 1 and len(centroids["core_n2"]) == 4
+    assert means["core_n1"] == pytest.approx(means["core_n2"], abs=0.005)
 
 
 def test_core_pmos_interdigitate_between_dummies(provisional):
@@ -199,12 +201,13 @@ def kick_drain_boxes(floorplan):
             if instance != "start_kick":
                 continue
             channel = floorplan.channels[f"{name}_stripes"]
+            start = row.pad_y - mos.pad_y + mos.diff_top - 0.1
             for index, cx in enumerate(mos.contact_x()):
                 if index % 2:
                     track = channel.track_y(stripes[index], x + cx)
                     assert stripes[index] == "vp"
                     centre = snap(x + cx)
-                    boxes.append(("metal1", centre - 0.115, None, centre + 0.115, track + 0.16))
+                    boxes.append(("metal1", centre - 0.115, start, centre + 0.115, track + 0.16))
                     boxes.append(("via1", centre - 0.13, track - 0.13, centre + 0.13, track + 0.13))
     return boxes
 
@@ -217,8 +220,7 @@ def painted(text):
 def has_box(shapes, wanted):
     layer, x1, y1, x2, y2 = wanted
     return any(shape[0] == layer and shape[1] == pytest.approx(x1, abs=0.003)
-               and (y1 is None or shape[2] == pytest.approx(y1, abs=0.003))
-               and shape[3] == pytest.approx(x2, abs=0.003) and shape[4] == pytest.approx(y2, abs=0.003)
+               and shape[2] == pytest.approx(y1, abs=0.003) and shape[3] == pytest.approx(x2, abs=0.003) and shape[4] == pytest.approx(y2, abs=0.003)
                for shape in shapes)
 
 
