@@ -26,6 +26,12 @@ NETLIST_SKY130 := $(BUILD)/sky130/netlist/comparator_sky130.spice
 GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
 REPORT_SKY130 := $(BUILD)/sky130/sizing-sky130.md
 EXTRACTED_SKY130 := $(BUILD)/extracted/comparator_sky130.spice
+UNITS_SKY130 := $(BUILD)/char/sky130/bias_units.npz
+SINGLE_SKY130 := $(BUILD)/single/single_stage_sky130.sizing.json
+BIAS_SKY130 := $(BUILD)/sky130/bias_sky130.sizing.json
+BIAS_NETLIST_SKY130 := $(BUILD)/sky130/netlist/bias_sky130.spice
+BIAS_GDS_SKY130 := $(BUILD)/sky130/gds/bias_sky130.gds
+BIAS_EXTRACTED_SKY130 := $(BUILD)/extracted/bias_sky130.spice
 
 # Modules the sizing imports, the device check's deck and the kit's wiring among them
 SIZING_SOURCES := $(addprefix mearung/,__init__.py sizing.py predict.py latch_timing.py devicecheck.py pelgrom.py \
@@ -54,9 +60,26 @@ $(REPORT_SKY130): $(SIZING_SKY130) mearung/report.py
 $(EXTRACTED_SKY130): $(GDS_SKY130) $(NETLIST_SKY130)
 	signoff extract signoff/flash5_sky130.toml comparator_sky130
 
-sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130)
+# BIAS GENERATOR
+# Sized for the single-stage comparator, whose load unit and tail it serves
+$(UNITS_SKY130): $(VENV)/ready mearung/bias.py mearung/ngspice.py mearung/kits/sky130.toml templates/spice/char_bias_units.sp.j2
+	$(PY) -m mearung.bias characterise sky130
 
-extract: $(EXTRACTED_SKY130)
+$(SINGLE_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) $(UNITS_SKY130) specs/flash5.toml mearung/single_stage.py mearung/bias.py $(SIZING_SOURCES)
+	$(PY) -m mearung.single_stage sky130 --out $(BUILD)/single
+
+$(BIAS_SKY130) $(BIAS_NETLIST_SKY130) &: $(SINGLE_SKY130) $(UNITS_SKY130) mearung/bias.py templates/spice/bias.sp.j2
+	$(PY) -m mearung.bias size $(SINGLE_SKY130) --out $(BUILD)/sky130
+
+$(BIAS_GDS_SKY130): $(BIAS_SKY130) mearung/kits/sky130.toml $(wildcard mearung/layout/*.py templates/magic/*)
+	$(PY) -m mearung.layout $(BIAS_SKY130)
+
+$(BIAS_EXTRACTED_SKY130): $(BIAS_GDS_SKY130) $(BIAS_NETLIST_SKY130)
+	signoff extract signoff/flash5_sky130.toml bias_sky130
+
+sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130) $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130)
+
+extract: $(EXTRACTED_SKY130) $(BIAS_EXTRACTED_SKY130)
 
 # Committed views are copied from the build after a change; signoff compares them
 views: sky130

@@ -46,6 +46,7 @@ SENSE_OVER_PULL_UP = 5.0           # start_sense at vbn against the pull-up, so 
 SX_RUNNING_V = 0.1                 # sx at or below this once the core runs
 KICK_LEAK_MAX = 1e-3               # start_kick's leak against the core current, running
 SIGMAS = 3.0
+RESISTOR_DUMMIES = 1               # dummy strips at each end of the resistor array
 UT_PER_K = 8.617e-5                # Boltzmann over the electron charge, V/K
 
 
@@ -321,6 +322,8 @@ class BiasSizing:
         record.step("R", "R_load, the same strips in parallel", {"l": load["l"], "strips": load["nf"]},
                     resistance["tt"], "ohm", "the first-stage load's own unit, so that gm R follows the ratio of "
                     "two resistors of one kind")
+        record.step("resistor_dummies", "dummy strips at each end", {}, RESISTOR_DUMMIES, "",
+                    "the outer strips etch as the inner ones, as in the load")
 
         # Core units: the least area whose output sigma meets the target at tt
         vdd = kit.corner("tt").vdd
@@ -528,6 +531,13 @@ def write_netlist(record, folder, source="sizing record"):
     return path
 
 
+def record_json(record):
+    """The sizing record as written, with the dummy strips the layout draws."""
+    data = record.to_json()
+    data["resistor_dummies"] = RESISTOR_DUMMIES
+    return data
+
+
 def size_for(comparator_path, kit_name=None, char_folder=None):
     """Bias generator sized for the comparator record at comparator_path, and the sizing itself."""
     from mearung.sizing import Tables, load_mismatch
@@ -564,9 +574,9 @@ def main(argv=None):
             folder = Path(arguments.out or ROOT / "build" / record.kit)
             folder.mkdir(parents=True, exist_ok=True)
             path = folder / f"{record.cell}.sizing.json"
-            path.write_text(json.dumps(record.to_json(), indent=1) + "\n")
+            path.write_text(json.dumps(record_json(record), indent=1) + "\n")
             print(path)
-            print(write_netlist(record.to_json(), folder / "netlist", path))
+            print(write_netlist(record_json(record), folder / "netlist", path))
         elif arguments.command == "characterise":
             folder = ROOT / "build" / "char" / arguments.kit
             folder.mkdir(parents=True, exist_ok=True)

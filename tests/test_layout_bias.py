@@ -10,11 +10,11 @@ from mearung.layout import bias
 from mearung.layout.__main__ import main
 from mearung.layout.magic import Mos, snap
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def record():
-    return json.loads((FIXTURES / "bias_provisional.sizing.json").read_text())
+    return json.loads((CASES / "bias_provisional.sizing.json").read_text())
 
 
 @pytest.fixture(scope="module")
