@@ -77,6 +77,15 @@ $(BIAS_GDS_SKY130): $(BIAS_SKY130) mearung/kits/sky130.toml $(wildcard mearung/l
 $(BIAS_EXTRACTED_SKY130): $(BIAS_GDS_SKY130) $(BIAS_NETLIST_SKY130)
 	signoff extract signoff/flash5_sky130.toml bias_sky130
 
+BIAS_STARTUP_SKY130 := $(BUILD)/benches/sky130/bias_startup.sp
+
+$(BIAS_STARTUP_SKY130): $(BIAS_SKY130) templates/spice/bench_bias_startup.sp.j2 mearung/benches/bias_startup.py \
+		mearung/kits/sky130.toml
+	$(PY) -m mearung.benches.bias_startup $(BIAS_SKY130) $@
+
+.PHONY: bias
+bias: $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130) $(BIAS_STARTUP_SKY130)
+
 sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130) $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130)
 
 extract: $(EXTRACTED_SKY130) $(BIAS_EXTRACTED_SKY130)
