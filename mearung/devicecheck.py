@@ -6,6 +6,7 @@ from mearung.characterise import DIFFUSION_UM
 from mearung.kits import TABLE_CORNERS
 from mearung.netlist import render
 from mearung.ngspice import Run, run_many
+from mearung.predict import tail_prediction
 
 TOLERANCE = 0.05
 PAIR_VDS_V = 0.45           # where the sizing's corner checks put both input pairs
@@ -91,7 +92,9 @@ def check_devices(record, kit, tables, corner, points, folder):
 def preamp_points(record, corner):
     """Currents and VDS of one device of each preamp pair and tail, as the sizing's corner checks set them.
 
-    A record of one stage has no second pair or tail to check.
+    The first-stage tail carries the bias generator's predicted current at tt and its low end
+    elsewhere, and a second-stage tail the same share of its own design current. A record of
+    one stage has no second pair or tail to check.
     """
     cell = record.get("cell", "?")
     stages = record.get("stages")
@@ -99,11 +102,14 @@ def preamp_points(record, corner):
         raise MearungError(f"sizing record of {cell}: missing or garbled key 'stages' ({stages!r})")
     try:
         bias = record["bias"]
-        scale = 1.0 if corner == "tt" else 1 - float(bias["spread"])
-        tail1 = float(bias["tail_current_a"]) * scale
-        tail2 = float(bias["second_tail_current_a"]) * scale if stages == 2 else None
+        design = float(bias["tail_current_a"])
+        second = float(bias["second_tail_current_a"]) if stages == 2 else None
     except (KeyError, TypeError, ValueError):
-        raise MearungError(f"sizing record of {cell}: missing or garbled bias currents or spread") from None
+        raise MearungError(f"sizing record of {cell}: missing or garbled bias currents") from None
+    if not design > 0:
+        raise MearungError(f"sizing record of {cell}: garbled key 'bias.tail_current_a' ({design!r})")
+    tail1 = tail_prediction(record, corner, "current_a" if corner == "tt" else "low_a")
+    tail2 = second * tail1 / design if stages == 2 else None
     if stages == 1:
         return {"pin_p": (tail1 / 2, PAIR_VDS_V), "ptail_p": (tail1, TAIL_VDS_V)}
     return {"pin_p": (tail1 / 2, PAIR_VDS_V), "sin_p": (tail2 / 2, PAIR_VDS_V),

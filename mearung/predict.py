@@ -20,6 +20,24 @@ def _bias(record, key):
         raise MearungError(f"sizing record of {record.get('cell', '?')}: missing or garbled 'bias.{key}'") from None
 
 
+def tail_prediction(record, corner, end, source=None):
+    """One tail's current at a corner as the bias generator predicts it, read from a record's bias section.
+
+    end is current_a, low_a or high_a (three tail sigmas either side) or power_a; a missing
+    key is an error that names the first one missing.
+    """
+    source = source or f"sizing record of {record.get('cell', '?')}"
+    value, path = record, []
+    for key in ("bias", "tail_prediction", "corners", corner, end):
+        path.append(key)
+        if not isinstance(value, dict) or key not in value:
+            raise MearungError(f"{source}: missing key '{'.'.join(path)}'")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MearungError(f"{source}: garbled key '{'.'.join(path)}' ({value!r})")
+    return float(value)
+
+
 def load_resistance(record, resistor, name, corner):
     """Resistance of one drawn load, its strips in parallel."""
     device = _device(record, name)
@@ -169,14 +187,14 @@ def _switched(tables, device, kind, corner, vdd, quantity):
     return table.lookup(quantity, LATCH_GMID, device["l"], vdd / 2, device["w"] / device["nf"]) * device["w"]
 
 
-def latch_charge(record, tables, resistor, kit, corner, vdd, input_v):
+def latch_charge(record, tables, resistor, kit, corner, vdd, input_v, tail_scale=1.0):
     """Charge the latch, its clock inverter and its set-reset latch draw from avdd in one cycle.
 
     The decision is taken to change every cycle. lx and ly fall to avss and are precharged
     again, one output falls to avss and the other one PMOS threshold, lf is charged back to
     one threshold below the latch input, clkb rises once, and one set-reset output rises.
     """
-    gains = stage_gains(record, tables, resistor, corner, vdd)
+    gains = stage_gains(record, tables, resistor, corner, vdd, tail_scale)
     split = latch_timing.clock_to_split(record["devices"], tables, corner, vdd, gains["out2"], gains["A"] * input_v)
     devices = record["devices"]
     c_q = kit.wiring["q"] + kit.wiring["q_qb"]

@@ -12,13 +12,12 @@ from mearung.kits import load_kit
 from mearung.netlist import render
 from mearung.ngspice import Run, run
 from mearung.predict import _bias, _device, _point, _tail, load_resistance, pair_sigma, resistor_sigma
-from mearung.sizing import (CHECK_CORNERS, COMPARATORS, DROP_MAX_V, LATCH_OVERDRIVE_V, OFFSET_ITERATIONS,
-                            OFFSET_TARGET, POWER_CORNERS, SATURATION_MARGIN_V, TAIL_LENGTH_UM, ComparatorSizing,
+from mearung.sizing import (BANK_TAIL, CHECK_CORNERS, COMPARATORS, DROP_MAX_V, HIGH_TAIL, LATCH_OVERDRIVE_V, LOW_TAIL,
+                            OFFSET_ITERATIONS, OFFSET_TARGET, SATURATION_MARGIN_V, TAIL_LENGTH_UM, ComparatorSizing,
                             Record, Tables, least_power, on_grid, print_open, rounded, write_record)
 from mearung.spec import load_spec
 
 COMPARATOR_POWER_W = 2.5e-3    # 31 comparators at ff_cold, the topology study's bar
-POWER_SCALE = 1.15             # bias currents at the top of their spread for that bar
 
 # Latch input pair and cross-coupled pairs (W, L), smallest first. The latch offset is referred
 # through the first stage alone, so these run larger than the present comparator's options.
@@ -45,9 +44,9 @@ def referred(sigma, gain):
     return sigma / gain
 
 
-def first_stage_power(tail, vdd, scale, count=COMPARATORS):
-    """Static power of count first stages, two tails each, at scale times the design current."""
-    return count * 2 * tail * scale * vdd
+def first_stage_power(tail, vdd, count=COMPARATORS):
+    """Static power of count first stages, two tails of tail each."""
+    return count * 2 * tail * vdd
 
 
 def switched_power(charge, vdd, rate, count=COMPARATORS):
@@ -134,13 +133,13 @@ def offset_sigma(record, tables, resistor, kit, mismatch, corner, vdd, tail_scal
     return terms
 
 
-def latch_charge(record, tables, resistor, kit, corner, vdd, input_v):
+def latch_charge(record, tables, resistor, kit, corner, vdd, input_v, tail_scale=1.0):
     """Charge the latch, its clock inverter and its set-reset latch draw from avdd in one cycle.
 
     The terms are those of the present comparator's latch, with lf charged back to one
     threshold below the first stage's output.
     """
-    point = stage_point(record, tables, resistor, corner, vdd)
+    point = stage_point(record, tables, resistor, corner, vdd, tail_scale)
     devices, wiring = latch_view(record, tables, kit, corner, vdd)
     split = latch_timing.clock_to_split(devices, tables, corner, vdd, point["out1"], point["A1"] * input_v, wiring)
     c_q = kit.wiring["q"] + kit.wiring["q_qb"]
@@ -211,9 +210,6 @@ class SingleStageSizing(ComparatorSizing):
             "common_mode_v": self.common_mode,
             "latch_common_mode_v": rounded(self.kit.corner("tt").vdd - self.drop),
             "tail_current_a": rounded(first["tail"]),
-            "spread": self.spread,
-            "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
-                    f"+-{self.spread * 100:.0f}% of the design value over the corners",
             "reference_width_um": on_grid(w_ref),
         }
         reason = f"tail for {first['tail'] * 1e6:.3g} uA from vbn at its own drain level, L = 1 um for output " \
@@ -227,25 +223,27 @@ class SingleStageSizing(ComparatorSizing):
 
     # HEADROOM
     def headroom(self):
-        """Common mode from the lowest input and drop from the highest, at every check corner, tails at 1 + spread."""
-        drawn, scale = self.drawn(), 1 + self.spread
+        """Common mode from the lowest input and drop from the highest, at every check corner, tails at their
+        high end."""
+        drawn = self.drawn()
         common_mode, drop = self.common_mode, math.inf
         for corner_name in CHECK_CORNERS:
-            vdd = self.kit.corner(corner_name).vdd
+            vdd, scale = self.kit.corner(corner_name).vdd, self.tail_scale(corner_name, "high_a")
             low = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, scale,
                               gate=self.common_mode - self.input_excursion)
             high = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, scale,
                                gate=self.common_mode + self.input_excursion)
             common_mode = max(common_mode, self.common_mode + SATURATION_MARGIN_V - low["margins"]["tail"])
             slack = high["margins"]["input"] - SATURATION_MARGIN_V
-            growth = scale * self.resistor.resistance(100.0, corner_name) / self.resistor.resistance(100.0, "tt")
+            growth = self.tail_ratio(corner_name, "high_a") * self.resistor.resistance(100.0, corner_name) \
+                / self.resistor.resistance(100.0, "tt")
             drop = min(drop, self.drop + slack / growth)
         return math.ceil(common_mode * 100 - 1e-9) / 100, min(drop, DROP_MAX_V)
 
     # OFFSET CLOSURE
     def offset_terms(self, drawn, corner_name):
         return offset_sigma(drawn, self.tables, self.resistor, self.kit, self.mismatch, corner_name,
-                            self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
+                            self.kit.corner(corner_name).vdd, self.tail_scale(corner_name, "low_a"), self.lsb / 16)
 
     def size(self):
         spec, record = self.spec, self.record
@@ -256,8 +254,18 @@ class SingleStageSizing(ComparatorSizing):
                           spec.budget["preamp_tau_fraction"] * self.half_period, "s",
                           "the first stage settles with tau, a third of the half period")
 
-        # The latch is fixed by its option, so the input and load allowances shrink until its
-        # offset, referred through A1, leaves room for them at the worst corner
+        offsets = self.close_with_bias(tau)
+        self.record_sizing(tau, offsets)
+        self.regeneration()
+        self.check_corners(offsets)
+        self.power()
+        self.predict()
+        return self.record
+
+    def close_offset(self, tau):
+        """The latch is fixed by its option, so the input and load allowances shrink until its offset,
+        referred through A1, leaves room for them at the worst corner."""
+        spec = self.spec
         own = math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)
         for _ in range(OFFSET_ITERATIONS):
             self.size_for_headroom(tau)
@@ -277,28 +285,24 @@ class SingleStageSizing(ComparatorSizing):
         else:
             raise MearungError(f"{spec.path}: the offset of the single-stage comparator did not close in "
                                f"{OFFSET_ITERATIONS} steps")
-        self.record_sizing(tau, offsets)
-        self.regeneration()
-        self.check_corners(offsets)
-        self.power()
-        self.predict()
-        return self.record
+        return offsets
 
     def record_sizing(self, tau, offsets):
         record, first = self.record, self.first
+        self.record_tails()
         scale = self.allowance["input"] / self.share["input"]
         record.step("allowance_scale", "min over corners of sqrt(sigma_own^2 - sigma_latch^2) / sigma_rest",
                     {"sigma_own": math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)}, scale, "",
                     "the input and load allowances shrink together until the offset closes at the worst check "
-                    "corner with the tails at 1 - spread, around the latch's own referred offset")
+                    "corner with each tail at its low end, around the latch's own referred offset")
         record.step("v_cm", "max over corners of (v_cm - input_excursion) - VGS_in - VDSsat_tail >= margin",
-                    {"input_excursion": self.input_excursion, "margin": SATURATION_MARGIN_V,
-                     "spread": self.spread}, self.common_mode, "V",
-                    "the lowest input keeps the tail saturated at every check corner with the tail at 1 + spread, "
-                    "rounded up to 10 mV")
+                    {"input_excursion": self.input_excursion, "margin": SATURATION_MARGIN_V}, self.common_mode, "V",
+                    "the lowest input keeps the tail saturated at every check corner with the tail at its high "
+                    "end, rounded up to 10 mV")
         record.step("drop", "min over corners of drop at which the highest input keeps the input devices saturated",
                     {"margin": SATURATION_MARGIN_V}, self.drop, "V",
-                    "load drop at tt; the latch input sits at avdd - drop")
+                    "load drop at tt, which grows at a corner with the tail at its high end and the load "
+                    "resistance; the latch input sits at avdd - drop")
         record.step("WL_in", "2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2",
                     {"A_VT": self.mismatch["nmos"]["a_vt_mv_um"] * 1e-3,
                      "A_beta": self.mismatch["nmos"]["a_beta_pct_um"] * 1e-2,
@@ -323,12 +327,12 @@ class SingleStageSizing(ComparatorSizing):
                     {"sigma_latch_own": sigma_latch, "A1": offsets["tt"]["A1"],
                      "integration_gain": offsets["tt"]["integration_gain"]}, offsets["tt"]["latch"], "V",
                     "latch input pair whole, the cross pairs divided by the latch's integration gain, all "
-                    "through the first stage alone, at tt with the tails at 1 - spread")
+                    "through the first stage alone, at tt with each tail at its low end")
         for corner_name, terms in offsets.items():
             record.step(f"sigma_os_{corner_name}", "sqrt(sigma_input^2 + sigma_load^2 + sigma_latch^2 + "
                         "sigma_ladder^2)", {name: terms[name] for name in ("input", "load", "latch", "A1")},
                         terms["with_ladder"], "V",
-                        f"input-referred offset sigma at {corner_name} with the tails at 1 - spread")
+                        f"input-referred offset sigma at {corner_name} with each tail at its low end")
 
     # REGENERATION
     def clock_to_split(self, corner_name, input_v, tail_scale=1.0):
@@ -336,13 +340,14 @@ class SingleStageSizing(ComparatorSizing):
                               self.kit.corner(corner_name).vdd, input_v, tail_scale)
 
     def regeneration(self):
-        terms = self.clock_to_split("tt", 0.5 * self.lsb)
+        terms = self.clock_to_split("tt", 0.5 * self.lsb, self.tail_scale("tt", "current_a"))
         t_split = self.record.step(
             "t_clock_to_split", "t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)",
             {name: terms[name] for name in ("t_clock", "t_discharge_x", "t_discharge_out", "tau", "v_start", "A1")},
             terms["total"], "s",
             "falling clock edge to a half-supply split of the latch outputs at 0.5 LSB, the latch input being the "
-            "first stage output at A1 times the input, with the kit's wiring")
+            "first stage output at A1 times the input, with the kit's wiring and the tail at its predicted "
+            "current")
         self.record.check("tt", "clock to split at 0.5 LSB", t_split, self.regeneration_limit, "max", "s")
 
     # CORNER CHECKS
@@ -350,37 +355,39 @@ class SingleStageSizing(ComparatorSizing):
         record, kit, drawn = self.record, self.kit, self.drawn()
         for corner_name in CHECK_CORNERS:
             vdd = kit.corner(corner_name).vdd
+            high_scale, low_scale = self.tail_scale(corner_name, "high_a"), self.tail_scale(corner_name, "low_a")
             for where, gate in self.gate_levels().items():
-                point = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread, gate=gate)
+                point = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, high_scale, gate=gate)
                 for device, margin in point["margins"].items():
-                    record.check(corner_name, f"{device} saturation margin, {where}, 1 + spread", margin,
+                    record.check(corner_name, f"{device} saturation margin, {where}, {HIGH_TAIL}", margin,
                                  SATURATION_MARGIN_V, "min", "V")
-            high = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread)
-            low = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, 1 - self.spread)
-            record.check(corner_name, "latch input common mode above its pair's threshold plus 0.2 V, 1 + spread",
+            high = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, high_scale)
+            low = stage_point(drawn, self.tables, self.resistor, corner_name, vdd, low_scale)
+            record.check(corner_name, f"latch input common mode above its pair's threshold plus 0.2 V, {HIGH_TAIL}",
                          high["out1"], self.latch_threshold(corner_name) + LATCH_OVERDRIVE_V, "min", "V")
-            record.check(corner_name, "offset sigma, 1 - spread", offsets[corner_name]["with_ladder"], self.sigma_os,
-                         "max", "V")
-            record.check(corner_name, "clock to split at 1/16 LSB, 1 - spread",
-                         self.clock_to_split(corner_name, self.lsb / 16, 1 - self.spread)["total"],
+            record.check(corner_name, f"offset sigma, {LOW_TAIL}", offsets[corner_name]["with_ladder"],
+                         self.sigma_os, "max", "V")
+            record.check(corner_name, f"clock to split at 1/16 LSB, {LOW_TAIL}",
+                         self.clock_to_split(corner_name, self.lsb / 16, low_scale)["total"],
                          self.regeneration_limit, "max", "s")
-            record.check(corner_name, "first stage tau, budget plus 30%", low["R1"] * self.first["c_out"],
+            record.check(corner_name, f"first stage tau, budget plus 30%, {LOW_TAIL}", low["R1"] * self.first["c_out"],
                          self.spec.budget["preamp_tau_fraction"] * self.half_period * 1.3, "max", "s")
         self.stop_on_failed("single-stage comparator sizing does not close")
 
     # POWER
-    def latch_energy(self, corner_name):
+    def latch_energy(self, corner_name, tail_scale=1.0):
         return latch_charge(self.drawn(), self.tables, self.resistor, self.kit, corner_name,
-                            self.kit.corner(corner_name).vdd, self.lsb / 16)
+                            self.kit.corner(corner_name).vdd, self.lsb / 16, tail_scale)
 
     def power(self):
-        record, spec, kit = self.record, self.spec, self.kit
+        """Power at every check corner, the tails of the bank at three sigmas of the shared reference."""
+        record, spec, kit, drawn = self.record, self.spec, self.kit, self.drawn()
         limit = spec.budget["power_mw"] * 1e-3
-        for corner_name in POWER_CORNERS:
+        for corner_name in CHECK_CORNERS:
             vdd = kit.corner(corner_name).vdd
-            charge = self.latch_energy(corner_name)["total"]
-            split = {"preamp": first_stage_power(self.first["tail"], vdd, 1 + self.spread),
-                     "latch": switched_power(charge, vdd, spec.sample_rate_hz)}
+            tail, scale = self.tail_bias.current(drawn, corner_name, "power_a"), self.tail_scale(corner_name, "power_a")
+            charge = self.latch_energy(corner_name, scale)["total"]
+            split = {"preamp": first_stage_power(tail, vdd), "latch": switched_power(charge, vdd, spec.sample_rate_hz)}
             for part in ("ladder", "clock", "digital"):
                 split[part] = spec.power_share[part] * limit
             total = sum(split.values())
@@ -393,14 +400,16 @@ class SingleStageSizing(ComparatorSizing):
                 "comparators_w": rounded(comparators),
                 "first_stage_fraction": rounded(split["preamp"] / comparators),
                 "latch_charge_c": rounded(charge),
+                "tail_current_a": rounded(tail),
+                "tail_scale": rounded(scale),
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
             }
-            record.check(corner_name, "comparators, first stage at 1 + spread and latch", comparators,
+            record.check(corner_name, f"comparators, first stage with the {BANK_TAIL} and latch", comparators,
                          (spec.power_share["preamp"] + spec.power_share["latch"]) * limit, "max", "W")
             record.check(corner_name, "total power", total, limit, "max", "W")
-        record.check("ff_cold", "31 comparators against the topology bar, first stage at 1 + spread and latch",
-                     record.power["ff_cold"]["comparators_w"], COMPARATOR_POWER_W, "max", "W")
+        record.check("ff_cold", f"31 comparators against the topology bar, first stage with the {BANK_TAIL} and "
+                     "latch", record.power["ff_cold"]["comparators_w"], COMPARATOR_POWER_W, "max", "W")
         record.open = [check for check in record.checks if not check["passed"]]
 
     # PREDICTIONS HELD AGAINST NGSPICE

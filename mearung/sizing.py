@@ -24,7 +24,16 @@ DEVICE_GRID_UM = 0.01
 
 # Corners the sizing is checked at, and the table each one reads
 CHECK_CORNERS = {"tt": "tt", "ss_hot": "ss_hot", "ff_cold": "ff_cold", "ss_cold": "ss_cold", "tt_min": "tt"}
-POWER_CORNERS = ("ss_hot", "ff_cold")
+POWER_CORNERS = ("ss_hot", "ff_cold")      # the double-tail candidate's, which draws no tail bias
+
+# Tail currents the bias generator predicts, and the end each check takes
+TAIL_ENDS = ("current_a", "low_a", "high_a", "power_a")
+HIGH_TAIL = "tail +3 sigma"          # saturation margins, common mode, drop
+LOW_TAIL = "tail -3 sigma"           # gain, offset, clock to split, tau
+BANK_TAIL = "bank tails +3 sigma"    # power
+STATE_DEVICES = ("pin_p", "pload_p", "ptail_p")
+STATE_KEYS = ("tail_current_a", "reference_width_um", "common_mode_v")
+BIAS_SEARCHES = 3
 
 # Candidate lengths
 INPUT_LENGTHS_UM = (0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0)
@@ -175,6 +184,135 @@ def print_open(record):
               f"{check['limit']:.4g}", file=sys.stderr)
 
 
+class TailBias:
+    """Bias generator sized for the comparator as it stands, and the tail currents it predicts.
+
+    A state is keyed by the devices and bias keys the generator and the first-stage model read,
+    so the generator is sized again whenever the load, input pair, tails, design current or
+    common mode change, and a state the sizing returns to is not sized twice. The core units
+    come from a full search on the first state the generator can be sized for, and are kept
+    until settle() searches again.
+    """
+
+    def __init__(self, kit, tables, mismatch, resistor, char_folder=None):
+        # mearung.bias imports this module, so it is imported here
+        from mearung import bias
+        self.generator = bias.BiasSizing(kit, tables, mismatch, resistor, bias.Units.load(kit.name, char_folder))
+        self.largest = (bias.CORE_UNITS_MAX, max(bias.MIRROR_UNITS))
+        self.sigmas = bias.SIGMAS
+        self.core = None
+        self.last = None
+        self.searched = []
+        self._states = {}
+
+    @staticmethod
+    def key(drawn):
+        devices, bias = drawn["devices"], drawn["bias"]
+        return json.dumps([[devices.get(name) for name in STATE_DEVICES], [bias.get(key) for key in STATE_KEYS]],
+                          sort_keys=True)
+
+    def state(self, drawn):
+        key = self.key(drawn)
+        if key not in self._states:
+            try:
+                if self.core is None:
+                    # The largest core is tried first, so that a state on which even it misses the
+                    # reference sigma skips the full search; settle() searches in full on the last state
+                    self._size(drawn, self.largest)
+                self._states[key] = self._size(drawn, self.core)
+                self.core = self.last["core"]
+            except MearungError:
+                # The first passes size the loads for the whole offset share, in fewer strips, which
+                # can leave the generator short of its reference sigma. Such a state takes the last
+                # sized state's currents in proportion to its own design current.
+                self._states[key] = self._carried(drawn)
+        return self._states[key]
+
+    def _size(self, drawn, core):
+        record = self.generator.size(drawn, core=core)
+        if record.open:
+            lines = "\n".join(f"  {check['corner']}: {check['item']} = {check['value']:.4g} {check['unit']}, limit "
+                              f"{check['limit']:.4g}" for check in record.open)
+            raise MearungError(f"sizing record of {drawn['cell']}: the bias generator sized for it fails its "
+                               f"checks:\n{lines}")
+        design = float(drawn["bias"]["tail_current_a"])
+        self.last = {"record": record, "core": tuple(record.bias["core_units"]), "design": design,
+                     "currents": self.generator.tail_currents(), "sigma": dict(self.generator.sigma),
+                     "reference_scale": {corner: values["output_current_a"] / design
+                                         for corner, values in self.generator.corners.items()},
+                     "scales": {}}
+        return self.last
+
+    def _carried(self, drawn):
+        design = float(drawn["bias"]["tail_current_a"])
+        if self.last is None:
+            return {"record": None, "design": design, "scales": {},
+                    "currents": {corner: dict.fromkeys(TAIL_ENDS, design) for corner in CHECK_CORNERS},
+                    "reference_scale": dict.fromkeys(CHECK_CORNERS, 1.0)}
+        ratio = design / self.last["design"]
+        return {"record": None, "design": design, "scales": {}, "reference_scale": self.last["reference_scale"],
+                "currents": {corner: {end: value * ratio for end, value in ends.items()}
+                             for corner, ends in self.last["currents"].items()}}
+
+    def settle(self, drawn):
+        """Size the generator with a full core search on this state; False when the search keeps other
+        core units than the states so far were sized with.
+
+        Every state is dropped then, so the sizing must run again on the new units. A state the
+        generator cannot be sized for is an error here.
+        """
+        found = self._size(drawn, None)
+        self.searched.append(found["core"])
+        if found["core"] == self.core:
+            self._states[self.key(drawn)] = found
+            return True
+        self.core = found["core"]
+        self._states.clear()
+        return False
+
+    def current(self, drawn, corner, end):
+        """One tail's predicted current at a corner: current_a, low_a, high_a or power_a."""
+        currents = self.state(drawn)["currents"]
+        if corner not in currents or end not in TAIL_ENDS:
+            raise MearungError(f"sizing record of {drawn['cell']}: the bias generator predicts no '{end}' at "
+                               f"{corner}")
+        return currents[corner][end]
+
+    def scale(self, drawn, corner, end, tail_of):
+        """Reference current over the design current at which the first-stage tail carries an end's current.
+
+        tail_of(corner, scale) gives the first-stage tail current of the model at the common mode.
+        The generator's own output current puts the tail at the predicted current; an end moves
+        it in proportion, and one step on the model takes up the tail's moved drain level, which
+        leaves the tail within 2e-5 of the end's current.
+        """
+        state = self.state(drawn)
+        if (corner, end) not in state["scales"]:
+            target = self.current(drawn, corner, end)
+            guess = state["reference_scale"][corner] * target / state["currents"][corner]["current_a"]
+            state["scales"][corner, end] = guess * target / tail_of(corner, guess)
+        return state["scales"][corner, end]
+
+    def section(self, drawn, tail_of):
+        """The record's account of the prediction: the tail currents at every point, the sigmas, and at each
+        check corner the reference scale that gives each end, for a bench's ideal source."""
+        state = self.state(drawn)
+        if state["record"] is None:
+            raise MearungError(f"sizing record of {drawn['cell']}: the bias generator was not sized for the "
+                               "state that stands")
+        return {
+            "source": "bias generator prediction",
+            "cell": state["record"].cell,
+            "core_units": list(state["core"]),
+            "sigmas": self.sigmas,
+            "sigma": {name: rounded(state["sigma"][name]) for name in ("reference", "tail_mirror", "tail")},
+            "corners": {corner: {end: rounded(values[end]) for end in TAIL_ENDS}
+                        for corner, values in state["currents"].items()},
+            "reference_scales": {corner: {end: rounded(self.scale(drawn, corner, end, tail_of)) for end in TAIL_ENDS}
+                                 for corner in CHECK_CORNERS},
+        }
+
+
 def load_mismatch(kit_name, folder=None):
     path = Path(folder or ROOT / "build" / "char" / kit_name) / "pelgrom.json"
     data = read_json(path, "Pelgrom fits")
@@ -202,7 +340,7 @@ class ComparatorSizing:
         self.lsb = spec.lsb_v(kit_name)
         self.levels = spec.levels
         self.half_period = spec.half_period_s
-        self.spread = spec.budget["bias_spread"]
+        self.tail_bias = TailBias(self.kit, self.tables, self.mismatch, self.resistor, char_folder)
         self.latch_referred = None
 
     # OFFSET BUDGET
@@ -434,9 +572,6 @@ class ComparatorSizing:
             "latch_common_mode_v": rounded(self.kit.corner("tt").vdd - self.drop),
             "tail_current_a": rounded(first["tail"]),
             "second_tail_current_a": rounded(second["tail"]),
-            "spread": self.spread,
-            "note": "vbn comes from a bias generator on avdd, not yet built; its current must stay within "
-                    f"+-{self.spread * 100:.0f}% of the design value over the corners",
             "reference_width_um": on_grid(w_ref),
         }
         point = predict.stage_gains(self.drawn(), self.tables, self.resistor, "tt", self.kit.corner("tt").vdd,
@@ -461,26 +596,45 @@ class ComparatorSizing:
         record = self.record
         return {"cell": record.cell, "devices": record.devices, "bias": record.bias}
 
+    # TAIL CURRENTS FROM THE BIAS GENERATOR
+    def stage_tail(self, corner_name, scale):
+        """First-stage tail current at the common mode, the reference fed with scale times the design current."""
+        from mearung.single_stage import stage_point
+
+        return stage_point(self.drawn(), self.tables, self.resistor, corner_name, self.kit.corner(corner_name).vdd,
+                           scale)["tail1"]
+
+    def tail_scale(self, corner_name, end):
+        """Reference scale at which the first-stage tail carries the bias generator's current_a, low_a, high_a
+        or power_a at one corner."""
+        return self.tail_bias.scale(self.drawn(), corner_name, end, self.stage_tail)
+
+    def tail_ratio(self, corner_name, end):
+        """One tail's predicted current at an end over its design current."""
+        drawn = self.drawn()
+        return self.tail_bias.current(drawn, corner_name, end) / predict._bias(drawn, "tail_current_a")
+
     # HEADROOM
     def headroom(self):
-        """Common mode and drop the sized devices need at every check corner, the tails at 1 + spread.
+        """Common mode and drop the sized devices need at every check corner, each tail at its high end.
 
         The lowest input keeps the first-stage tail saturated, which sets the common mode. The
         highest input keeps the input devices saturated and the lowest first-stage output keeps
         the second tail saturated, which set the drop. The drop is stated at tt and grows at a
         corner with the tail current and the load resistance.
         """
-        drawn, scale = self.drawn(), 1 + self.spread
+        drawn = self.drawn()
         common_mode, drop = self.common_mode, math.inf
         for corner_name in CHECK_CORNERS:
-            vdd = self.kit.corner(corner_name).vdd
+            vdd, scale = self.kit.corner(corner_name).vdd, self.tail_scale(corner_name, "high_a")
             low = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, scale,
                                       gate=self.common_mode - self.input_excursion)
             high = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, scale,
                                        gate=self.common_mode + self.input_excursion)
             common_mode = max(common_mode, self.common_mode + SATURATION_MARGIN_V - low["margins"]["tail"])
             slack = min(high["margins"]["input"], high["margins"]["second tail"]) - SATURATION_MARGIN_V
-            growth = scale * self.resistor.resistance(100.0, corner_name) / self.resistor.resistance(100.0, "tt")
+            growth = self.tail_ratio(corner_name, "high_a") * self.resistor.resistance(100.0, corner_name) \
+                / self.resistor.resistance(100.0, "tt")
             drop = min(drop, self.drop + slack / growth)
         return math.ceil(common_mode * 100 - 1e-9) / 100, min(drop, DROP_MAX_V)
 
@@ -493,6 +647,7 @@ class ComparatorSizing:
                                       + 2 * SATURATION_MARGIN_V) * 100) / 100
         self.drop = min(DROP_MAX_V, vdd_min - (self.common_mode + self.input_excursion
                                                - table.lookup("vgs", 1.0, 0.5, 0.45, 4.0) + SATURATION_MARGIN_V))
+        held, tried, circled = [], [], False
         for _ in range(HEADROOM_ITERATIONS):
             self.vds_input = max(0.2, self.kit.corner("tt").vdd - self.drop - self.common_mode + 0.7)
             self.size_stages(tau)
@@ -500,14 +655,36 @@ class ComparatorSizing:
             if drop <= 0:
                 raise MearungError(f"{self.spec.path}: no load drop keeps the input devices and the second tail "
                                    f"saturated at a common mode of {common_mode:.3g} V")
-            if common_mode == self.common_mode and abs(drop - self.drop) < 0.002:
+            if common_mode != self.common_mode:
+                held, tried = [], []
+            else:
+                tried.append(self.drop)
                 if drop >= self.drop:
-                    return
+                    held.append(self.drop)
+                if abs(drop - self.drop) < 0.002:
+                    if drop >= self.drop:
+                        return
 
-                # Just short of the margin: one more pass a millivolt below what the last one allows
-                self.drop = drop - 0.001
-                continue
+                    # Just short of the margin: one more pass a millivolt below what the last one allows
+                    self.drop = drop - 0.001
+                    continue
+
+                # The bias generator draws its output mirror in whole units, so its tail currents step as
+                # the design current moves, and the drop can circle a few millivolts wide. Once it comes
+                # back near a drop already sized, the largest drop whose stages held their margins stands.
+                if held and any(abs(drop - earlier) < 0.002 for earlier in tried):
+                    circled = True
+                    break
             self.common_mode, self.drop = common_mode, min(drop, self.drop) if common_mode > self.common_mode else drop
+        if circled and max(held) == self.drop:
+            return
+        if held:
+            self.drop = max(held)
+            self.vds_input = max(0.2, self.kit.corner("tt").vdd - self.drop - self.common_mode + 0.7)
+            self.size_stages(tau)
+            common_mode, drop = self.headroom()
+            if common_mode == self.common_mode and drop >= self.drop:
+                return
         raise MearungError(f"{self.spec.path}: the common mode and load drop did not settle in "
                            f"{HEADROOM_ITERATIONS} steps")
 
@@ -560,7 +737,7 @@ class ComparatorSizing:
 
     # OFFSET CLOSURE
     def offsets(self):
-        """Predicted offset sigma at every check corner, the tails at 1 - spread, ladder share included."""
+        """Predicted offset sigma at every check corner, each tail at its low end, ladder share included."""
         drawn, ladder = self.drawn(), self.share["ladder"]
         result = {}
         for corner_name in CHECK_CORNERS:
@@ -570,9 +747,10 @@ class ComparatorSizing:
         return result
 
     def offset_terms(self, drawn, corner_name):
-        """Offset sigma of the comparator alone at one check corner, the tails at 1 - spread."""
+        """Offset sigma of the comparator alone at one check corner, each tail at its low end."""
         return predict.offset_sigma(drawn, self.tables, self.resistor, self.mismatch, corner_name,
-                                    self.kit.corner(corner_name).vdd, 1 - self.spread, self.lsb / 16)
+                                    self.kit.corner(corner_name).vdd, self.tail_scale(corner_name, "low_a"),
+                                    self.lsb / 16)
 
     def size(self):
         spec, record = self.spec, self.record
@@ -583,8 +761,17 @@ class ComparatorSizing:
                           spec.budget["preamp_tau_fraction"] * self.half_period, "s",
                           "each preamp stage settles with tau, a third of the half period")
 
-        # The comparator's own allowances scale together until the offset just closes at the worst
-        # corner, and the second pair takes what the latch leaves of its share
+        offsets = self.close_with_bias(tau)
+        self.record_sizing(tau, offsets)
+        self.regeneration()
+        self.check_corners(offsets)
+        self.power()
+        self.predict()
+        return self.record
+
+    def close_offset(self, tau):
+        """The comparator's own allowances scale together until the offset just closes at the worst
+        corner, and the second pair takes what the latch leaves of its share."""
         own = math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)
         for _ in range(OFFSET_ITERATIONS):
             second = self.second_allowance()
@@ -598,30 +785,53 @@ class ComparatorSizing:
                 break
             for part in ("input", "load", "latch"):
                 self.allowance[part] *= scale
-        self.record_sizing(tau, offsets)
-        self.regeneration()
-        self.check_corners(offsets)
-        self.power()
-        self.predict()
-        return self.record
+        return offsets
+
+    def close_with_bias(self, tau):
+        """Close the offset on the bias generator's tail currents, then search its core units again.
+
+        The loop runs on the core units of the first search. Should the search on the closed state
+        keep others, the loop runs again on those, and the record's bias section takes the tail
+        currents of the state that stands.
+        """
+        for _ in range(BIAS_SEARCHES):
+            offsets = self.close_offset(tau)
+            if self.tail_bias.settle(self.drawn()):
+                self.record.bias["tail_prediction"] = self.tail_bias.section(self.drawn(), self.stage_tail)
+                return offsets
+        found = ", ".join(str(core) for core in self.tail_bias.searched)
+        raise MearungError(f"{self.spec.path}: the bias generator's core units did not settle in {BIAS_SEARCHES} "
+                           f"searches, which kept (core_n1, mirror side) {found}")
+
+    def record_tails(self):
+        """One step for each check corner: the first-stage tail current the bias generator predicts."""
+        section = self.record.bias["tail_prediction"]
+        for corner_name in CHECK_CORNERS:
+            ends = section["corners"][corner_name]
+            self.record.step(f"I_tail1_{corner_name}", "bias generator output mirrored at the tail's own drain "
+                             "level, ends at I (1 -+ 3 sigma_tail) and the bank at 3 sigma of the shared reference",
+                             {"low": ends["low_a"], "high": ends["high_a"], "power": ends["power_a"],
+                              "sigma_tail": section["sigma"]["tail"]}, ends["current_a"], "A",
+                             f"one first-stage tail at {corner_name}; gain, offset, clock to split and tau take "
+                             "the low end, saturation margins, common mode and drop the high end, power the bank")
 
     def record_sizing(self, tau, offsets):
         record, first, second = self.record, self.first, self.second
+        self.record_tails()
         scale = self.allowance["input"] / self.share["input"]
         record.step("allowance_scale", "min over corners of sigma_own / sigma_own_predicted",
                     {"sigma_own": math.sqrt(self.sigma_os ** 2 - self.share["ladder"] ** 2)}, scale, "",
                     "the input, load and latch allowances shrink together until the offset closes at the "
-                    "worst check corner with the tails at 1 - spread")
+                    "worst check corner with each tail at its low end")
         record.step("v_cm", "max over corners of (v_cm - input_excursion) - VGS_in - VDSsat_tail >= margin",
-                    {"input_excursion": self.input_excursion, "margin": SATURATION_MARGIN_V,
-                     "spread": self.spread}, self.common_mode, "V",
+                    {"input_excursion": self.input_excursion, "margin": SATURATION_MARGIN_V}, self.common_mode, "V",
                     "the lowest input keeps the first-stage tail saturated at every check corner with the tail "
-                    "at 1 + spread, rounded up to 10 mV")
+                    "at its high end, rounded up to 10 mV")
         record.step("drop", "min over corners of drop at which the highest input keeps the input devices, "
                     "and the lowest first-stage output the second tail, saturated",
                     {"margin": SATURATION_MARGIN_V, "drop_max": DROP_MAX_V}, self.drop, "V",
-                    "load drop at tt of both stages; it grows at a corner with the tail current and the load "
-                    "resistance, so the latch input sits at avdd - drop")
+                    "load drop at tt of both stages; it grows at a corner with the tail current at its high end "
+                    "and the load resistance, so the latch input sits at avdd - drop")
         area = first["w"] * first["l"]
         record.step("WL_in", "2 * (A_VT^2 + (A_beta / gm_ID)^2) / sigma_input^2",
                     {"A_VT": self.mismatch["nmos"]["a_vt_mv_um"] * 1e-3,
@@ -655,7 +865,7 @@ class ComparatorSizing:
                         "sqrt(sigma_input^2 + sigma_load^2 + sigma_second^2 + sigma_latch^2 + sigma_ladder^2)",
                         {name: terms[name] for name in ("input", "load", "second", "latch", "integration_gain")},
                         terms["with_ladder"], "V",
-                        f"input-referred offset sigma at {corner_name} with the tails at 1 - spread; the latch "
+                        f"input-referred offset sigma at {corner_name} with each tail at its low end; the latch "
                         "pairs are referred through both stages and the cross pairs also through the latch's "
                         "integration gain")
 
@@ -679,14 +889,15 @@ class ComparatorSizing:
                                       tail_scale)
 
     def regeneration(self):
-        terms = self.clock_to_split("tt", 0.5 * self.lsb)
+        terms = self.clock_to_split("tt", 0.5 * self.lsb, self.tail_scale("tt", "current_a"))
         t_split = self.record.step(
             "t_clock_to_split", "t_clock + t_discharge_x + t_discharge_out + tau * ln((avdd / 2) / v_start)",
             {name: terms[name] for name in ("t_clock", "t_discharge_x", "t_discharge_out", "tau", "v_start")},
             terms["total"], "s",
             "falling clock edge to a half-supply split of the latch outputs at 0.5 LSB: the clock inverter, "
             "the input pair discharging lx and ly and then the outputs to the PMOS threshold, and regeneration "
-            "from the split the input pair built up, with the kit's wiring of the drawn latch")
+            "from the split the input pair built up, with the kit's wiring of the drawn latch and the tail at "
+            "its predicted current")
         self.record.check("tt", "clock to split at 0.5 LSB", t_split, self.regeneration_limit, "max", "s")
 
     @property
@@ -698,22 +909,23 @@ class ComparatorSizing:
         record, kit, drawn = self.record, self.kit, self.drawn()
         for corner_name in CHECK_CORNERS:
             vdd = kit.corner(corner_name).vdd
+            high_scale, low_scale = self.tail_scale(corner_name, "high_a"), self.tail_scale(corner_name, "low_a")
             for where, gate in self.gate_levels().items():
-                point = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread,
+                point = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, high_scale,
                                             gate=gate)
                 for device, margin in point["margins"].items():
-                    record.check(corner_name, f"{device} saturation margin, {where}, 1 + spread", margin,
+                    record.check(corner_name, f"{device} saturation margin, {where}, {HIGH_TAIL}", margin,
                                  SATURATION_MARGIN_V, "min", "V")
-            high = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 + self.spread)
-            low = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, 1 - self.spread)
-            record.check(corner_name, "latch input common mode above its pair's threshold plus 0.2 V, 1 + spread",
+            high = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, high_scale)
+            low = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, vdd, low_scale)
+            record.check(corner_name, f"latch input common mode above its pair's threshold plus 0.2 V, {HIGH_TAIL}",
                          high["out2"], self.latch_threshold(corner_name) + LATCH_OVERDRIVE_V, "min", "V")
-            record.check(corner_name, "offset sigma, 1 - spread", offsets[corner_name]["with_ladder"], self.sigma_os,
-                         "max", "V")
-            record.check(corner_name, "clock to split at 1/16 LSB, 1 - spread",
-                         self.clock_to_split(corner_name, self.lsb / 16, 1 - self.spread)["total"],
+            record.check(corner_name, f"offset sigma, {LOW_TAIL}", offsets[corner_name]["with_ladder"],
+                         self.sigma_os, "max", "V")
+            record.check(corner_name, f"clock to split at 1/16 LSB, {LOW_TAIL}",
+                         self.clock_to_split(corner_name, self.lsb / 16, low_scale)["total"],
                          self.regeneration_limit, "max", "s")
-            record.check(corner_name, "first stage tau, budget plus 30%", low["R1"] * self.first["c_out"],
+            record.check(corner_name, f"first stage tau, budget plus 30%, {LOW_TAIL}", low["R1"] * self.first["c_out"],
                          self.spec.budget["preamp_tau_fraction"] * self.half_period * 1.3, "max", "s")
         self.stop_on_failed("comparator sizing does not close")
 
@@ -725,20 +937,21 @@ class ComparatorSizing:
         return table.lookup("vgs", gmid, device["l"], 0.9, device["w"])
 
     # POWER
-    def latch_energy(self, corner_name):
+    def latch_energy(self, corner_name, tail_scale=1.0):
         """Charge the latch, its clock inverter and set-reset latch draw from avdd in one cycle."""
         return predict.latch_charge(self.drawn(), self.tables, self.resistor, self.kit, corner_name,
-                                    self.kit.corner(corner_name).vdd, self.lsb / 16)
+                                    self.kit.corner(corner_name).vdd, self.lsb / 16, tail_scale)
 
     def power(self):
-        record, spec, kit = self.record, self.spec, self.kit
+        """Power at every check corner, the tails of the bank at three sigmas of the shared reference."""
+        record, spec, kit, drawn = self.record, self.spec, self.kit, self.drawn()
         limit = spec.budget["power_mw"] * 1e-3
-        first, second = self.first, self.second
-        per_comparator = (2 * first["tail"] + second["tail"]) * (1 + self.spread)
-        for corner_name in POWER_CORNERS:
+        for corner_name in CHECK_CORNERS:
             corner = kit.corner(corner_name)
-            preamp = COMPARATORS * per_comparator * corner.vdd
-            latch = COMPARATORS * self.latch_energy(corner_name)["total"] * corner.vdd * spec.sample_rate_hz
+            scale = self.tail_scale(corner_name, "power_a")
+            tails = predict.stage_gains(drawn, self.tables, self.resistor, corner_name, corner.vdd, scale)
+            preamp = COMPARATORS * (2 * tails["tail1"] + tails["tail2"]) * corner.vdd
+            latch = COMPARATORS * self.latch_energy(corner_name, scale)["total"] * corner.vdd * spec.sample_rate_hz
             split = {"preamp": preamp, "latch": latch}
             for part in ("ladder", "clock", "digital"):
                 split[part] = spec.power_share[part] * limit
@@ -748,10 +961,14 @@ class ComparatorSizing:
                 "allocation_w": {part: rounded(spec.power_share[part] * limit) for part in spec.power_share},
                 "total_w": rounded(total),
                 "limit_w": limit,
+                "comparators_w": rounded(preamp + latch),
+                "tail_current_a": rounded(tails["tail1"]),
+                "tail_scale": rounded(scale),
+                "second_tail_current_a": rounded(tails["tail2"]),
                 "estimated": ["preamp", "latch"],
                 "allocated": ["ladder", "clock", "digital"],
             }
-            record.check(corner_name, "comparators, preamp at 1 + spread and latch", preamp + latch,
+            record.check(corner_name, f"comparators, preamp with the {BANK_TAIL} and latch", preamp + latch,
                          (spec.power_share["preamp"] + spec.power_share["latch"]) * limit, "max", "W")
             record.check(corner_name, "total power", total, limit, "max", "W")
 

@@ -97,10 +97,15 @@ def load_spec(path=None):
     numbers = {}
     for key in ("power_mw", "offset_sigma_lsb", "kickback_plan_lsb", "kickback_limit_lsb",
                 "kickback_settle_lsb", "regeneration_fraction", "preamp_tau_fraction",
-                "prediction_tolerance", "offset_prediction_tolerance", "bias_spread"):
+                "prediction_tolerance", "offset_prediction_tolerance"):
         numbers[key] = _take(budget, key, float, bwhere)
         if numbers[key] <= 0:
             raise MearungError(f"{bwhere}: key '{key}' must be positive")
+
+    # A spread written here would be read by nothing, as the tails take their currents from the bias generator
+    if "bias_spread" in budget:
+        raise MearungError(f"{bwhere}: key 'bias_spread' is no longer read; the tail currents come from the bias "
+                           "generator's prediction")
     offset_share = _fractions(*_table(budget, "offset_share", bwhere))
     power_share = _fractions(*_table(budget, "power_share", bwhere))
 

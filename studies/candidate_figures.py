@@ -18,7 +18,7 @@ from mearung.spec import load_spec  # noqa: E402
 
 KIT = "sky130"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-POWER_CORNER, POWER_SCALE = "ff_cold", 1.15      # upper end of the bias spread
+POWER_CORNER = "ff_cold"
 OUTPUT_CORNER = "ss_hot"
 JOBS_AT_ONCE = 2
 OFFSET_PARTS = 2                # runs side by side in each offset task
@@ -61,11 +61,22 @@ def timed(task, *values):
     return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), time.monotonic() - start
 
 
+def power_scale(record):
+    """Reference scale the sizing took for the bank's power at POWER_CORNER, 1 for a cell without a tail bias."""
+    if candidate.reference_current(record) == 0:
+        return 1.0
+    try:
+        return float(record["power"][POWER_CORNER]["tail_scale"])
+    except (KeyError, TypeError, ValueError):
+        raise MearungError(f"sizing record of {record['cell']}: missing or garbled key "
+                           f"'power.{POWER_CORNER}.tail_scale'") from None
+
+
 def power(record, netlist, folder):
-    kit, spec = load_kit(KIT), load_spec()
-    drawn = candidate.measure_charge(record, netlist, kit, POWER_CORNER, folder, POWER_SCALE)
-    reference = candidate.reference_current(record, POWER_SCALE)
-    return {**drawn, "reference_a": reference,
+    kit, spec, scale = load_kit(KIT), load_spec(), power_scale(record)
+    drawn = candidate.measure_charge(record, netlist, kit, POWER_CORNER, folder, scale)
+    reference = candidate.reference_current(record, scale)
+    return {**drawn, "reference_a": reference, "scale": scale,
             "power_w": candidate.bank_power(drawn["charge_c"], drawn["vdd"], spec.sample_rate_hz, reference)}
 
 
@@ -126,7 +137,7 @@ def main(argv=None):
     print(f"{cell}, schematic plus wiring estimate at factor {arguments.factor:g}")
     if "power" in results:
         found, _, _ = results["power"]
-        print(f"power of 31 at {POWER_CORNER}, tails at {POWER_SCALE:g}: {found['power_w'] * 1e3:.3f} mW "
+        print(f"power of 31 at {POWER_CORNER}, reference at {found['scale']:.4g}: {found['power_w'] * 1e3:.3f} mW "
               f"(charge {found['charge_c'] * 1e15:.1f} fC a cycle at {found['vdd']:g} V, static current in reset "
               f"{found['static_current_a'] * 1e6:.2f} uA a comparator, reference {found['reference_a'] * 1e6:.2f} uA)")
     print("kick per edge, mean of a high and a low decision, fC:")

@@ -2,7 +2,7 @@
 
 Each run sizes the comparator from the specification as `python -m mearung.sizing sky130` does, with
 one change: the kit's [wiring] scaled by a factor, the load drop capped at a value, or the preamp's
-settling budget (preamp_tau_fraction) set to a value. It prints the power split at ss_hot and ff_cold
+settling budget (preamp_tau_fraction) set to a value. It prints the power split at every check corner
 and every check the sizing leaves open. Nothing is written to build/sky130.
 """
 import argparse

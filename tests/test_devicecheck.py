@@ -16,15 +16,15 @@ def design(kit, char_folder):
 
 
 # BUILT RECORD AGAINST NGSPICE
-# ID and gm/ID errors of one run of the built record, table over ngspice less one. The smallest is 9e-5, so a
-# tolerance of 2e-5 fails any of them doubled, halved or with its sign swapped.
+# ID and gm/ID errors of one run of the built record, table over ngspice less one. The smallest is 3.0e-5, so a
+# tolerance of 1e-5 fails any of them doubled, halved or with its sign swapped.
 RECORDED_ERRORS = {
-    "tt": {"pin_p": (0.001551, 0.000090), "sin_p": (0.000302, 0.000091),
-           "ptail_p": (0.000515, 0.000302), "stail": (0.000412, 0.000506)},
-    "ss_hot": {"pin_p": (-0.002689, 0.000932), "sin_p": (0.000775, 0.000109),
-               "ptail_p": (0.000483, 0.000197), "stail": (-0.001902, 0.000673)},
+    "tt": {"pin_p": (0.0006112, 0.0000297), "sin_p": (0.0005121, 0.0001510),
+           "ptail_p": (0.0004646, 0.0002744), "stail": (0.0003959, 0.0005343)},
+    "ss_hot": {"pin_p": (-0.0032535, 0.0010654), "sin_p": (0.0004404, 0.0001229),
+               "ptail_p": (0.0003510, 0.0002034), "stail": (-0.0015550, 0.0006916)},
 }
-ERROR_TOLERANCE = 2e-5
+ERROR_TOLERANCE = 1e-5
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
@@ -37,13 +37,16 @@ def test_preamp_errors_match_the_recorded_run(design, tmp_path, corner):
         assert figures[name]["gm_id_error"] == pytest.approx(gm_id_error, abs=ERROR_TOLERANCE), name
 
 
-def test_points_follow_the_bias_spread(design):
+def test_points_follow_the_tail_prediction(design):
     record = design["record"]
     bias = record["bias"]
+    corners = bias["tail_prediction"]["corners"]
     tt, hot = preamp_points(record, "tt"), preamp_points(record, "ss_hot")
-    assert tt["pin_p"] == (bias["tail_current_a"] / 2, 0.45)
-    assert tt["stail"] == (bias["second_tail_current_a"], 0.3)
-    assert hot["ptail_p"][0] == pytest.approx(bias["tail_current_a"] * (1 - bias["spread"]))
+    assert tt["pin_p"] == (corners["tt"]["current_a"] / 2, 0.45)
+    assert tt["stail"][0] == pytest.approx(bias["second_tail_current_a"] * corners["tt"]["current_a"]
+                                           / bias["tail_current_a"], rel=1e-12, abs=0)
+    assert hot["ptail_p"] == (corners["ss_hot"]["low_a"], 0.3)
+    assert corners["ss_hot"]["low_a"] != corners["ss_hot"]["current_a"]
 
 
 def test_sized_record_carries_the_checks(design, tmp_path):
@@ -128,23 +131,58 @@ def test_missing_or_garbled_simulation_fails(tmp_path, figures, quantity):
         _simulated(job, "pin_p", quantity)
 
 
-@pytest.mark.parametrize("bias", [{}, {"tail_current_a": 2e-5, "second_tail_current_a": 6e-6},
-                                  {"tail_current_a": "twenty", "second_tail_current_a": 6e-6, "spread": 0.15}])
+def _predicted(**ends):
+    return {"corners": {"tt": {"current_a": 1.9e-5}, "ss_hot": {"low_a": 1.7e-5, **ends}}}
+
+
+@pytest.mark.parametrize("bias", [{}, {"tail_current_a": 2e-5, "tail_prediction": _predicted()},
+                                  {"tail_current_a": "twenty", "second_tail_current_a": 6e-6,
+                                   "tail_prediction": _predicted()}])
 def test_garbled_bias_fails(bias):
-    with pytest.raises(MearungError, match="missing or garbled bias"):
+    with pytest.raises(MearungError, match="missing or garbled bias currents"):
         preamp_points({"cell": "comparator_sky130", "stages": 2, "bias": bias}, "ss_hot")
 
 
+@pytest.mark.parametrize("prediction, key", [
+    (None, "bias.tail_prediction"),
+    ({"corners": {"tt": {"current_a": 1.9e-5}}}, "bias.tail_prediction.corners.ss_hot"),
+    ({"corners": {"ss_hot": {"current_a": 1.9e-5, "high_a": 2.1e-5}}}, "bias.tail_prediction.corners.ss_hot.low_a"),
+])
+def test_record_without_the_tail_prediction_is_refused_naming_the_key(prediction, key):
+    bias = {"tail_current_a": 2e-5, "second_tail_current_a": 6e-6}
+    if prediction is not None:
+        bias["tail_prediction"] = prediction
+    with pytest.raises(MearungError, match=f"sizing record of comparator_sky130: missing key '{key}'$"):
+        preamp_points({"cell": "comparator_sky130", "stages": 2, "bias": bias}, "ss_hot")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.7e-5, "1.7e-5", float("nan"), True])
+def test_garbled_predicted_current_is_refused(value):
+    bias = {"tail_current_a": 2e-5, "tail_prediction": {"corners": {"ss_hot": {"low_a": value}}}}
+    with pytest.raises(MearungError, match="garbled key 'bias.tail_prediction.corners.ss_hot.low_a'"):
+        preamp_points({"cell": "single_stage_sky130", "stages": 1, "bias": bias}, "ss_hot")
+
+
 def test_one_stage_record_checks_its_first_pair_and_tail_only():
-    bias = {"tail_current_a": 2e-5, "spread": 0.15}
-    points = preamp_points({"cell": "single_stage_sky130", "stages": 1, "bias": bias}, "ss_hot")
-    assert points == {"pin_p": (2e-5 * 0.85 / 2, 0.45), "ptail_p": (2e-5 * 0.85, 0.3)}
+    # The low end away from tt, the predicted current at tt
+    bias = {"tail_current_a": 2e-5, "tail_prediction": _predicted(current_a=1.85e-5)}
+    record = {"cell": "single_stage_sky130", "stages": 1, "bias": bias}
+    assert preamp_points(record, "ss_hot") == {"pin_p": (1.7e-5 / 2, 0.45), "ptail_p": (1.7e-5, 0.3)}
+    assert preamp_points(record, "tt") == {"pin_p": (1.9e-5 / 2, 0.45), "ptail_p": (1.9e-5, 0.3)}
+
+
+def test_second_tail_takes_the_first_tail_share_of_its_design_current():
+    # 1.7 over 2.0 uA of the first tail, so 0.85 of the second tail's 6 uA
+    bias = {"tail_current_a": 2e-5, "second_tail_current_a": 6e-6, "tail_prediction": _predicted()}
+    points = preamp_points({"cell": "comparator_sky130", "stages": 2, "bias": bias}, "ss_hot")
+    assert points["stail"][0] == pytest.approx(5.1e-6, rel=1e-12, abs=0)
+    assert points["sin_p"][0] == pytest.approx(2.55e-6, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("stages", [None, 3, "2", True])
 def test_missing_or_garbled_stage_count_fails(stages):
     record = {"cell": "comparator_sky130", "bias": {"tail_current_a": 2e-5, "second_tail_current_a": 6e-6,
-                                                    "spread": 0.15}}
+                                                    "tail_prediction": _predicted()}}
     if stages is not None:
         record["stages"] = stages
     with pytest.raises(MearungError, match="missing or garbled key 'stages'"):

@@ -6,13 +6,13 @@ from mearung.benches import VBN_TAILS, built_netlist, built_record
 from mearung.benches.operating import DEVICES, NODES, measure_operating, operating_job, read_operating, threshold_case
 from mearung.kits import load_kit
 from mearung.ngspice import NgspiceError, Run
-from mearung.predict import mirrored_current, reference_vgs, stage_gains
+from mearung.predict import mirrored_current, reference_vgs, stage_gains, tail_prediction
 from mearung.resistor import ResistorTable
 from mearung.sizing import Tables
 from mearung.spec import load_spec
 
 COMPARATORS = (1, 16, 31)
-HIGH_SPREAD = 1.15            # tails at the upper end of the bias generator's 15%
+SCALE = 1.07                  # a reference scale near the tails' high end at tt, for the decks that are refused
 MARGIN_V = 0.05               # least VDS above VDSAT of a saturated preamp device
 
 
@@ -23,19 +23,21 @@ def design(char_folder):
             "tables": Tables(KIT, char_folder), "resistor": ResistorTable.load(KIT, char_folder)}
 
 
-# BUILT NETLIST AT THE UPPER END OF THE SPREAD
+# BUILT NETLIST AT THE HIGH END OF THE TAIL
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ss_cold", "tt_min"])
-def test_built_comparator_at_the_upper_end_of_the_spread(design, tmp_path, corner):
+def test_built_comparator_at_the_high_end_of_the_tail(design, tmp_path, corner):
     record, kit = design["record"], design["kit"]
-    point = measure_operating(record, design["netlist"], kit, corner, tmp_path, COMPARATORS, HIGH_SPREAD)
+    scale = record["bias"]["tail_prediction"]["reference_scales"][corner]["high_a"]
+    point = measure_operating(record, design["netlist"], kit, corner, tmp_path, COMPARATORS, scale)
 
-    # Two first-stage tails and one second-stage tail a comparator; the bias reference is taken off
-    tails = 2 * record["bias"]["tail_current_a"] + record["bias"]["second_tail_current_a"]
-    assert point["supply"] == pytest.approx(len(COMPARATORS) * tails * HIGH_SPREAD, rel=0.10)
+    # Two first-stage tails at the high end the bias generator predicts and one second-stage tail at the same
+    # share of its design current, a comparator; the bias reference is taken off
+    high, bias = tail_prediction(record, corner, "high_a"), record["bias"]
+    tails = 2 * high + bias["second_tail_current_a"] * high / bias["tail_current_a"]
+    assert point["supply"] == pytest.approx(len(COMPARATORS) * tails, rel=0.10)
 
-    predicted = stage_gains(record, design["tables"], design["resistor"], corner, kit.corner(corner).vdd,
-                            HIGH_SPREAD)
+    predicted = stage_gains(record, design["tables"], design["resistor"], corner, kit.corner(corner).vdd, scale)
     for k, comparator in point["comparators"].items():
         assert comparator["out1"] == pytest.approx(predicted["out1"], abs=0.03), k
         assert comparator["out2"] == pytest.approx(predicted["out2"], abs=0.03), k
@@ -89,7 +91,7 @@ def test_mixed_preamp_models_are_refused(design, tmp_path):
     record = dict(design["record"], devices=dict(design["record"]["devices"]))
     record["devices"]["stail"] = dict(record["devices"]["stail"], model="sky130_fd_pr__pfet_01v8")
     with pytest.raises(MearungError, match="more than one model"):
-        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, SCALE)
 
 
 @pytest.mark.parametrize("bias, message", [
@@ -101,18 +103,18 @@ def test_mixed_preamp_models_are_refused(design, tmp_path):
 def test_record_without_a_usable_tail_current_is_refused(design, tmp_path, bias, message):
     record = dict(design["record"], bias=bias)
     with pytest.raises(MearungError, match=message):
-        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, SCALE)
 
 
 def test_record_without_tails_on_vbn_has_no_preamp_to_read(design, tmp_path):
     devices = {name: device for name, device in design["record"]["devices"].items() if name not in VBN_TAILS}
     record = dict(design["record"], devices=devices, bias={"common_mode_v": 1.27, "tail_current_a": 0.0})
     with pytest.raises(MearungError, match="holds no tail current"):
-        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+        operating_job(record, design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, SCALE)
 
 
 def test_garbled_run_fails(design, tmp_path):
-    job = operating_job(design["record"], design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, HIGH_SPREAD)
+    job = operating_job(design["record"], design["netlist"], design["kit"], "tt", tmp_path, COMPARATORS, SCALE)
     job.deck = job.deck.replace("let supply = ", "let supply = nonsense_vector + ")
     with pytest.raises(NgspiceError):
         from mearung.ngspice import run

@@ -61,16 +61,17 @@ def test_offset_prediction(design, tmp_path):
 
 
 def test_power_prediction(design, tmp_path):
-    """The sizing's power of 31 comparators at ff_cold, tails at 1 + spread, against the extracted comparator.
+    """The sizing's power of 31 comparators at ff_cold, the bank's tails at +3 sigma of the shared reference,
+    against the extracted comparator.
 
     The bench draws one comparator's avdd charge over a cycle whose decision changes, its static
-    current included. The bias reference is left out on both sides: the sizing does not count it,
-    as it belongs to the bias generator, which is not built yet.
+    current included, with the ideal reference at the scale the sizing took. The bias reference is
+    left out on both sides: the sizing does not count it, as it belongs to the bias generator.
     """
     kit, spec, record = design["kit"], design["spec"], design["record"]
-    split = record["power"]["ff_cold"]["split_w"]
-    predicted = split["preamp"] + split["latch"]
-    drawn = measure_charge(record, design["netlist"], kit, "ff_cold", tmp_path, 1 + spec.budget["bias_spread"])
+    power = record["power"]["ff_cold"]
+    predicted = power["split_w"]["preamp"] + power["split_w"]["latch"]
+    drawn = measure_charge(record, design["netlist"], kit, "ff_cold", tmp_path, power["tail_scale"])
     simulated = bank_power(drawn["charge_c"], drawn["vdd"], spec.sample_rate_hz, 0.0)
     assert agreement(predicted, simulated, spec.budget["prediction_tolerance"])
 

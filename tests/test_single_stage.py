@@ -10,6 +10,8 @@ import pytest
 
 from conftest import CASES, KIT, ROOT
 from mearung import MearungError, read_json
+from mearung import single_stage
+from mearung.bias import size_for
 from mearung.benches.decision import decision_job, run_decisions
 from mearung.kits import load_kit
 from mearung.latch_timing import WIRING_NODES
@@ -20,7 +22,7 @@ from mearung.predict import agreement
 from mearung.single_stage import (COMPARATOR_POWER_W, LATCH_OPTIONS, SingleStageSizing, clock_to_split,
                                   first_stage_power, latch_view, main, measure_gain, netlist, read_gain, referred,
                                   size_single_stage, stage_gain, stage_point, switched_power)
-from mearung.sizing import CHECK_CORNERS, Record, Tables
+from mearung.sizing import CHECK_CORNERS, HIGH_TAIL, LOW_TAIL, TAIL_ENDS, Record, Tables
 from mearung.spec import load_spec
 
 # The option python -m mearung.single_stage sky130 keeps
@@ -83,8 +85,8 @@ def test_latch_offset_is_referred_through_the_first_stage_alone():
 
 
 def test_power_of_31_first_stages_and_latches():
-    # 31 * 2 * 23.722 uA * 1.15 * 1.98 V, and 31 * 0.35 pC * 1.98 V * 100 MHz
-    assert first_stage_power(23.722e-6, 1.98, 1.15) == pytest.approx(3.348931e-3, rel=1e-6)
+    # 31 * 2 * 21.328 uA * 1.98 V, and 31 * 0.35 pC * 1.98 V * 100 MHz
+    assert first_stage_power(21.328e-6, 1.98) == pytest.approx(2.6182253e-3, rel=1e-6)
     assert switched_power(0.35e-12, 1.98, 100e6) == pytest.approx(2.1483e-3, rel=1e-6)
 
 
@@ -106,15 +108,15 @@ def test_latch_view_puts_the_first_stage_on_the_latch_input(record, tables, kit)
     assert devices["sload_p"] == record["devices"]["pload_p"]
     assert wiring["o2p_o2n"] == 5e-15
 
-    # The second drain on o1p, pin_p 23.19/2.0 um in 3 fingers of 7.73 um with 0.29 um drains, at 0.9 V.
+    # The second drain on o1p, pin_p 19.41/2.0 um in 3 fingers of 6.47 um with 0.29 um drains, at 0.9 V.
     # The kit's nfet_01v8 at tt has CJ 1.35 fF/um2 (MJ 0.44, PB 0.729), CJSWG 0.238 fF/um (MJSWG 0.8,
     # PBSWG 0.956), CJSW 0.0367 fF/um and CGDO 0.245 fF/um, the overlap counting in Cdd and again in Cgd:
     #   bottom      1.35 * 0.29 * (1 + 0.9 / 0.729) ** -0.44     0.275 fF/um
     #   gate edge   0.238 * (1 + 0.9 / 0.956) ** -0.8            0.140 fF/um
-    #   field edge  0.0367 * (7.73 + 0.58) / 7.73                0.039 fF/um
+    #   field edge  0.0367 * (6.47 + 0.58) / 6.47                0.040 fF/um
     #   overlap     2 * 0.245                                    0.490 fF/um
-    # A hand estimate of 0.944 fF/um * 23.19 um = 21.9 fF
-    assert wiring["o2p"] - 20e-15 == _near(21.9e-15, ESTIMATE)
+    # A hand estimate of 0.945 fF/um * 19.41 um = 18.3 fF
+    assert wiring["o2p"] - 20e-15 == _near(18.3e-15, ESTIMATE)
     with pytest.raises(MearungError, match=r"\[wiring\] has no o1p_o1n"):
         latch_view(record, tables, kit, "tt", 1.8, wiring={"o1p": 20e-15})
 
@@ -127,40 +129,41 @@ def test_offset_budget_in_the_record(record):
         assert _step(record, quantity)["result"] == _near(sigma, EXACT), quantity
 
     # Input area from the recorded Pelgrom fit of the kit's NMOS (A_VT 5.0447 mV um, A_beta 0.13235 % um), the
-    # recorded gm/ID of 17.541 /V and the input share shrunk by the recorded allowance scale of 0.7904,
-    # 2 * (5.0447^2 + (1.3235 / 17.541)^2) / (0.7904 * 1.3258)^2 = 46.36 um2, drawn as pin_p 23.19/2.0 um
-    area = 2 * (5.0447e-3 ** 2 + (1.3235e-3 / 17.541) ** 2) / (0.7904 * 1.3258e-3) ** 2
+    # recorded gm/ID of 17.197 /V and the input share shrunk by the recorded allowance scale of 0.8637,
+    # 2 * (5.0447^2 + (1.3235 / 17.197)^2) / (0.8637 * 1.3258)^2 = 38.83 um2, drawn as pin_p 19.41/2.0 um
+    area = 2 * (5.0447e-3 ** 2 + (1.3235e-3 / 17.197) ** 2) / (0.8637 * 1.3258e-3) ** 2
     assert _step(record, "WL_in")["result"] == _near(area, EXACT)
     pin = record["devices"]["pin_p"]
     assert pin["w"] * pin["l"] == _near(area, 0.01)
 
-    # Both pairs of 23.19/2.0 um at every corner, sqrt(2) * 5.0447 mV um / sqrt(46.38 um2) = 1.0476 mV. A_beta adds
+    # Both pairs of 19.41/2.0 um at every corner, sqrt(2) * 5.0447 mV um / sqrt(38.82 um2) = 1.1450 mV. A_beta adds
     # under 0.1 % at any gm/ID above 10 /V.
     for corner in CHECK_CORNERS:
-        assert _step(record, f"sigma_os_{corner}")["inputs"]["input"] == _near(1.0476e-3, EXACT), corner
+        assert _step(record, f"sigma_os_{corner}")["inputs"]["input"] == _near(1.1450e-3, EXACT), corner
 
     # The latch at its own input from the recorded Pelgrom fits (PMOS A_VT 7.9848 mV um, A_beta 0.20645 % um). At
     # gm/ID 10 /V, A_beta / gm_ID is 0.13235 and 0.20645 mV um, and the cross pairs count over the recorded
-    # integration gain of 3.1267 at tt:
+    # integration gain of 3.3606 at tt:
     #   lin_p 8.0/0.5 um    hypot(5.0447, 0.13235) / sqrt(4.0)              2.5232 mV
-    #   lxn_p 4.0/0.5 um    hypot(5.0447, 0.13235) / sqrt(2.0) / 3.1267     1.1413 mV
-    #   lxp_p 4.0/0.5 um    hypot(7.9848, 0.20645) / sqrt(2.0) / 3.1267     1.8064 mV
-    # together 3.3064 mV. A hand estimate of A1 with the tails at 1 - spread is gm/ID * 0.85 * drop / 2, with the
-    # drop of 0.38203 V recorded, 17.541 * 0.85 * 0.38203 / 2 = 2.848, so the latch takes 3.3064 / 2.848 = 1.1609 mV.
+    #   lxn_p 4.0/0.5 um    hypot(5.0447, 0.13235) / sqrt(2.0) / 3.3606     1.0618 mV
+    #   lxp_p 4.0/0.5 um    hypot(7.9848, 0.20645) / sqrt(2.0) / 3.3606     1.6807 mV
+    # together 3.2123 mV. A hand estimate of A1 with the tail at its low end is gm/ID * (I_low / I_design) * drop / 2.
+    # The recorded low end at tt is 19.826 of the 21.579 uA design, and with the drop of 0.37239 V recorded
+    # 17.197 * 0.91876 * 0.37239 / 2 = 2.9419, so the latch takes 3.2123 / 2.9419 = 1.0919 mV.
     latch = _step(record, "sigma_latch_referred")
-    assert latch["inputs"]["sigma_latch_own"] == _near(3.3064e-3, EXACT)
-    assert latch["inputs"]["A1"] == _near(2.848, ESTIMATE)
-    assert latch["result"] == _near(1.1609e-3, ESTIMATE)
+    assert latch["inputs"]["sigma_latch_own"] == _near(3.2123e-3, EXACT)
+    assert latch["inputs"]["A1"] == _near(2.9419, ESTIMATE)
+    assert latch["result"] == _near(1.0919e-3, ESTIMATE)
 
-    # Loads of 3 strips 0.35/47.55 um by the recorded resistor fit (994.85 ohm/um, heads 966.65 ohm, A_R 2.9593 % um,
-    # B_R 113.96 ohm): hypot(0.029593 * 47305 / sqrt(0.35 * 47.55), 113.96) / 48272 ohm / sqrt(3) = 0.4325 %.
-    # Through A1 = gm/ID * drop / 2 the drop cancels, 2 * 0.4325 % / 17.541 = 0.4931 mV, and at tt the whole is a
-    # hand estimate of sqrt(1.0476^2 + 0.4931^2 + 1.1609^2 + 0.5929^2) = 1.7435 mV. Every corner lies within the
-    # 1.875 mV budget and above the input and ladder alone, hypot(1.0476, 0.5929) = 1.2037 mV.
-    assert _step(record, "sigma_os_tt")["inputs"]["load"] == _near(0.4931e-3, ESTIMATE)
-    assert _step(record, "sigma_os_tt")["result"] == _near(1.7435e-3, ESTIMATE)
+    # Loads of 3 strips 0.35/51.0 um by the recorded resistor fit (994.85 ohm/um, heads 966.65 ohm, A_R 2.9593 % um,
+    # B_R 113.96 ohm): hypot(0.029593 * 50737 / sqrt(0.35 * 51.0), 113.96) / 51704 ohm / sqrt(3) = 0.4167 %.
+    # Through A1 = gm/ID * drop / 2 the drop cancels, 2 * 0.4167 % / 17.197 = 0.4847 mV, and at tt the whole is a
+    # hand estimate of sqrt(1.1450^2 + 0.4847^2 + 1.0919^2 + 0.5929^2) = 1.7578 mV. Every corner lies within the
+    # 1.875 mV budget and above the input and ladder alone, hypot(1.1450, 0.5929) = 1.2894 mV.
+    assert _step(record, "sigma_os_tt")["inputs"]["load"] == _near(0.4847e-3, ESTIMATE)
+    assert _step(record, "sigma_os_tt")["result"] == _near(1.7578e-3, ESTIMATE)
     for corner in CHECK_CORNERS:
-        assert 1.2037e-3 <= _step(record, f"sigma_os_{corner}")["result"] <= 1.875e-3, corner
+        assert 1.2894e-3 <= _step(record, f"sigma_os_{corner}")["result"] <= 1.875e-3, corner
 
 
 def test_record_steps_against_hand_values(record):
@@ -169,36 +172,48 @@ def test_record_steps_against_hand_values(record):
     assert _step(record, "tau")["result"] <= 5e-9 / 3
 
     # A hand estimate of the load on o1p, with Cox 8.32 fF/um2 for a 4.148 nm oxide:
-    #   input drains, two of 23.19/2.0 um at 0.944 fF/um as in the latch view   2 * 21.9 = 43.8 fF
+    #   input drains, two of 19.41/2.0 um at 0.945 fF/um as in the latch view   2 * 18.3 = 36.7 fF
     #   latch gate, lin_p 8.0/0.5 um saturated            2/3 * 8.32 * 4.0 + 2 * 0.245 * 8.0 = 26.1 fF
-    #   load strips, 3 of 47.55 um at the kit's 0.08 fF/um, half at each end   3 * 47.55 * 0.08 / 2 = 5.7 fF
+    #   load strips, 3 of 51.0 um at the kit's 0.08 fF/um, half at each end     3 * 51.0 * 0.08 / 2 = 6.1 fF
     #   the kit's wiring of o1p and once more its coupling to o1n              22.6 + 4.9 = 27.5 fF
-    # together 103.1 fF
+    # together 96.4 fF
     load = _step(record, "C_out1")
     assert load["inputs"]["C_gg_latch"] == _near(26.1e-15, ESTIMATE)
-    assert load["result"] == _near(103.1e-15, ESTIMATE)
+    assert load["result"] == _near(96.4e-15, ESTIMATE)
 
-    # With the drop of 0.38203 V recorded from one run of the sizing:
-    #   R_load1   1.6665 ns / 103.1 fF = 16.16 kohm
-    #   I_tail1   103.1 fF * 0.38203 V / 1.6665 ns = 23.64 uA
+    # With the drop of 0.37239 V recorded from one run of the sizing:
+    #   R_load1   1.6665 ns / 96.4 fF = 17.29 kohm
+    #   I_tail1   96.4 fF * 0.37239 V / 1.6665 ns = 21.54 uA
     #   A1        gm/ID * I / 2 * R = gm/ID * drop / 2, the output conductance left out, and with the recorded
-    #             gm/ID of 17.541 /V, 17.541 * 0.38203 / 2 = 3.351
-    assert _step(record, "R_load1")["result"] == _near(16.16e3, ESTIMATE)
-    assert _step(record, "I_tail1")["result"] == _near(23.64e-6, ESTIMATE)
-    assert _step(record, "A1")["result"] == _near(3.351, ESTIMATE)
+    #             gm/ID of 17.197 /V, 17.197 * 0.37239 / 2 = 3.202
+    assert _step(record, "R_load1")["result"] == _near(17.29e3, ESTIMATE)
+    assert _step(record, "I_tail1")["result"] == _near(21.54e-6, ESTIMATE)
+    assert _step(record, "A1")["result"] == _near(3.202, ESTIMATE)
 
 
 def test_power_split_and_first_stage_part(record):
-    # Recorded from one run of the sizing: the tail of 23.722 uA, and the latch charge of 280.84 fC at ss_hot and of
-    # 347.17 fC at ff_cold. Both tails of 31 comparators at 1.15 times that current, one latch charge each 10 ns,
-    # and the ladder, clock and digital allocations of 10, 3 and 5 % of 5 mW:
-    #   ss_hot    31 * 2 * 23.722 uA * 1.15 * 1.62 V = 2.7400 mW    31 * 280.84 fC * 1.62 V * 100 MHz = 1.4104 mW
-    #   ff_cold   31 * 2 * 23.722 uA * 1.15 * 1.98 V = 3.3489 mW    31 * 347.17 fC * 1.98 V * 100 MHz = 2.1309 mW
-    # The first stage takes 2.7400 / 4.1504 = 0.6602 and 3.3489 / 5.4798 = 0.6111 of the comparators' power.
-    assert record["bias"]["tail_current_a"] == _near(23.722e-6, EXACT)
-    for corner, charge, preamp, latch, fraction in (("ss_hot", 280.84e-15, 2.7400e-3, 1.4104e-3, 0.6602),
-                                                    ("ff_cold", 347.17e-15, 3.3489e-3, 2.1309e-3, 0.6111)):
+    # Recorded from one run of the sizing: the design tail of 21.579 uA, the bank's tails at +3 sigma of the shared
+    # reference as the bias generator predicts them, and the latch charge at each corner. Both tails of 31
+    # comparators at that current, one latch charge each 10 ns, and the ladder, clock and digital allocations of
+    # 10, 3 and 5 % of 5 mW:
+    #   tt        31 * 2 * 22.338 uA * 1.80 V = 2.4929 mW    31 * 315.79 fC * 1.80 V * 100 MHz = 1.7621 mW
+    #   ss_hot    31 * 2 * 24.835 uA * 1.62 V = 2.4944 mW    31 * 278.90 fC * 1.62 V * 100 MHz = 1.4006 mW
+    #   ff_cold   31 * 2 * 21.328 uA * 1.98 V = 2.6182 mW    31 * 347.55 fC * 1.98 V * 100 MHz = 2.1333 mW
+    #   ss_cold   31 * 2 * 15.724 uA * 1.62 V = 1.5793 mW    31 * 298.01 fC * 1.62 V * 100 MHz = 1.4966 mW
+    #   tt_min    31 * 2 * 21.789 uA * 1.62 V = 2.1885 mW    31 * 285.78 fC * 1.62 V * 100 MHz = 1.4352 mW
+    # The first stage takes 2.4929 / 4.2550 = 0.5859, 2.4944 / 3.8951 = 0.6404, 2.6182 / 4.7515 = 0.5510,
+    # 1.5793 / 3.0759 = 0.5134 and 2.1885 / 3.6237 = 0.6039 of the comparators' power.
+    assert record["bias"]["tail_current_a"] == _near(21.579e-6, EXACT)
+    assert set(record["power"]) == set(CHECK_CORNERS)
+    for corner, tail, charge, preamp, latch, fraction in (
+            ("tt", 22.338e-6, 315.79e-15, 2.4929e-3, 1.7621e-3, 0.5859),
+            ("ss_hot", 24.835e-6, 278.90e-15, 2.4944e-3, 1.4006e-3, 0.6404),
+            ("ff_cold", 21.328e-6, 347.55e-15, 2.6182e-3, 2.1333e-3, 0.5510),
+            ("ss_cold", 15.724e-6, 298.01e-15, 1.5793e-3, 1.4966e-3, 0.5134),
+            ("tt_min", 21.789e-6, 285.78e-15, 2.1885e-3, 1.4352e-3, 0.6039)):
         power = record["power"][corner]
+        assert power["tail_current_a"] == _near(tail, EXACT), corner
+        assert power["tail_current_a"] == record["bias"]["tail_prediction"]["corners"][corner]["power_a"], corner
         assert power["latch_charge_c"] == _near(charge, EXACT), corner
         assert power["split_w"]["preamp"] == _near(preamp, EXACT), corner
         assert power["split_w"]["latch"] == _near(latch, EXACT), corner
@@ -206,14 +221,97 @@ def test_power_split_and_first_stage_part(record):
         assert power["first_stage_fraction"] == _near(fraction, EXACT), corner
         assert power["total_w"] == _near(preamp + latch + 0.9e-3, EXACT), corner
 
-    # Latch charge at tt, each part recorded from one run, 57.305 + 94.714 + 29.617 + 95.271 + 38.964 = 315.87 fC
-    parts = {"lx_ly": 57.305e-15, "outputs": 94.714e-15, "lf": 29.617e-15, "clkb": 95.271e-15,
+    # Latch charge at tt at the design current, each part recorded from one run,
+    # 57.305 + 94.714 + 30.008 + 95.271 + 38.964 = 316.26 fC
+    parts = {"lx_ly": 57.305e-15, "outputs": 94.714e-15, "lf": 30.008e-15, "clkb": 95.271e-15,
              "set_reset": 38.964e-15}
     charge = record["predictions"]["latch_charge_c"]
     assert set(charge) == set(parts) | {"total"}
     for name, value in parts.items():
         assert charge[name] == _near(value, EXACT), name
-    assert charge["total"] == _near(315.87e-15, EXACT)
+    assert charge["total"] == _near(316.26e-15, EXACT)
+
+
+# TAIL CURRENTS FROM THE BIAS GENERATOR
+
+def test_tail_prediction_is_that_of_the_bias_generator_sized_for_the_record(record, tmp_path):
+    path = tmp_path / "single_stage_sky130.sizing.json"
+    path.write_text(json.dumps(record))
+    generator, _ = size_for(path)
+    prediction = record["bias"]["tail_prediction"]
+    assert prediction["source"] == "bias generator prediction"
+    assert prediction["core_units"] == generator.bias["core_units"]
+    assert set(prediction["corners"]) == set(generator.predictions["corners"]) >= set(CHECK_CORNERS)
+    for corner, values in generator.predictions["corners"].items():
+        assert prediction["corners"][corner]["current_a"] == values["tail_current_a"], corner
+    for name in ("reference", "tail_mirror", "tail"):
+        assert prediction["sigma"][name] == generator.predictions["sigma"][name], name
+
+    # Three tail sigmas either side
+    for corner, ends in prediction["corners"].items():
+        apart = 3 * prediction["sigma"]["tail"] * ends["current_a"]
+        assert ends["low_a"] == pytest.approx(ends["current_a"] - apart, rel=1e-4, abs=0), corner
+        assert ends["high_a"] == pytest.approx(ends["current_a"] + apart, rel=1e-4, abs=0), corner
+        assert ends["current_a"] < ends["power_a"] < ends["high_a"], corner
+
+
+def test_each_end_puts_the_first_stage_tail_at_its_current(sizing):
+    drawn = sizing.drawn()
+    for corner in CHECK_CORNERS:
+        for end in TAIL_ENDS:
+            scale = sizing.tail_scale(corner, end)
+            carried = sizing.stage_tail(corner, scale)
+            assert carried == pytest.approx(sizing.tail_bias.current(drawn, corner, end), rel=2e-5, abs=0), \
+                (corner, end)
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 1.2), (1.2, 0.8)])
+def test_each_check_takes_the_worse_end_of_the_tail(sizing, monkeypatch, low, high):
+    # Two unequal ends in both orders, so that a check taking the lesser or the greater of them, and not its own
+    # end, is caught
+    scales = {"current_a": 1.0, "low_a": low, "high_a": high, "power_a": 1.1}
+    taken = []
+    real_point, real_offset = single_stage.stage_point, single_stage.offset_sigma
+
+    def point(record, tables, resistor, corner, vdd, tail_scale=1.0, common_mode=None, gate=None, mirror=True):
+        taken.append(("margins" if gate is not None else "stage", tail_scale))
+        return real_point(record, tables, resistor, corner, vdd, tail_scale, common_mode, gate, mirror)
+
+    def offset(record, tables, resistor, kit, mismatch, corner, vdd, tail_scale, input_v):
+        taken.append(("offset", tail_scale))
+        return real_offset(record, tables, resistor, kit, mismatch, corner, vdd, tail_scale, input_v)
+
+    monkeypatch.setattr(SingleStageSizing, "tail_scale", lambda self, corner, end: scales[end])
+    monkeypatch.setattr(SingleStageSizing, "stop_on_failed", lambda self, what: None)
+    monkeypatch.setattr(SingleStageSizing, "clock_to_split", lambda self, corner, input_v, tail_scale=1.0:
+                        taken.append(("split", tail_scale)) or {"total": 1e-9})
+    monkeypatch.setattr(SingleStageSizing, "latch_energy", lambda self, corner, tail_scale=1.0:
+                        taken.append(("latch charge", tail_scale)) or {"total": 3e-13})
+    monkeypatch.setattr(single_stage, "stage_point", point)
+    monkeypatch.setattr(single_stage, "offset_sigma", offset)
+    probe = _probe(sizing)
+
+    # Headroom, the saturation margins and the common mode at the high end
+    probe.headroom()
+    assert {scale for _, scale in taken} == {high}
+    taken.clear()
+    probe.check_corners({corner: {"with_ladder": 1e-3} for corner in CHECK_CORNERS})
+    assert {scale for name, scale in taken if name == "margins"} == {high}
+    assert {scale for name, scale in taken if name == "split"} == {low}
+    drawn, vdd = probe.drawn(), probe.kit.corner("ss_hot").vdd
+    common_mode = next(check for check in probe.record.checks
+                       if check["corner"] == "ss_hot" and check["item"].startswith("latch input common mode"))
+    expected = real_point(drawn, probe.tables, probe.resistor, "ss_hot", vdd, high)["out1"]
+    assert common_mode["value"] == pytest.approx(expected, rel=1e-4, abs=0)
+    assert common_mode["item"].endswith(HIGH_TAIL)
+
+    # Offset at the low end, power at the bank's end
+    taken.clear()
+    probe.offset_terms(drawn, "ss_hot")
+    assert taken == [("offset", low), ("stage", low)]
+    taken.clear()
+    probe.power()
+    assert {scale for name, scale in taken if name == "latch charge"} == {1.1}
 
 
 # LIMITS
@@ -222,9 +320,9 @@ def test_power_split_and_first_stage_part(record):
 def test_power_bar_just_past_its_limit(sizing, monkeypatch, factor, passed):
     # Latch charge alone at 2.5 mW / (31 * 1.98 V * 100 MHz) at ff_cold, the first stage drawing nothing
     charge = COMPARATOR_POWER_W / (31 * 1.98 * 100e6) * factor
-    monkeypatch.setattr(SingleStageSizing, "latch_energy", lambda self, corner: {"total": charge})
+    monkeypatch.setattr(SingleStageSizing, "latch_energy", lambda self, corner, tail_scale=1.0: {"total": charge})
+    monkeypatch.setattr("mearung.single_stage.first_stage_power", lambda tail, vdd: 0.0)
     probe = _probe(sizing)
-    probe.first = dict(sizing.first, tail=0.0)
     probe.power()
     check = next(c for c in probe.record.checks if c["item"].startswith("31 comparators against the topology bar"))
     assert check["limit"] == COMPARATOR_POWER_W
@@ -239,7 +337,7 @@ def test_decision_and_offset_checks_just_past_their_limits(sizing, monkeypatch, 
     probe = _probe(sizing)
     offsets = {corner: {"with_ladder": 1.875e-3 * factor} for corner in CHECK_CORNERS}
     if factor > 1:
-        with pytest.raises(MearungError, match="offset sigma, 1 - spread = .*\n.*clock to split at 1/16 LSB"):
+        with pytest.raises(MearungError, match=f"offset sigma, {LOW_TAIL} = .*\n.*clock to split at 1/16 LSB"):
             probe.check_corners(offsets)
     else:
         probe.check_corners(offsets)
@@ -247,7 +345,7 @@ def test_decision_and_offset_checks_just_past_their_limits(sizing, monkeypatch, 
 
 
 def test_latch_just_past_its_share_is_refused(char_folder, pelgrom_path, tables):
-    # Referred through A1, this latch takes 1.75 mV against 0.98 of the comparator's own 1.78 mV
+    # Referred through A1, this latch takes 1.83 mV against 0.98 of the comparator's own 1.78 mV
     with pytest.raises(MearungError, match=r"the latch \(8.0, 0.3\) with cross pairs \(4.0, 0.3\) alone"):
         SingleStageSizing(load_spec(), KIT, char_folder, latch=LATCH_OPTIONS[1], tables=tables).size()
 
@@ -375,8 +473,9 @@ def test_record_holds_every_part(record):
     for step in record["steps"]:
         assert step["equation"] and step["unit"] is not None and step["reason"], step["quantity"]
     assert {check["corner"] for check in record["checks"]} == set(CHECK_CORNERS)
-    assert set(record["power"]) == {"ss_hot", "ff_cold"}
-    assert set(record["bias"]) >= {"common_mode_v", "tail_current_a", "reference_width_um"}
+    assert set(record["power"]) == set(CHECK_CORNERS)
+    assert set(record["bias"]) >= {"common_mode_v", "tail_current_a", "reference_width_um", "tail_prediction"}
+    assert not {"spread", "note"} & set(record["bias"])
     assert set(record["predictions"]) == {"gain", "offset_sigma_v", "clock_to_split_s", "latch_charge_c"}
     assert record["stages"] == 1
 
@@ -439,9 +538,8 @@ def test_decisions_at_half_an_lsb(decisions):
     assert all(row["correct"] for row in decisions)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the schematic splits in 757 ps at 0.5 LSB "
-                   "at tt, and the latch timing model predicts 336 ps (ratio 0.44); the outputs sit near 0.8 V for "
-                   "about 0.4 ns with cross pairs of 0.5 um length")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the schematic splits in 776 ps at 0.5 LSB "
+                   "at tt, and the latch timing model predicts 351 ps (ratio 0.45)")
 def test_clock_to_split_against_the_schematic(decisions, record, tables, kit):
     simulated = np.mean([row["clock_to_split_s"] for row in decisions])
     ratio = _schematic_split(record, tables, kit) / simulated
@@ -449,7 +547,8 @@ def test_clock_to_split_against_the_schematic(decisions, record, tables, kit):
     assert abs(ratio - 1) <= TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: 31 single-stage comparators estimate 5.5 "
-                   "mW at ff_cold with the tail at 1.15, 61% of it the first stage, against the 2.5 mW bar")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: 31 single-stage comparators estimate "
+                   "4.75 mW at ff_cold with the bank's tails at +3 sigma of the shared reference, 55% of it the first "
+                   "stage, against the 2.5 mW bar")
 def test_power_within_the_bar_at_ff_cold(record):
     assert record["power"]["ff_cold"]["comparators_w"] <= COMPARATOR_POWER_W

@@ -25,6 +25,7 @@ def test_specification_reads_both_kits():
     ("shares_not_one.toml", "shares add up to"),
     ("garbled.toml", "not valid TOML"),
     ("supply_outside_range.toml", "supply_v must lie between"),
+    ("bias_spread.toml", "key 'bias_spread' is no longer read"),
 ])
 def test_bad_specification_names_file_and_key(case, words):
     with pytest.raises(MearungError) as error:

@@ -18,7 +18,6 @@ regeneration_fraction = 0.4      # of the half period
 preamp_tau_fraction = 0.3333     # of the half period
 prediction_tolerance = 0.30
 offset_prediction_tolerance = 0.35
-bias_spread = 0.15               # tail current spread the bias generator must hold over corners
 
 # Offset shares, as fractions of the offset variance
 [budget.offset_share]
