@@ -5,10 +5,12 @@ import pytest
 from conftest import CASES, KIT
 from mearung import MearungError, read_json
 from mearung.benches import built_netlist, built_record
-from mearung.benches.candidate import (bank_power, charge_job, measure_charge, measure_offset_sigma,
-                                       measure_outputs, output_job, read_charge, read_outputs, reference_current)
+from mearung.benches.candidate import (bank_job, bank_power, charge_job, measure_bank, measure_charge,
+                                       measure_offset_sigma, measure_outputs, output_job, read_bank, read_charge,
+                                       read_outputs, reference_current)
+from mearung.bias import netlist as bias_netlist
 from mearung.benches.decision import decision_job, run_decisions
-from mearung.ngspice import NgspiceError, run
+from mearung.ngspice import NgspiceError, Run, run
 from mearung.parasitics import present_estimate
 
 VDD = 1.8                       # charges are in fC, so every pytest.approx takes abs=0 instead of its 1e-12
@@ -126,6 +128,114 @@ def test_reference_current_by_hand():
 def test_bank_power_refuses_garbled_values(arguments):
     with pytest.raises(MearungError):
         bank_power(*arguments)
+
+
+# BANK ON THE BIAS GENERATOR
+
+def bank_parts(cell):
+    """The case record renamed to cell, and the bias generator record sized for it, with its netlist."""
+    record = dict(read_json(CASES / "sizing_record.json", "sizing record"), cell=cell)
+    generator = read_json(CASES / "bias_sizing_record.json", "bias generator record")
+    generator["bias"]["comparator"] = cell
+    return record, generator, bias_netlist(generator)
+
+
+STUB = ".subckt comparator_sky130 vinp vinn vtop vbot clk vbn q qb avdd avss\n.ends comparator_sky130\n"
+
+
+def test_bank_deck_puts_every_comparator_on_one_bias_generator(kit, tmp_path):
+    record, generator, bias_text = bank_parts("comparator_sky130")
+    lines = bank_job(record, STUB, generator, bias_text, kit, "ff_cold", tmp_path).deck.splitlines()
+    comparators = [line for line in lines if re.match(r"xc\d+ ", line)]
+    assert comparators == [f"xc{k} inp{k} inn{k} t{32 - k} t{k} clk vbn q{k} qb{k} cavdd avss comparator_sky130"
+                           for k in range(1, 32)]
+    assert [line for line in lines if line.startswith("xbias")] == ["xbias iout vbn bavdd avss bias_sky130"]
+    for line in ("viout iout vbn 0", "vbsense avdd bavdd 0", "vsense avdd cavdd 0", "vavdd avdd 0 1.98"):
+        assert line in lines
+    assert ".subckt bias_sky130 iout vbn avdd avss" in lines
+    assert not [line for line in lines if line.startswith(("ibias", "vvbn"))]
+
+    # Comparator 1 against taps 31 and 1 at 16 and 14 LSB of 31.25 mV, half of it on each input
+    assert "vinp1 inp1 cm pulse(0.25 0.21875 1e-08 5e-11 5e-11 9.95e-09 2e-08)" in lines
+    assert "vt31 t31 cm dc 0.234375" in lines and "vt1 t1 cm dc -0.234375" in lines
+    assert len([line for line in lines if line.startswith("vt")]) == 31
+    assert len([line for line in lines if line.startswith(("meas tran q", "meas tran qb"))]) == 31 * 3 * 2
+    assert "meas tran bias_charge integ i(vbsense) from=2e-08 to=4e-08" in lines
+
+
+def test_bank_deck_refuses_a_generator_of_another_cell_or_a_missing_subcircuit(kit, tmp_path):
+    record, generator, bias_text = bank_parts("comparator_sky130")
+    generator["bias"]["comparator"] = "single_stage_sky130"
+    with pytest.raises(MearungError, match="bias_sky130 was sized for single_stage_sky130, not for comparator_sky130"):
+        bank_job(record, STUB, generator, bias_text, kit, "tt", tmp_path)
+    record, generator, bias_text = bank_parts("comparator_sky130")
+    with pytest.raises(MearungError, match="the comparator netlist holds no subcircuit comparator_sky130"):
+        bank_job(record, STUB.replace("comparator_sky130", "other"), generator, bias_text, kit, "tt", tmp_path)
+    with pytest.raises(MearungError, match="the bias netlist holds no subcircuit bias_sky130"):
+        bank_job(record, STUB, generator, "", kit, "tt", tmp_path)
+    for count in (0, 32, True):
+        with pytest.raises(MearungError, match="comparator count must lie between 1 and 31"):
+            bank_job(record, STUB, generator, bias_text, kit, "tt", tmp_path, comparators=count)
+
+
+def bank_lines(**changed):
+    """A bank log of 31 comparators, each low, high and low, 360 fC a cycle each and 25 uA in the generator."""
+    figures = {"supply": 1.8, "vbn": 0.77, "charge": 2 * 31 * 360e-15, "bias_charge": 2 * 10e-9 * 25e-6,
+               "iout": 20e-6, "reset_current": 31 * 18e-6}
+    for k in range(1, 32):
+        for index, high in ((1, False), (2, True), (3, False)):
+            figures[f"q{k}_{index}"], figures[f"qb{k}_{index}"] = (1.799, 0.001) if high else (0.001, 1.799)
+    figures.update(changed)
+    return [f"{name} = {value!r}" for name, value in figures.items() if value is not None]
+
+
+def test_good_bank_output_reads_by_hand(tmp_path):
+    # 31 * 360 fC * 1.8 V * 100 MHz = 2.0088 mW, of which 31 * 18 uA * 1.8 V = 1.0044 mW static, and 45 uW
+    found = read_bank(logged(Run("bank", "", tmp_path), bank_lines()), sample_rate_hz=100e6)
+    assert found["charge_c"] == pytest.approx(31 * 360e-15, rel=1e-9, abs=0)
+    assert found["comparators_w"] == pytest.approx(2.0088e-3, rel=1e-9, abs=0)
+    assert found["first_stage_w"] == pytest.approx(1.0044e-3, rel=1e-9, abs=0)
+    assert found["latch_w"] == pytest.approx(1.0044e-3, rel=1e-9, abs=0)
+    assert found["bias_current_a"] == pytest.approx(25e-6, rel=1e-9, abs=0)
+    assert found["power_w"] == pytest.approx(2.0088e-3 + 45e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"q17_2": 0.001, "qb17_2": 1.799}, "comparator 17, decision 2: .* not high"),
+    ({"q31_3": 0.9}, "comparator 31, decision 3: q = 0.9 V"),
+    ({"bias_charge": None}, "no figure 'bias_charge'"),
+    ({"q5_1": None}, "no figure 'q5_1'"),
+    ({"iout": 0.0}, "the bias generator's output current of 0 is not above zero"),
+    ({"bias_charge": -1e-13}, "the bias generator's avdd charge of -1e-13 is not above zero"),
+    ({"reset_current": 31 * 40e-6}, "static current of 0.00124 A draws more than the comparators' whole charge"),
+    ({"supply": "nan"}, "figure 'supply' is not finite"),
+])
+def test_wrong_missing_or_garbled_bank_output_fails(tmp_path, changed, message):
+    lines = bank_lines(**{name: value for name, value in changed.items() if value != "nan"})
+    if changed.get("supply") == "nan":
+        lines = [line if not line.startswith("supply") else "supply = nan" for line in lines]
+    with pytest.raises(NgspiceError, match=message):
+        read_bank(logged(Run("bank", "", tmp_path), lines), sample_rate_hz=100e6)
+
+
+def test_failed_bank_measure_is_not_read_as_zero(tmp_path):
+    lines = bank_lines() + [" meas tran bias_charge integ i(vbsense) from=2e-08 to=4e-08 failed!"]
+    with pytest.raises(NgspiceError, match="the measure bias_charge failed"):
+        read_bank(logged(Run("bank", "", tmp_path), lines), sample_rate_hz=100e6)
+
+
+def test_bank_of_stand_ins_on_the_bias_generator(kit, tmp_path):
+    """Each stand-in draws cdump * vdd and vdd / rstatic over a period, 180 fC and 180 fC a cycle at tt."""
+    record, generator, bias_text = bank_parts("charge_stand_in")
+    netlist = DECIDER + (CASES / "charge_stand_in.spice").read_text()
+    found = measure_bank(record, netlist, generator, bias_text, kit, "tt", tmp_path)
+    assert found["charge_c"] == pytest.approx(31 * (100e-15 * VDD + VDD / 100e3 * PERIOD_S), rel=0.01, abs=0)
+    assert found["static_current_a"] == pytest.approx(31 * VDD / 100e3, rel=0.01, abs=0)
+
+    # The generator's own avdd current and output against its record's prediction at tt, within its 1.2 %
+    predicted = generator["predictions"]["corners"]["tt"]
+    assert found["bias_current_a"] == pytest.approx(predicted["supply_current_a"], rel=0.03, abs=0)
+    assert found["iout_a"] == pytest.approx(predicted["output_current_a"], rel=0.03, abs=0)
 
 
 # CLOCK TO OUTPUT, STAND-IN WITH A KNOWN ANSWER

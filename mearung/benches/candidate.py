@@ -27,8 +27,11 @@ OUTPUT_CASES = ((16, 1 / 16), (16, -1 / 16))
 OFFSET_COUNT = 60
 
 CHARGE_FIGURE = re.compile(r"^\s*(supply|charge|reset_current|q_\d+|qb_\d+)\s*=\s*(\S*)")
+BANK_FIGURE = re.compile(r"^\s*(supply|vbn|charge|bias_charge|iout|reset_current|q\d+_\d+|qb\d+_\d+)\s*=\s*(\S*)")
 OUTPUT_FIGURE = re.compile(r"^\s*(supply|output_\d+|q_\d+|qb_\d+)\s*=\s*(\S*)")
 FAILED = re.compile(r"(?im)^.*\bmeas\w*\s+\w+\s+(supply|charge|reset_current|output_\d+|q_\d+|qb_\d+)\b.*\bfailed\b.*$")
+BANK_FAILED = re.compile(r"(?im)^.*\bmeas\w*\s+\w+\s+(supply|vbn|charge|bias_charge|iout|reset_current|q\d+_\d+"
+                         r"|qb\d+_\d+)\b.*\bfailed\b.*$")
 
 
 def _deck(job):
@@ -121,6 +124,93 @@ def bank_power(charge_c, vdd, sample_rate_hz, reference_a, comparators=COMPARATO
     if isinstance(comparators, bool) or not isinstance(comparators, int) or comparators < 1:
         raise MearungError(f"comparator count must be a whole number above 0, not {comparators!r}")
     return comparators * charge_c * vdd * sample_rate_hz + reference_a * vdd
+
+
+# BANK ON THE BIAS GENERATOR
+
+def bank_job(record, netlist, bias_record, bias_netlist, kit, corner, folder, comparators=COMPARATORS, spec=None):
+    """Every comparator of the bank on one bias generator, each input crossing its own threshold every cycle.
+
+    vbn comes from the generator's netlist, its iout tied to vbn, in place of the ideal source
+    the other benches feed. The comparators draw avdd through one sense source and the
+    generator through its own.
+    """
+    spec = spec or load_spec()
+    cell, bias_cell = record.get("cell"), bias_record.get("cell") if isinstance(bias_record, dict) else None
+    for name, text, source in ((cell, netlist, "comparator netlist"), (bias_cell, bias_netlist, "bias netlist")):
+        if not isinstance(name, str) or f".subckt {name} " not in (text or ""):
+            raise MearungError(f"bank bench: the {source} holds no subcircuit {name}")
+    bias_current(record)
+    sized_for = (bias_record.get("bias") or {}).get("comparator")
+    if sized_for != cell:
+        raise MearungError(f"bank bench: {bias_cell} was sized for {sized_for}, not for {cell}")
+    if isinstance(comparators, bool) or not isinstance(comparators, int) or not 1 <= comparators < spec.levels:
+        raise MearungError(f"bank bench: comparator count must lie between 1 and {spec.levels - 1}, "
+                           f"not {comparators!r}")
+    lsb = spec.lsb_v(kit.name)
+    period = 1 / spec.sample_rate_hz
+    high = spec.clock_duty * period
+    start = WARM_UP_CYCLES * period
+    falls = [start - period + high + index * period for index in range(len(DECISIONS))]
+    rows, taps = [], {}
+    for k in range(1, comparators + 1):
+        above = case_voltages(Case(k, OFFSET_LSB), lsb, spec.levels)
+        below = case_voltages(Case(k, -OFFSET_LSB), lsb, spec.levels)
+        taps[spec.levels - k], taps[k] = above["top"], above["bot"]
+        rows.append({"k": k, "top": spec.levels - k, "bot": k, "above": above, "below": below})
+    deck = render("spice/bench_bank_charge.sp.j2", cell=cell, bias_cell=bias_cell, corner=corner,
+                  header=kit.header(corner), netlist=netlist.rstrip("\n"), bias_netlist=bias_netlist.rstrip("\n"),
+                  vdd=kit.corner(corner).vdd, common_mode=record["bias"]["common_mode_v"], high=high, edge=EDGE_S,
+                  low_width=period - high - EDGE_S, period=period, offset_lsb=OFFSET_LSB, comparators=rows,
+                  taps=[{"j": j, "offset": taps[j]} for j in sorted(taps)], step=STEP_S,
+                  stop=start + 2 * period + 2 * STEP_S, start=start, reset_window=RESET_WINDOW_S,
+                  reads=[fall + READ_DELAY_S for fall in falls])
+    return Run(f"bank_{cell}_{corner}", deck, Path(folder))
+
+
+def read_bank(job, comparators=COMPARATORS, sample_rate_hz=None):
+    """Power of the bank and of its bias generator from their avdd charge over two cycles.
+
+    Every comparator's three decisions around the window must be right, so each changes every
+    cycle, and the generator must run. The first stages' part is the comparators' static current
+    at the end of the reset phase.
+    """
+    rate = sample_rate_hz or load_spec().sample_rate_hz
+    figures = measured_figures(job, BANK_FIGURE, BANK_FAILED)
+    vdd = _take(job, figures, "supply")
+    if not vdd > 0:
+        raise NgspiceError(f"{_deck(job)}: supply of {vdd:.4g} V is not above zero")
+    for k in range(1, comparators + 1):
+        for index, expected in enumerate(DECISIONS, 1):
+            q, qb = _take(job, figures, f"q{k}_{index}"), _take(job, figures, f"qb{k}_{index}")
+            margin = RAIL_FRACTION * vdd
+            decided = ("high" if q > vdd - margin and qb < margin else
+                       "low" if q < margin and qb > vdd - margin else None)
+            if decided != expected:
+                raise NgspiceError(f"{_deck(job)}: comparator {k}, decision {index}: q = {q:.3g} V and qb = "
+                                   f"{qb:.3g} V, not {expected}, so its decision does not change every cycle")
+    found = {name: _take(job, figures, name) for name in ("charge", "bias_charge", "iout", "reset_current", "vbn")}
+    for name, what in (("charge", "the comparators' avdd charge"), ("bias_charge", "the bias generator's avdd charge"),
+                       ("iout", "the bias generator's output current"), ("reset_current", "the static current")):
+        if not found[name] > 0:
+            raise NgspiceError(f"{_deck(job)}: {what} of {found[name]:.4g} is not above zero")
+    charge = found["charge"] / 2
+    bias_current = found["bias_charge"] / 2 * rate
+    comparators_w = charge * vdd * rate
+    first_stage_w = found["reset_current"] * vdd
+    if first_stage_w > comparators_w:
+        raise NgspiceError(f"{_deck(job)}: the static current of {found['reset_current']:.4g} A draws more than the "
+                           "comparators' whole charge over the cycle")
+    return {"vdd": vdd, "vbn_v": found["vbn"], "iout_a": found["iout"], "charge_c": charge,
+            "static_current_a": found["reset_current"], "bias_current_a": bias_current,
+            "comparators_w": comparators_w, "first_stage_w": first_stage_w, "latch_w": comparators_w - first_stage_w,
+            "bias_w": bias_current * vdd, "power_w": comparators_w + bias_current * vdd}
+
+
+def measure_bank(record, netlist, bias_record, bias_netlist, kit, corner, folder, comparators=COMPARATORS,
+                 timeout_s=1800):
+    job = bank_job(record, netlist, bias_record, bias_netlist, kit, corner, folder, comparators)
+    return read_bank(run(job, timeout_s=timeout_s), comparators)
 
 
 # CLOCK TO OUTPUT
