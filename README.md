@@ -54,11 +54,20 @@ signoff/pending, which .ci/run prints at its end.
 | sizing | `python -m mearung.sizing sky130` | build/sky130/comparator_sky130.sizing.json, every size with its equation, inputs and reason |
 | netlist | `python -m mearung.netlist RECORD` | build/sky130/netlist/comparator_sky130.spice |
 | layout | `python -m mearung.layout RECORD` | build/sky130/gds/comparator_sky130.gds, with the Tcl script in build/sky130/magic |
-| sizing report | `python -m mearung.report RECORD OUT` | build/sky130/sizing-sky130.md, copied to doc/ by `make views` |
+| sizing report | `python -m mearung.report RECORD OUT [--bias BIAS_RECORD]` | build/sky130/sizing-sky130.md, copied to doc/ by `make views`; with `--bias`, a section on the bias generator sized for RECORD |
 | extraction | `make extract` (`signoff extract`) | build/extracted/comparator_sky130.spice, which the benches simulate |
 | double-tail candidate | `python -m mearung.double_tail sky130 --out build/dt` | its sizing record and schematic netlist, for the topology study |
 | single-stage candidate | `python -m mearung.single_stage sky130 --out build/single` | its sizing record and schematic netlist, for the topology study |
+| bias generator | `python -m mearung.bias size RECORD [--out FOLDER]` | build/KIT/bias_KIT.sizing.json and its netlist, sized for a comparator record |
+| bank on the bias generator | `python studies/bank_on_bias.py --record R --netlist N --nodes M --bias B` | power of a candidate's 31 comparators on one bias generator at ff_cold, ss_hot and tt, on the schematic plus the wiring estimate |
 | topology study | `python studies/comparator_sine.py CORNERS [--study ...] [--read-delay S] [--read-only]`, `python studies/candidate_figures.py [...]` | SNDR and SFDR of 31 comparators on an ideal ladder, from the count of high outputs and through the and2 encoder, with the unsettled readings and bubbles of each record; offset, power, kick and clock to q of a candidate (doc/comparator_topology.md) |
+
+Each check corner takes the tail current from the bias generator that the sizing sizes for the
+record as it stands. The record's bias section holds the predicted current of one tail at every
+point, both ends at three tail sigmas and the sigmas. Gain, offset, clock to split and tau take
+the low end, the saturation margins, common mode and drop the high end, and power at every check
+corner the mean of the bank's tails at three sigmas of the shared reference. The sizing reads the
+generator's unit sweep, build/char/KIT/bias_units.npz (`python -m mearung.bias characterise KIT`).
 
 When sizing meets every check but power, it still writes the record, with the failed power checks
 under `open` and printed as `open:` lines, so that the cell and its benches can run; the miss stands in
