@@ -25,6 +25,7 @@ SIZING_SKY130 := $(BUILD)/sky130/comparator_sky130.sizing.json
 NETLIST_SKY130 := $(BUILD)/sky130/netlist/comparator_sky130.spice
 GDS_SKY130 := $(BUILD)/sky130/gds/comparator_sky130.gds
 REPORT_SKY130 := $(BUILD)/sky130/sizing-sky130.md
+REPORT_SINGLE_SKY130 := $(BUILD)/single/sizing-single-stage-sky130.md
 EXTRACTED_SKY130 := $(BUILD)/extracted/comparator_sky130.spice
 UNITS_SKY130 := $(BUILD)/char/sky130/bias_units.npz
 SINGLE_SKY130 := $(BUILD)/single/single_stage_sky130.sizing.json
@@ -35,7 +36,7 @@ BIAS_EXTRACTED_SKY130 := $(BUILD)/extracted/bias_sky130.spice
 
 # Modules the sizing imports, the device check's deck and the kit's wiring among them
 SIZING_SOURCES := $(addprefix mearung/,__init__.py sizing.py predict.py latch_timing.py devicecheck.py pelgrom.py \
-	gmid.py resistor.py spec.py kits.py netlist.py ngspice.py characterise.py) \
+	gmid.py resistor.py spec.py kits.py netlist.py ngspice.py characterise.py bias.py single_stage.py) \
 	mearung/kits/sky130.toml templates/spice/char_point.sp.j2
 
 $(CHAR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/characterise.py mearung/layout/bins.py mearung/gmid.py mearung/pelgrom.py mearung/kits/sky130.toml $(wildcard templates/spice/char_*.j2)
@@ -44,7 +45,7 @@ $(CHAR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/characterise.py mearung
 $(RESISTOR_SKY130): $(VENV)/ready mearung/ngspice.py mearung/resistor.py mearung/kits/sky130.toml templates/spice/char_resistor.sp.j2
 	$(PY) -m mearung.resistor sky130
 
-$(SIZING_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) specs/flash5.toml $(SIZING_SOURCES)
+$(SIZING_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) $(UNITS_SKY130) specs/flash5.toml $(SIZING_SOURCES)
 	$(PY) -m mearung.sizing sky130
 
 $(NETLIST_SKY130): $(SIZING_SKY130) templates/spice/comparator.sp.j2 mearung/netlist.py
@@ -65,11 +66,15 @@ $(EXTRACTED_SKY130): $(GDS_SKY130) $(NETLIST_SKY130)
 $(UNITS_SKY130): $(VENV)/ready mearung/bias.py mearung/ngspice.py mearung/kits/sky130.toml templates/spice/char_bias_units.sp.j2
 	$(PY) -m mearung.bias characterise sky130
 
-$(SINGLE_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) $(UNITS_SKY130) specs/flash5.toml mearung/single_stage.py mearung/bias.py $(SIZING_SOURCES)
+$(SINGLE_SKY130): $(CHAR_SKY130) $(RESISTOR_SKY130) $(UNITS_SKY130) specs/flash5.toml $(SIZING_SOURCES)
 	$(PY) -m mearung.single_stage sky130 --out $(BUILD)/single
 
 $(BIAS_SKY130) $(BIAS_NETLIST_SKY130) &: $(SINGLE_SKY130) $(UNITS_SKY130) mearung/bias.py templates/spice/bias.sp.j2
 	$(PY) -m mearung.bias size $(SINGLE_SKY130) --out $(BUILD)/sky130
+
+# The single-stage comparator's report carries the bias generator sized for it
+$(REPORT_SINGLE_SKY130): $(SINGLE_SKY130) $(BIAS_SKY130) mearung/report.py
+	$(PY) -m mearung.report $(SINGLE_SKY130) $@ --bias $(BIAS_SKY130)
 
 $(BIAS_GDS_SKY130): $(BIAS_SKY130) mearung/kits/sky130.toml $(wildcard mearung/layout/*.py templates/magic/*)
 	$(PY) -m mearung.layout $(BIAS_SKY130)
@@ -84,15 +89,18 @@ $(BIAS_STARTUP_SKY130): $(BIAS_SKY130) templates/spice/bench_bias_startup.sp.j2 
 	$(PY) -m mearung.benches.bias_startup $(BIAS_SKY130) $@
 
 .PHONY: bias
-bias: $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130) $(BIAS_STARTUP_SKY130)
+bias: $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130) $(BIAS_STARTUP_SKY130) \
+	$(REPORT_SINGLE_SKY130)
 
-sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130) $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130) $(BIAS_STARTUP_SKY130)
+sky130: $(NETLIST_SKY130) $(GDS_SKY130) $(REPORT_SKY130) $(BIAS_NETLIST_SKY130) $(BIAS_GDS_SKY130) $(BIAS_STARTUP_SKY130) \
+	$(REPORT_SINGLE_SKY130)
 
 extract: $(EXTRACTED_SKY130) $(BIAS_EXTRACTED_SKY130)
 
 # Committed views are copied from the build after a change; signoff compares them
 views: sky130
 	cp $(REPORT_SKY130) doc/sizing-sky130.md
+	cp $(REPORT_SINGLE_SKY130) doc/sizing-single-stage-sky130.md
 
 # CHECKS
 test: all extract

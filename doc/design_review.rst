@@ -169,12 +169,14 @@ was checked by reading the plan only.
        for the design current at ss_hot. ngspice gives 1.35 times that
        current at tt and 1.81 times at ff_cold, resistor spread included,
        which would put the preamps far over the power row.
-     - The comparator has a vbn port. The sizing requires the bias generator
-       to hold the tail current within plus or minus 15% over the corners,
-       uses +15% in the power split at ff_cold and -15% in the gain,
-       saturation and regeneration checks away from tt.
-     - Still open. The bias generator cell is not built, and is listed in the
-       pending list under the top cell.
+     - The comparator has a vbn port, fed by the constant-gm bias generator
+       bias_sky130. The sizing takes each tail's current at each check corner
+       from the generator's prediction, at minus three tail sigmas for gain,
+       offset and regeneration, plus three for saturation, and plus three
+       sigmas of the shared reference for power.
+     - Built as its own cell and signed off (drc, lvs, pex, the bias_startup
+       row). Its place in the converter is listed in the pending list under
+       the top cell.
    * - 3
      - The corner crossing run of the whole converter cannot see wrong codes
      - Holds for the plan. The kickback bench prints only the tap deviation,
@@ -615,3 +617,59 @@ The sine bench can now read q later in the low phase (``--read-delay`` of
 ``studies/comparator_sine.py``), as the offset bench already did for the
 candidates, and the study's extracted runs go to their own folder instead of
 the folder of the present comparator's schematic study.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+The review of the plan after the topology decision raised findings 13 to 17.
+Rows 13 and 17 concern the bias generator and are answered here. Findings 14,
+15 and 16 are answered with the drawn single-stage comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case and fix
+     - Covered by
+     - State
+   * - 13
+     - The comparator's 3.6 mW and the latch's 2 ns decision have no
+       measured solution together
+     - high
+     - With tails at a fixed current 15% above design, the single-stage
+       comparator's 31 first stages took 3.35 mW at ff_cold, which left the
+       latch too little of the 3.6 mW. The tails now mirror a constant-gm
+       reference built on the first-stage load's own resistor, whose
+       current falls at ff_cold where mobility is high. The sizing takes the
+       tail current at each corner from the generator's prediction, and
+       gives the power split at every check corner. The latch keeps its
+       150 fC and 2 ns budgets.
+     - ``test_predictions_bias.py`` holds the predicted output, tail and
+       supply currents within 15% of the extracted cell at six points, the
+       first stage's gm R between ss_hot and ff_cold within 5 points, and
+       both mismatch sigmas within 40%. ``test_sizing.py`` and
+       ``test_single_stage.py`` hold the power split at every corner and the
+       ends each check takes.
+     - First stage built. 31 first stages of the single-stage comparator
+       take 2.62 mW at ff_cold in the sizing, against 3.35 mW before; the
+       latch still takes 2.13 mW, so the comparators' 3.6 mW stays open in
+       the pending list until the latch is drawn for least charge.
+   * - 17
+     - The bias generator's start-up is required but never checked
+     - medium
+     - A bench that starts from the operating point can settle on the
+       zero-current state or on the running one without ever ramping the
+       supply. signoff runs the bias_startup row on the extracted cell at
+       every corner: avdd ramps from 0 over 1 us and over 1 ms, the
+       transient starts from zero (uic), and a comparator tail on vbn must
+       lie within 5% of its operating-point current 2 us after each ramp.
+       An operating point below half the design current counts as a miss.
+     - The bias_startup row, the bias_startup_disconnected fault (start_kick
+       left off vp in netlist and layout, which fails the row), and
+       ``test_bench_bias_startup.py``, which runs the deck on the schematic
+       with and without the start-up.
+     - Built. The converter's benches starting with the core off come with
+       the bank and stay in the pending list under the top cell.

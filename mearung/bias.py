@@ -340,8 +340,11 @@ class BiasSizing:
                 2 * p * UNITS["core_p"][1] * UNITS["core_p"][2]
             if terms["total"] <= SIGMA_REFERENCE_TARGET / math.sqrt(2) and (chosen is None or area < chosen[0]):
                 chosen = (area, n1, p, terms, gm_id_p)
+        if chosen is None and core:
+            raise MearungError(f"{source}: the core of {core[0]} units of core_n1 and {core[1]} a side of the PMOS "
+                               f"mirror does not hold the reference's sigma within {SIGMA_REFERENCE_TARGET:.1%}")
         if chosen is None:
-            raise MearungError(f"{kit.path}: no core of up to {CORE_UNITS_MAX} units holds the reference's sigma "
+            raise MearungError(f"{source}: no core of up to {CORE_UNITS_MAX} units holds the reference's sigma "
                                f"within {SIGMA_REFERENCE_TARGET:.1%}")
         _, n1, p, terms, gm_id_p = chosen
         self.n1, self.n2, self.p = n1, RATIO_K * n1, p

@@ -103,13 +103,15 @@ def generator_section(record, bias_record, source):
     for name, device in bias_record["devices"].items():
         lines.append(f"| {name} | {device['model']} | {_number(device['w'])} | {_number(device['l'])} | "
                      f"{device['nf']} | {device['reason']} |")
-    lines += ["", "The output, one tail at its own drain level and the avdd current of the generator are predicted "
-              "at each point; the region is that of the core pair's unit core_n1.", "",
-              "| Point | avdd | Output | Tail | Supply | gm/ID of core_n1 | Inversion coefficient | Region |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "The output, one tail at its own drain level, the core's own current in each branch and the avdd "
+              "current of the generator are predicted at each point; the region is that of the core pair's unit "
+              "core_n1.", "",
+              "| Point | avdd | Output | Tail | Core | Supply | gm/ID of core_n1 | Inversion coefficient | Region |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner, values in corners.items():
         lines.append(f"| {corner} | {_number(values['vdd_v'])} V | {_scaled(values['output_current_a'], 'A')} | "
-                     f"{_scaled(values['tail_current_a'], 'A')} | {_scaled(values['supply_current_a'], 'A')} | "
+                     f"{_scaled(values['tail_current_a'], 'A')} | {_scaled(values['core_current_a'], 'A')} | "
+                     f"{_scaled(values['supply_current_a'], 'A')} | "
                      f"{_number(values['gm_id_core'])} /V | {_number(values['inversion_coefficient'])} | "
                      f"{values['region']} |")
     lines += ["", "| Sigma at tt | Relative |", "|---|---|",

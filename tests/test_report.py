@@ -126,7 +126,7 @@ def test_generator_section_from_its_own_record(tmp_path):
     assert "## Bias generator bias_sky130" in text
     for name in json.loads((CASES / "bias_sizing_record.json").read_text())["devices"]:
         assert f"| {name} |" in text.split("## Bias generator")[1]
-    assert "| tt | 1.8 V | 20.07 uA | 19.64 uA | 23.24 uA | 23.38 /V | 0.1738 | moderate |" in text
+    assert "| tt | 1.8 V | 20.07 uA | 19.64 uA | 1.585 uA | 23.24 uA | 23.38 /V | 0.1738 | moderate |" in text
     for corner in ("ss_hot", "ff_cold", "ss_cold", "ff_hot", "tt_min"):
         assert f"\n| {corner} | " in text.split("| Point |")[1], corner
     assert "| one tail | 2.693% |" in text

@@ -7,9 +7,11 @@ sizes every device by written equations, records the reason for each size, and
 writes the SPICE netlist from jinja2 templates and the layout from a Magic Tcl
 script of its own.
 
-The comparator of the SKY130 converter is built so far: characterisation,
-sizing, netlist and layout, with DRC, LVS and extraction in sign-off. Every
-part that is not built yet is a row of signoff/pending.
+Two cells of the SKY130 converter are built so far, each with characterisation,
+sizing, netlist and layout, and DRC, LVS and extraction in sign-off: the
+comparator and the bias generator that feeds its tails (doc/bias_generator.md),
+whose start-up is a row of its own in sign-off. Every part that is not built
+yet is a row of signoff/pending.
 
 ## Setting up
 
@@ -50,7 +52,8 @@ signoff/pending, which .ci/run prints at its end.
 
 | Step | Command | Output |
 |---|---|---|
-| characterisation | `python -m mearung.characterise sky130` | gm/ID tables at tt, ss_hot, ff_cold and ss_cold, Pelgrom fits, in build/char/sky130 |
+| characterisation | `python -m mearung.characterise sky130` | gm/ID tables at tt, ss_hot, ff_cold, ss_cold and ff_hot, Pelgrom fits, in build/char/sky130 |
+| bias generator units | `python -m mearung.bias characterise sky130` | build/char/sky130/bias_units.npz, drain current of each unit of the bias generator against VGS, VDS and VSB at six points |
 | sizing | `python -m mearung.sizing sky130` | build/sky130/comparator_sky130.sizing.json, every size with its equation, inputs and reason |
 | netlist | `python -m mearung.netlist RECORD` | build/sky130/netlist/comparator_sky130.spice |
 | layout | `python -m mearung.layout RECORD` | build/sky130/gds/comparator_sky130.gds, with the Tcl script in build/sky130/magic |
@@ -58,7 +61,9 @@ signoff/pending, which .ci/run prints at its end.
 | extraction | `make extract` (`signoff extract`) | build/extracted/comparator_sky130.spice, which the benches simulate |
 | double-tail candidate | `python -m mearung.double_tail sky130 --out build/dt` | its sizing record and schematic netlist, for the topology study |
 | single-stage candidate | `python -m mearung.single_stage sky130 --out build/single` | its sizing record and schematic netlist, for the topology study |
-| bias generator | `python -m mearung.bias size RECORD [--out FOLDER]` | build/KIT/bias_KIT.sizing.json and its netlist, sized for a comparator record |
+| bias generator | `python -m mearung.bias size RECORD [--out FOLDER]` | build/KIT/bias_KIT.sizing.json and its netlist, sized for a comparator record; make sizes bias_sky130 for the single-stage record, lays it out with `python -m mearung.layout`, and writes the single-stage report with its section (doc/sizing-single-stage-sky130.md) |
+| start-up deck | `python -m mearung.benches.bias_startup RECORD OUT` | build/benches/sky130/bias_startup.sp, the deck of signoff's bias_startup row |
+| bias generator figures | `python studies/bias_points.py [--schematic]` | predicted against simulated output, tail and supply currents and gm R of a first stage at six points, and the sigmas of 30 mismatch samples |
 | bank on the bias generator | `python studies/bank_on_bias.py --record R --netlist N --nodes M --bias B` | power of a candidate's 31 comparators on one bias generator at ff_cold, ss_hot and tt, on the schematic plus the wiring estimate |
 | topology study | `python studies/comparator_sine.py CORNERS [--study ...] [--read-delay S] [--read-only]`, `python studies/candidate_figures.py [...]` | SNDR and SFDR of 31 comparators on an ideal ladder, from the count of high outputs and through the and2 encoder, with the unsettled readings and bubbles of each record; offset, power, kick and clock to q of a candidate (doc/comparator_topology.md) |
 
@@ -82,6 +87,17 @@ an ngspice run of the extracted comparator:
 | preamp gain at tt and ss_hot | mearung/benches/gain.py, operating points at plus and minus 1 mV | 30% |
 | clock to a half-supply split at 0.5 LSB | mearung/benches/decision.py, one transient | 30% |
 | offset sigma | mearung/benches/offset.py, 200 comparators with mismatch in four runs of 50 side by side, thresholds by bisection inside each transient | 35% |
+
+The bias generator's record holds its predictions at tt, ss_hot, ff_cold, ss_cold, ff_hot and
+tt_min. tests/test_predictions_bias.py holds them against mearung/benches/bias.py on the
+extracted bias_sky130, which feeds one first stage of the single-stage comparator and, in a
+second run, 30 copies with mismatch, each with one tail:
+
+| Prediction | Tolerance |
+|---|---|
+| output current, one tail's current at its drain level, and the generator's avdd current, at each point | 15% |
+| gm R of a first stage at ss_hot over that at ff_cold | 5 points |
+| sigma over mean of the output current and of one tail's current at tt | 40% |
 
 ngspice runs use one thread each and a fixed seed. They run side by side on
 every core, or on as many as `MEARUNG_JOBS` gives.
