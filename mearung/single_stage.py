@@ -161,6 +161,8 @@ def latch_charge(record, tables, resistor, kit, corner, vdd, input_v, tail_scale
 class SingleStageSizing(ComparatorSizing):
     """One resistor-loaded stage with both input pairs, driving the StrongARM latch directly."""
 
+    TAU_REASON = "the first stage settles with tau, a third of the half period"
+
     def __init__(self, spec, kit_name, char_folder=None, latch=LATCH_OPTIONS[-1], tables=None):
         super().__init__(spec, kit_name, char_folder, latch=latch, tables=tables)
         self.record = Record(kit=kit_name, cell=f"single_stage_{kit_name}", stages=1)
@@ -244,23 +246,6 @@ class SingleStageSizing(ComparatorSizing):
     def offset_terms(self, drawn, corner_name):
         return offset_sigma(drawn, self.tables, self.resistor, self.kit, self.mismatch, corner_name,
                             self.kit.corner(corner_name).vdd, self.tail_scale(corner_name, "low_a"), self.lsb / 16)
-
-    def size(self):
-        spec, record = self.spec, self.record
-        self.offset_budget()
-        self.swing()
-        tau = record.step("tau", "preamp_tau_fraction * T/2",
-                          {"preamp_tau_fraction": spec.budget["preamp_tau_fraction"], "T/2": self.half_period},
-                          spec.budget["preamp_tau_fraction"] * self.half_period, "s",
-                          "the first stage settles with tau, a third of the half period")
-
-        offsets = self.close_with_bias(tau)
-        self.record_sizing(tau, offsets)
-        self.regeneration()
-        self.check_corners(offsets)
-        self.power()
-        self.predict()
-        return self.record
 
     def close_offset(self, tau):
         """The latch is fixed by its option, so the input and load allowances shrink until its offset,

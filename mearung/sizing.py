@@ -328,6 +328,8 @@ def load_mismatch(kit_name, folder=None):
 
 
 class ComparatorSizing:
+    TAU_REASON = "each preamp stage settles with tau, a third of the half period"
+
     def __init__(self, spec, kit_name, char_folder=None, latch=LATCH_OPTIONS[-1], tables=None):
         self.spec = spec
         self.kit = load_kit(kit_name)
@@ -759,7 +761,7 @@ class ComparatorSizing:
         tau = record.step("tau", "preamp_tau_fraction * T/2",
                           {"preamp_tau_fraction": spec.budget["preamp_tau_fraction"], "T/2": self.half_period},
                           spec.budget["preamp_tau_fraction"] * self.half_period, "s",
-                          "each preamp stage settles with tau, a third of the half period")
+                          self.TAU_REASON)
 
         offsets = self.close_with_bias(tau)
         self.record_sizing(tau, offsets)

@@ -12,6 +12,7 @@ from mearung.predict import agreement
 CURRENT_TOLERANCE = 0.15
 GAIN_RATIO_POINTS = 0.05           # gm R at ss_hot over ff_cold, predicted against simulated
 SIGMA_TOLERANCE = 0.40             # 30 samples leave about 13% of statistical error on a sigma
+TAIL_NODE_V = 0.025                # half the saturation margin the sizing keeps
 
 
 @pytest.fixture(scope="module")
@@ -42,3 +43,13 @@ def test_mismatch_sigma_prediction(measured):
     predicted, simulated = measured[0]["sigma"], measured[1]["mismatch"]
     assert agreement(predicted["reference"], simulated["iout_sigma"], SIGMA_TOLERANCE)
     assert agreement(predicted["tail"], simulated["tail_sigma"], SIGMA_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the gm/ID tables hold no VSB, so the first stage's input pair is read "
+                          "without the body effect and its tail node is predicted at 0.64 V at tt, where the "
+                          "extracted bias generator's bench gives 0.53 V")
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_first_stage_tail_node_prediction(measured, corner):
+    predicted, simulated = measured[0]["corners"][corner], measured[1][corner]
+    assert abs(predicted["tail_drain_v"] - simulated["tail_drain"]) <= TAIL_NODE_V

@@ -1,13 +1,13 @@
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from mearung import MearungError
 from mearung.bias import DEVICES, netlist as bias_netlist
 from mearung.kits import load_kit
 from mearung.layout.comparator import (SHORT_GATE, Channel, Point, Row, finger_plan, fold, layout_rules,
                                        parse_netlist, place_columns, stripe_nets)
-from mearung.layout.magic import RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Snake, run_magic, snap
+from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Snake, build_cell, snap,
+                                  write_cell_script)
 
 PORTS = ["iout", "vbn", "avdd", "avss"]
 NMOS_PAIR = ("core_n1", "core_n2")      # common centroid, core_n2 on the resistor
@@ -619,26 +619,11 @@ def plan(record, kit):
 
 
 def write_script(record, kit, root="build/sky130"):
-    root = Path(root)
     floorplan = plan(record, kit)
-    cell = floorplan.cell
-    mag_dir = (root / "mag").resolve()
-    gds = (root / "gds" / f"{cell}.gds").resolve()
-    script = root / "magic" / f"{cell}.tcl"
-    for folder in (mag_dir, gds.parent, script.parent):
-        folder.mkdir(parents=True, exist_ok=True)
-    script.write_text(floorplan.layout.tcl(kit.name, mag_dir, gds))
+    script, gds = write_cell_script(floorplan, kit, root)
     return floorplan, script, gds
 
 
 def build(record, kit=None, root="build/sky130", timeout=600):
     kit = kit or load_kit(record.get("kit", "sky130"))
-    kit.check_magic()
-    cell = record.get("cell")
-    if isinstance(cell, str):
-        for stale in (Path(root) / "gds" / f"{cell}.gds", Path(root) / "mag" / f"{cell}.mag"):
-            stale.unlink(missing_ok=True)
-    floorplan, script, gds = write_script(record, kit, root)
-    mag = Path(root).resolve() / "mag" / f"{floorplan.cell}.mag"
-    run_magic(kit, script.resolve(), script.with_suffix(".log"), [gds, mag], timeout=timeout)
-    return floorplan, gds
+    return build_cell(plan, record, kit, root, timeout)

@@ -259,3 +259,30 @@ def run_magic(kit, script, log_path, outputs, timeout=600):
     if missing:
         raise MearungError(f"magic wrote no {', '.join(missing)}\n{tail(log)}")
     return log
+
+
+def write_cell_script(floorplan, kit, root):
+    """The Tcl script of a planned cell, with the folders its mag and GDS go to."""
+    root = Path(root)
+    cell = floorplan.cell
+    mag_dir = (root / "mag").resolve()
+    gds = (root / "gds" / f"{cell}.gds").resolve()
+    script = root / "magic" / f"{cell}.tcl"
+    for folder in (mag_dir, gds.parent, script.parent):
+        folder.mkdir(parents=True, exist_ok=True)
+    script.write_text(floorplan.layout.tcl(kit.name, mag_dir, gds))
+    return script, gds
+
+
+def build_cell(planner, record, kit, root, timeout):
+    """Plan a cell, write its script and run Magic; a GDS or mag left from an earlier run is removed first."""
+    kit.check_magic()
+    cell = record.get("cell")
+    if isinstance(cell, str):
+        for stale in (Path(root) / "gds" / f"{cell}.gds", Path(root) / "mag" / f"{cell}.mag"):
+            stale.unlink(missing_ok=True)
+    floorplan = planner(record, kit)
+    script, gds = write_cell_script(floorplan, kit, root)
+    mag = Path(root).resolve() / "mag" / f"{floorplan.cell}.mag"
+    run_magic(kit, script.resolve(), script.with_suffix(".log"), [gds, mag], timeout=timeout)
+    return floorplan, gds
