@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from mearung import MearungError
 from mearung.bias import DEVICES, netlist as bias_netlist
 from mearung.kits import load_kit
+from mearung.layout.comparator import Floorplan as ComparatorFloorplan
 from mearung.layout.comparator import (SHORT_GATE, Channel, Point, Row, finger_plan, fold, layout_rules,
                                        parse_netlist, place_columns, stripe_nets)
 from mearung.layout.magic import (RISER, VIA1_PAD, VIA2_PAD, Box, Layout, Mos, Snake, build_cell, snap,
@@ -450,9 +451,7 @@ class Floorplan:
         return [(polarity, box if polarity == "n" else Box(self.well.x1, box.y1, self.well.x2, box.y2))
                 for polarity, box in self.rails]
 
-    @property
-    def area(self):
-        return self.width * self.height
+    area = ComparatorFloorplan.area
 
     # DRAWING
     def draw(self):
@@ -488,20 +487,9 @@ class Floorplan:
                     if index % 2:
                         self._riser_up(x + cx, origin_y + mos.diff_top, net, self.channels[f"{name}_stripes"])
 
-    def _gate(self, mos, x, origin_y, net, channel):
-        layout = self.layout
-        pad_y = origin_y + mos.pad_y
-        gates = mos.gate_x()
-        half = mos.pad_half_width
-        layout.rect("metal1", Box(x + gates[0] - half, pad_y - 0.115, x + gates[-1] + half, pad_y + 0.115))
-        ty = channel.track_y(net, x)
-        layout.rect("metal1", Box(x - RISER / 2, ty - VIA1_PAD / 2, x + RISER / 2, pad_y))
-        layout.via1(x, ty)
-
-    def _riser_up(self, x, start, net, channel):
-        ty = channel.track_y(net, x)
-        self.layout.rect("metal1", Box(x - RISER / 2, start - 0.1, x + RISER / 2, ty + VIA1_PAD / 2))
-        self.layout.via1(x, ty)
+    # Gate straps and risers are drawn as in the comparator
+    _gate = ComparatorFloorplan._gate
+    _riser_up = ComparatorFloorplan._riser_up
 
     def _draw_strips(self):
         """Snakes turned heads up, as the comparator draws its loads, each head strapped to its track."""
