@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mearung import MearungError, read_json
+from mearung import ROOT, MearungError, read_json
 from mearung.predict import tail_prediction
 
 UNIT_SCALE = {"V": (1e3, "mV"), "A": (1e6, "uA"), "s": (1e9, "ns"), "W": (1e3, "mW"), "ohm": (1e-3, "kohm")}
@@ -198,7 +198,8 @@ def render(record, source):
         for option in record["alternatives"]:
             (w_in, l_in), (w_cross, l_cross) = option["latch"]
             if "reason" in option:
-                outcome = f"dropped: {option['reason']}"
+                # The reason names the specification file; the committed report must not depend on the checkout
+                outcome = f"dropped: {option['reason'].replace(f'{ROOT}/', '')}"
             elif option["closed"]:
                 outcome = f"closes, {_scaled(option['power_ff_cold_w'], 'W')} at ff_cold"
             else:

@@ -167,3 +167,13 @@ def test_missing_or_garbled_generator_record_fails(tmp_path, capsys):
     assert main([str(CASES / "sizing_record.json"), str(tmp_path / "out.md"), "--bias", str(path)]) == 1
     assert "bias.json: garbled bias generator record (KeyError('sigma'))" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+def test_dropped_option_names_the_specification_from_the_project_root():
+    from mearung import ROOT
+
+    record = json.loads((CASES / "sizing_record.json").read_text())
+    record["alternatives"][0]["reason"] = f"{ROOT}/specs/flash5.toml: the latch alone takes the offset"
+    text = render(record, "case.json")
+    assert "dropped: specs/flash5.toml: the latch alone takes the offset" in text
+    assert str(ROOT) not in text

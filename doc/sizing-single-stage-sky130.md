@@ -267,8 +267,8 @@ The tool sizes the comparator with each latch option. An option that fails a che
 
 | Input pair (W, L) | Cross-coupled pair (W, L) | Outcome |
 |---|---|---|
-| 6, 0.2 | 3, 0.3 | dropped: /work/main/specs/flash5.toml: the latch (6.0, 0.2) with cross pairs (3.0, 0.3) alone, 2.62 mV referred through A1, takes the comparator's own offset of 1.78 mV |
-| 8, 0.3 | 4, 0.3 | dropped: /work/main/specs/flash5.toml: the latch (8.0, 0.3) with cross pairs (4.0, 0.3) alone, 1.83 mV referred through A1, takes the comparator's own offset of 1.78 mV |
+| 6, 0.2 | 3, 0.3 | dropped: specs/flash5.toml: the latch (6.0, 0.2) with cross pairs (3.0, 0.3) alone, 2.62 mV referred through A1, takes the comparator's own offset of 1.78 mV |
+| 8, 0.3 | 4, 0.3 | dropped: specs/flash5.toml: the latch (8.0, 0.3) with cross pairs (4.0, 0.3) alone, 1.83 mV referred through A1, takes the comparator's own offset of 1.78 mV |
 | 8, 0.5 | 4, 0.5 | power left open, 5.652 mW at ff_cold |
 | 12, 0.4 | 4, 0.3 | power left open, 6.214 mW at ff_cold |
 | 12, 0.5 | 6, 0.5 | power left open, 6.223 mW at ff_cold |

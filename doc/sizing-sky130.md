@@ -370,7 +370,7 @@ The tool sizes the comparator with each latch option. An option that fails a che
 
 | Input pair (W, L) | Cross-coupled pair (W, L) | Outcome |
 |---|---|---|
-| 2, 0.15 | 1, 0.15 | dropped: /work/main/specs/flash5.toml: the bias generator's core units did not settle in 3 searches, which kept (core_n1, mirror side) (6, 2), (5, 4), (6, 2) |
+| 2, 0.15 | 1, 0.15 | dropped: specs/flash5.toml: the bias generator's core units did not settle in 3 searches, which kept (core_n1, mirror side) (6, 2), (5, 4), (6, 2) |
 | 3, 0.15 | 1.5, 0.2 | power left open, 6.438 mW at ff_cold |
 | 4, 0.2 | 2, 0.3 | power left open, 6.436 mW at ff_cold |
 | 6, 0.2 | 3, 0.3 | power left open, 6.349 mW at ff_cold |
