@@ -110,19 +110,22 @@ signoff/pending. CI has 120 minutes a run on a machine that may have only
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| pytest (821 tests and 8 listed misses), the offset prediction test of 200 comparators in four runs of 50 the longest | 10 min 49 s | not timed apart |
-| signoff run, of which the two faults | 303 s for the faults | not timed apart |
-| whole .ci/run on a clean clone | 19 min 17 s | 48 min 54 s user, 1 min 9 s system |
+| pytest (1031 tests and 10 listed misses), the offset prediction test of 200 comparators in four runs of 50 and the two comparator sizings the longest | 13 min 54 s | not timed apart |
+| signoff run, of which the three faults | 220 s for the faults | not timed apart |
+| whole .ci/run on a clean clone | 25 min 33 s | 52 min 18 s user, 1 min 29 s system |
 
-The figures come from one `.ci/run` on a clean clone of main at f6d0f33 on an 8-core
-machine. tests/test_bench_sine.py took 2 min 42 s of CPU in a run of its own, nearly all of
-it the sine record of 128 samples on 31 schematic copies of the built comparator. The gm/ID
-interpolation fault runs the prediction tests once on a clean copy and once on the patched
-one, so the offset bench runs twice in CI. Characterisation, sizing and
-layout were not timed apart in this run. The statics, dynamic, kickback and rom benches of
-the converter are not built yet. The topology study found a clock cycle of 31 extracted
-comparators to cost 4.3 to 5.5 s of CPU, and of 31 schematic comparators with the wiring
-estimate 1.6 to 3.1 s, which those benches' CI budget has to allow for.
+The figures come from one `.ci/run` on a clean clone of main at 57b3b0f on an 8-core
+machine. That run failed only on the two rebuilt sizing reports, which named the
+specification file by its absolute path, mended in b97f281. The gm/ID interpolation fault
+runs the prediction tests once on a clean copy and once on the patched one, so the offset
+bench runs twice in CI, and the start-up fault runs the bias_startup deck at three corners
+twice (about 45 s of CPU each on the extracted cell). In runs of their own, the sizing of
+the two-stage comparator took 191 s of CPU, the single-stage one 93 s, the bias generator's
+unit sweep 17 s and its bench of six points and 30 mismatch samples (`studies/bias_points.py`)
+14 s. Characterisation and layout were not timed apart in CI. The statics, dynamic, kickback
+and rom benches of the converter are not built yet. The topology study found a clock cycle of
+31 extracted comparators to cost 4.3 to 5.5 s of CPU, and of 31 schematic comparators with the
+wiring estimate 1.6 to 3.1 s, which those benches' CI budget has to allow for.
 
 ## Repository
 
