@@ -490,6 +490,7 @@ class Floorplan:
     # Gate straps and risers are drawn as in the comparator
     _gate = ComparatorFloorplan._gate
     _riser_up = ComparatorFloorplan._riser_up
+    _tap_rail = ComparatorFloorplan._tap_rail
 
     def _draw_strips(self):
         """Snakes turned heads up, as the comparator draws its loads, each head strapped to its track."""
@@ -514,22 +515,11 @@ class Floorplan:
                 y = channel.level(track)
                 self.layout.rect("metal2", Box(x1, y - half, x2, y + half))
 
-    def _tap_rail(self, box, tap, kind):
-        layout = self.layout
-        diff, contact = ("psubdiff", "psubdiffcont") if kind == "n" else ("nsubdiff", "nsubdiffcont")
-        cy = (box.y1 + box.y2) / 2
-        layout.rect("metal1", box)
-        layout.rect("metal2", box)
-        layout.rect(diff, Box(tap.x1 + 0.2, cy - 0.2, tap.x2 - 0.2, cy + 0.2))
-        layout.rect("locali", Box(tap.x1 + 0.25, cy - 0.17, tap.x2 - 0.25, cy + 0.17))
-        layout.rect(contact, Box(tap.x1 + 0.35, cy - 0.085, tap.x2 - 0.35, cy + 0.085))
-        layout.rect("viali", Box(tap.x1 + 0.35, cy - 0.085, tap.x2 - 0.35, cy + 0.085))
-        layout.rect("via1", Box(tap.x1 + 0.35, cy - 0.13, tap.x2 - 0.35, cy + 0.13))
-
     def _rails(self):
         self.layout.rect("nwell", self.well)
         for (polarity, box), (_, tap) in zip(self.rails, self.taps()):
-            self._tap_rail(box, tap, polarity)
+            # A rail serving NMOS devices carries a p tap, and one serving PMOS an n tap
+            self._tap_rail(box, "p" if polarity == "n" else "n", tap)
 
     def _column_ys(self, net):
         ys = [channel.track_y(net, self.columns[net][0]) for channel in self.channels.values()

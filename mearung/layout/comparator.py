@@ -777,17 +777,19 @@ class Floorplan:
                 layout.rect("metal1", Box(left - RISER / 2, low - RISER / 2, left + RISER / 2, high))
                 layout.rect("metal1", Box(left - RISER / 2, low - RISER / 2, right, low + RISER / 2))
 
-    def _tap_rail(self, box, kind):
+    def _tap_rail(self, box, kind, tap=None):
+        """A metal rail over box, with its tap diffusion along tap (box by default)."""
         layout = self.layout
+        tap = tap or box
         diff, contact = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
         cy = (box.y1 + box.y2) / 2
         layout.rect("metal1", box)
         layout.rect("metal2", box)
-        layout.rect(diff, Box(box.x1 + 0.2, cy - 0.2, box.x2 - 0.2, cy + 0.2))
-        layout.rect("locali", Box(box.x1 + 0.25, cy - 0.17, box.x2 - 0.25, cy + 0.17))
-        layout.rect(contact, Box(box.x1 + 0.35, cy - 0.085, box.x2 - 0.35, cy + 0.085))
-        layout.rect("viali", Box(box.x1 + 0.35, cy - 0.085, box.x2 - 0.35, cy + 0.085))
-        layout.rect("via1", Box(box.x1 + 0.35, cy - 0.13, box.x2 - 0.35, cy + 0.13))
+        layout.rect(diff, Box(tap.x1 + 0.2, cy - 0.2, tap.x2 - 0.2, cy + 0.2))
+        layout.rect("locali", Box(tap.x1 + 0.25, cy - 0.17, tap.x2 - 0.25, cy + 0.17))
+        layout.rect(contact, Box(tap.x1 + 0.35, cy - 0.085, tap.x2 - 0.35, cy + 0.085))
+        layout.rect("viali", Box(tap.x1 + 0.35, cy - 0.085, tap.x2 - 0.35, cy + 0.085))
+        layout.rect("via1", Box(tap.x1 + 0.35, cy - 0.13, tap.x2 - 0.35, cy + 0.13))
 
     def _rails(self):
         layout = self.layout
