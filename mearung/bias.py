@@ -13,6 +13,7 @@ from mearung.kits import load_kit
 from mearung.netlist import render
 from mearung.ngspice import Run, read_table, run_many
 from mearung.predict import pair_sigma, resistor_sigma
+from mearung.single_stage import stage_point
 from mearung.sizing import Record, rounded
 
 DEVICES = ("core_n1", "core_n2", "core_r", "core_p1", "core_p2", "out_p", "out_n",
@@ -364,7 +365,7 @@ class BiasSizing:
                     "sized for")
         self.reference, self.tail, self.design = reference, tail, design
         self._devices()
-        self.record_corners(comparator, resistance, pair_r)
+        self.record_corners(comparator, resistance, terms, gm_id_p)
         self.checks()
         record.bias = {"comparator": comparator.get("cell"), "design_tail_current_a": rounded(design),
                        "reference_width_um": reference["w"], "core_units": [n1, p],
@@ -412,15 +413,13 @@ class BiasSizing:
         record.devices["core_r"] = {"model": kit.resistor, "w": load["w"], "l": load["l"], "nf": load["nf"],
                                     "reason": "the first-stage load's strips, in parallel as in the load"}
 
-    def record_corners(self, comparator, resistance, pair_r):
+    def record_corners(self, comparator, resistance, terms, gm_id_p):
+        """Predictions at every point, and the sigmas from the core's own terms at tt."""
         record, units = self.record, self.units
-        n_units = self.n1
-        from mearung.single_stage import stage_point
-
         self.corners = {}
         for corner in CORNERS:
             vdd = self.kit.corner(corner).vdd
-            core = solve_core(units, corner, vdd, resistance[corner], n_units, self.n2, self.p, self.p)
+            core = solve_core(units, corner, vdd, resistance[corner], self.n1, self.n2, self.p, self.p)
             n = units.slope_factor(corner)
             ut = thermal_voltage(self.kit.corner(corner).temp)
             coefficient, region = inversion(core["gm_id1"], n, ut)
@@ -444,8 +443,6 @@ class BiasSizing:
                 "strong_inversion_gm_r": 2 * (1 - 1 / math.sqrt(RATIO_K)) / n,
                 "first_stage_gm_r": stage["first"]["gm"] * stage["R1"], "first_stage_gain": stage["A1"],
             }
-        terms, gm_id_p = core_sigma(units, "tt", self.kit.corner("tt").vdd, resistance["tt"], self.n1, self.n2,
-                                    self.p, self.p, self.mismatch, pair_r)
         cp = UNITS["core_p"]
         out_sigma = mirror_sigma(self.mismatch, "pmos", gm_id_p, self.out_units * cp[1] * cp[2],
                                  self.p * cp[1] * cp[2])
